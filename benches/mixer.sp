@@ -1,0 +1,74 @@
+taiquad mixer: conversion gain and compression, 5.3 GHz rf against a 5.295 GHz lo
+.include ../circuits/taiquad.sp
+
+.param arf=4.472m
+.param alo=0.4472
+.param tstart=10n
+.param tstop=210n
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd ibias 50u
+
+* rf source, 50 ohm a side
+vrf_p src_rf_p 0 sin(0 {arf} 5.3g)
+vrf_n src_rf_n 0 sin(0 {-arf} 5.3g)
+rs_rf_p src_rf_p rf_p 50
+rs_rf_n src_rf_n rf_n 50
+
+* lo source, 0 dBm available, 50 ohm a side
+vlo_p src_lo_p 0 sin(0 {alo} 5.295g)
+vlo_n src_lo_n 0 sin(0 {-alo} 5.295g)
+rs_lo_p src_lo_p lo_p 50
+rs_lo_n src_lo_n lo_n 50
+
+* reception, mid-scale code, comparator idle
+vctl_on ctl_hi 0 {vdd}
+vctl_off ctl_lo 0 0
+xdut vdd 0 ibias rf_p rf_n lo_p lo_n out_p out_n
++ ctl_hi ctl_lo ctl_lo ctl_lo ctl_lo ctl_lo ctl_lo ctl_lo
++ ctl_lo ctl_lo ctl_lo ctl_lo ctl_lo ctl_hi decision taiquad
+
+* baseband stage
+xcl_p out_p 0 cap_cmim w=25.8u l=25.8u
+xcl_n out_n 0 cap_cmim w=25.8u l=25.8u
+xrbb out_p out_n 0 rppd w=0.5u l=19.2u
+
+.option method=gear reltol=1e-4
+.save v(rf_p) v(rf_n) v(out_p) v(out_n) i(vdd) v(xdut.xcore.x_p) v(xdut.xcore.x_n)
+.save @n.xdut.xcore.xq1.nsg13_lv_nmos[ids] @n.xdut.xcore.xq2.nsg13_lv_nmos[ids]
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+tran 2p 210n 0 4p
+let iquad = @n.xdut.xcore.xq1.nsg13_lv_nmos[ids] + @n.xdut.xcore.xq2.nsg13_lv_nmos[ids]
+meas tran idd_a avg i(vdd) from=10n to=210n
+meas tran iquad_a avg iquad from=10n to=210n
+meas tran iquad_min_a min iquad from=10n to=210n
+meas tran cm_a avg v(out_p) from=10n to=210n
+let idd_ma = -1000 * idd_a
+let quad_pair_ma = 1000 * iquad_a
+let quad_pair_min_ma = 1000 * iquad_min_a
+echo "idd_ma = $&idd_ma"
+echo "quad_pair_ma = $&quad_pair_ma"
+echo "quad_pair_min_ma = $&quad_pair_min_ma"
+wrdata mixer_m40.txt v(rf_p) v(rf_n) v(out_p) v(out_n)
+
+alterparam arf=89.2m
+reset
+tran 2p 210n 0 4p
+let iquad = @n.xdut.xcore.xq1.nsg13_lv_nmos[ids] + @n.xdut.xcore.xq2.nsg13_lv_nmos[ids]
+let vds_quad = min(v(out_p), v(out_n)) - max(v(xdut.xcore.x_p), v(xdut.xcore.x_n))
+meas tran iquad_min_b min iquad from=10n to=210n
+meas tran vds_min_b min vds_quad from=10n to=210n
+let quad_pair_min_m14_ma = 1000 * iquad_min_b
+let quad_vds_min_m14_v = vds_min_b
+echo "quad_pair_min_m14_ma = $&quad_pair_min_m14_ma"
+echo "quad_vds_min_m14_v = $&quad_vds_min_m14_v"
+wrdata mixer_m14.txt v(rf_p) v(rf_n) v(out_p) v(out_n)
+.endc
+.end

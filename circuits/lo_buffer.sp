@@ -1,0 +1,39 @@
+.subckt lo_buffer vdd vss lo_p lo_n gate_p gate_n vb_lo vb_tail vb_quad en en_n clamp_p clamp_n
+
+* input coupling and bias
+xci_p lo_p in_p cap_cmim w=20u l=20u          $ 0.6 pF, ten times the pair's gate capacitance
+xci_n lo_n in_n cap_cmim w=20u l=20u
+xri_p in_p vb_lo vss rppd w=0.5u l=9u          $ 5 kohm, high against the 50 ohm source
+xri_n in_n vb_lo vss rppd w=0.5u l=9u
+
+* cml pair and loads
+xpair_p buf_n in_p tail vss sg13_lv_nmos w=48u l=0.13u ng=12   $ switches fully at the 0.45 V input peak
+xpair_n buf_p in_n tail vss sg13_lv_nmos w=48u l=0.13u ng=12
+xrl_p vdd buf_p vss rppd w=4u l=1.8u           $ 130 ohm, 0.45 V diff peak with 3.5 mA
+xrl_n vdd buf_n vss rppd w=4u l=1.8u
+
+* tail with enable
+xtail tail tail_g vss vss sg13_lv_nmos w=140u l=0.5u ng=28   $ 70 times the 50 uA reference diode
+xen_pass tail_g en vb_tail vss sg13_lv_nmos w=2u l=0.13u
+xen_off tail_g en_n vss vss sg13_lv_nmos w=2u l=0.13u
+
+* output coupling to the quad gates
+xco_p buf_p gate_p cap_cmim w=20u l=20u        $ 0.6 pF against about 0.12 pF of quad gates
+xco_n buf_n gate_n cap_cmim w=20u l=20u
+xrq_p gate_p hold_p vss rppd w=0.5u l=9u       $ 5 kohm, recovery tau about 3.5 ns
+xrq_n gate_n hold_n vss rppd w=0.5u l=9u
+
+* hold clamps
+* the clamp pulls the far end of the gate bias resistor, so no current fights vb_quad in a held state
+xcl_p hold_p clamp_p vss vss sg13_lv_nmos w=2u l=0.13u
+xcr_p hold_p clamp_p vb_quad vdd sg13_lv_pmos w=4u l=0.13u
+xcl_n hold_n clamp_n vss vss sg13_lv_nmos w=2u l=0.13u
+xcr_n hold_n clamp_n vb_quad vdd sg13_lv_pmos w=4u l=0.13u
+
+* estimated wiring
+cw_bp buf_p vss 15f
+cw_bn buf_n vss 15f
+cw_gp gate_p vss 10f
+cw_gn gate_n vss 10f
+
+.ends lo_buffer

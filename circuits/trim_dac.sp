@@ -1,0 +1,28 @@
+.subckt trim_dac vdd vss out_p out_n vb_dac d0 d1 d2 d3 d4 d5 dn0 dn1 dn2 dn3 dn4 dn5
+
+* binary sources, one kit device per bit so each draws its own area-scaled mismatch
+xs0 s0 vb_dac vdd vdd sg13_lv_pmos w=0.8u l=2u ng=1     $ 2.05 uA unit, 1.2 mV differential at about 290 ohm
+xs1 s1 vb_dac vdd vdd sg13_lv_pmos w=1.6u l=2u ng=2
+xs2 s2 vb_dac vdd vdd sg13_lv_pmos w=3.2u l=2u ng=4
+xs3 s3 vb_dac vdd vdd sg13_lv_pmos w=6.4u l=2u ng=8
+xs4 s4 vb_dac vdd vdd sg13_lv_pmos w=12.8u l=2u ng=16
+xs5 s5 vb_dac vdd vdd sg13_lv_pmos w=25.6u l=2u ng=32
+
+* fixed unit into out_n, so code 32 is the zero
+xsh out_n vb_dac vdd vdd sg13_lv_pmos w=0.8u l=2u ng=1
+
+* steering pairs, a bit high sends its current to out_p
+xa0 out_p dn0 s0 vdd sg13_lv_pmos w=0.3u l=0.13u
+xb0 out_n d0 s0 vdd sg13_lv_pmos w=0.3u l=0.13u
+xa1 out_p dn1 s1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xb1 out_n d1 s1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xa2 out_p dn2 s2 vdd sg13_lv_pmos w=0.6u l=0.13u
+xb2 out_n d2 s2 vdd sg13_lv_pmos w=0.6u l=0.13u
+xa3 out_p dn3 s3 vdd sg13_lv_pmos w=1.2u l=0.13u
+xb3 out_n d3 s3 vdd sg13_lv_pmos w=1.2u l=0.13u
+xa4 out_p dn4 s4 vdd sg13_lv_pmos w=2.4u l=0.13u
+xb4 out_n d4 s4 vdd sg13_lv_pmos w=2.4u l=0.13u
+xa5 out_p dn5 s5 vdd sg13_lv_pmos w=4.8u l=0.13u
+xb5 out_n d5 s5 vdd sg13_lv_pmos w=4.8u l=0.13u
+
+.ends trim_dac
