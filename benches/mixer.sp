@@ -42,20 +42,25 @@ xrbb out_p out_n 0 rppd w=0.5u l=19.2u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+set numdgt=15
 
 tran 2p 210n 0 4p
 let iquad = @n.xdut.xcore.xq1.nsg13_lv_nmos[ids] + @n.xdut.xcore.xq2.nsg13_lv_nmos[ids]
 meas tran idd_a avg i(vdd) from=10n to=210n
 meas tran iquad_a avg iquad from=10n to=210n
 meas tran iquad_min_a min iquad from=10n to=210n
-meas tran cm_a avg v(out_p) from=10n to=210n
+meas tran cm_a avg v(out_p)+v(out_n) from=10n to=210n
+meas tran x_a avg v(xdut.xcore.x_p) from=10n to=210n
 let idd_ma = -1000 * idd_a
 let quad_pair_ma = 1000 * iquad_a
 let quad_pair_min_ma = 1000 * iquad_min_a
 echo "idd_ma = $&idd_ma"
 echo "quad_pair_ma = $&quad_pair_ma"
 echo "quad_pair_min_ma = $&quad_pair_min_ma"
+let out_cm_v = cm_a / 2
+let node_x_v = x_a
+echo "out_cm_v = $&out_cm_v"
+echo "node_x_v = $&node_x_v"
 wrdata mixer_m40.txt v(rf_p) v(rf_n) v(out_p) v(out_n)
 
 alterparam arf=89.2m

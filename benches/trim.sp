@@ -54,7 +54,7 @@ meas tran level2 find v(code2) at=1190e-9
 meas tran level3 find v(code3) at=1190e-9
 meas tran level4 find v(code4) at=1190e-9
 meas tran level5 find v(code5) at=1190e-9
-let picked = (level0 > 0.6) + 2 * (level1 > 0.6) + 4 * (level2 > 0.6) + 8 * (level3 > 0.6) + 16 * (level4 > 0.6) + 32 * (level5 > 0.6)
+let picked = (level0 gt 0.6) + 2 * (level1 gt 0.6) + 4 * (level2 gt 0.6) + 8 * (level3 gt 0.6) + 16 * (level4 gt 0.6) + 32 * (level5 gt 0.6)
 echo "trim_code = $&picked"
 
 meas tran rap find v(out_p) at=99n

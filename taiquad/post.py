@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import sys
 from contextlib import contextmanager
@@ -16,6 +17,14 @@ from taiquad.measure import MeasureError
 WAVEFORMS = ["time", "v(rf_p)", "v(rf_n)", "v(out_p)", "v(out_n)"]
 HELD = ["va_p", "va_n", "vb_p", "vb_n"]
 MIDSCALE = ["ra_p", "ra_n", "rb_p", "rb_n"]
+NOISE_STATES = ["noise_a.txt", "noise_b.txt"]
+PORTS = ["r_source", "r_termination"]
+TERMINATION = ["xdut.xcore.xrt_p", "xdut.xcore.xrt_n"]
+FLICKER = ("flicker", "1/f", "1overf")
+CONTRIBUTORS = 5
+
+# the kit's poly resistors are subcircuits around one r3_cmc device named nr1
+POLY_RESISTOR = "nr1"
 
 DESCRIPTION = """\
 Figures of a Taiquad bench from the files its deck wrote into the run folder
@@ -48,6 +57,22 @@ Any failure prints an error on stderr, prints no figure and exits non-zero.
       code and ra_p ra_n rb_p rb_n at mid-scale (code 32).
       offset_mv              magnitude of H at the picked code, mV
       offset_raw_mv          H at mid-scale, signed, mV
+
+  noise [--termination NAME ...] [--f-noise HZ] [--f-rf HZ] [--f-if HZ] [--t-start S]
+      reads noise_a.txt and noise_b.txt ('print all' of the .noise plot of
+      v(out_p,out_n) at f-noise, LO held in state a and in state b),
+      noise_ports.txt (lines 'key value' with r_source and r_termination,
+      differential, ohm) and noise_gain.txt (columns as for mixer, reception).
+      gain_db                G, the f_if amplitude of v(out_p) - v(out_n) over
+                             the f_rf amplitude of v(rf_p) - v(rf_n), one f_if
+                             period from t-start, dB
+      nf_dsb_db              10 log10((S_s + S_t (R_s / (R_s + R_t))^2 + S_o) / S_s),
+                             where S_t and S_o are the output densities of the
+                             termination and of every other device, each the
+                             mean of the two states, and
+                             S_s = 2 G^2 4 k 290 K R_s (R_t / (R_s + R_t))^2, dB
+      Lines starting 'noise:' label the figure an estimate and give the
+      largest contributors.
 
 H is the held-state average ((va_p - va_n) + (vb_p - vb_n)) / 2. Values in the
 files are in volts and seconds.
@@ -119,6 +144,139 @@ def trim(folder, options):
     }
 
 
+def _instance(device):
+    fields = device.split(".")
+    return ".".join(fields[1:-1]) if len(fields) > 2 else device
+
+
+def read_noise(path):
+    """Frequency and per-device output noise of a .noise plot written by 'print all'.
+
+    Returns the densities and their flicker parts in V^2/Hz. A device's
+    sub-contributions carry its name followed by '_' or a space, and only the
+    device totals are counted, which must add up to onoise_spectrum.
+    """
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+
+    entries = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        name, separator, field = line.strip().rpartition(" = ")
+        if not separator or not name:
+            raise MeasureError(f"{path}:{number}: expected 'name = value', got '{line.strip()}'")
+        try:
+            value = float(field)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: '{field}' is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: non-finite value '{field}'")
+        entries.setdefault(name, []).append(value)
+
+    for name in ("frequency", "onoise_spectrum"):
+        if name not in entries:
+            raise MeasureError(f"{path}: no {name}")
+        if len(entries[name]) > 1:
+            raise MeasureError(f"{path}: repeated {name}")
+    frequency = entries["frequency"][0]
+    spectrum = entries["onoise_spectrum"][0]
+
+    sources = {name[len("onoise_"):]: values for name, values in entries.items()
+               if name.startswith("onoise_") and name != "onoise_spectrum"}
+    densities = {}
+    flicker = {}
+    for name, values in sources.items():
+        owner = next((name[:end] for end, letter in enumerate(name)
+                      if letter in "_ " and name[:end] in sources), None)
+        if owner is not None:
+            if any(word in name[len(owner):] for word in FLICKER):
+                flicker[owner] = flicker.get(owner, 0.0) + sum(value**2 for value in values)
+            continue
+        if len(values) > 1:
+            raise MeasureError(f"{path}: repeated device {name}")
+        densities[name] = values[0] ** 2
+    if not densities:
+        raise MeasureError(f"{path}: no device noise")
+
+    total = sum(densities.values())
+    if not math.isclose(total, spectrum**2, rel_tol=1e-4):
+        raise MeasureError(f"{path}: the devices add up to {math.sqrt(total):.6g} V/sqrt(Hz), "
+                           f"onoise_spectrum is {spectrum:.6g} V/sqrt(Hz)")
+
+    for device, density in densities.items():
+        fields = device.split(".")
+        if len(fields) > 2 and fields[-1] == POLY_RESISTOR and density == 0:
+            raise MeasureError(f"{path}: poly resistor {_instance(device)} makes no noise")
+    return frequency, densities, flicker
+
+
+def noise(folder, options):
+    termination = options.termination or TERMINATION
+    states = []
+    for name in NOISE_STATES:
+        path = folder / name
+        frequency, devices, parts = read_noise(path)
+        if not math.isclose(frequency, options.f_noise, rel_tol=1e-9):
+            raise MeasureError(f"{path}: noise at {frequency:g} Hz, expected {options.f_noise:g} Hz")
+        states.append((devices, parts))
+
+    (devices_a, _), (devices_b, _) = states
+    if devices_a.keys() != devices_b.keys():
+        odd = sorted(devices_a.keys() ^ devices_b.keys())
+        raise MeasureError(f"{' and '.join(NOISE_STATES)} list different devices ({', '.join(odd[:3])})")
+
+    # the running lo spends half its time in each state
+    densities = {}
+    flicker = {}
+    for devices, parts in states:
+        for device, density in devices.items():
+            instance = _instance(device)
+            densities[instance] = densities.get(instance, 0.0) + density / 2
+            flicker[instance] = flicker.get(instance, 0.0) + parts.get(device, 0.0) / 2
+
+    path = folder / "noise_ports.txt"
+    ports = measure.read_keys(path, PORTS)
+    for key, value in ports.items():
+        if not value > 0:
+            raise MeasureError(f"{path}: {key} is {value:g} ohm")
+    r_source, r_termination = ports["r_source"], ports["r_termination"]
+
+    path = folder / "noise_gain.txt"
+    table = measure.read_table(path, WAVEFORMS, scale="time")
+    with _source(path):
+        gain_db = measure.conversion_gain_db(
+            table["time"],
+            table["v(rf_p)"] - table["v(rf_n)"],
+            table["v(out_p)"] - table["v(out_n)"],
+            options.f_rf, options.f_if, options.t_start)
+
+    nf_db = measure.nf_dsb_db(densities, termination, 10 ** (gain_db / 20), r_source, r_termination)
+
+    # shares of the output noise, the source's being 1 / F
+    weight = {name: (r_source / (r_source + r_termination)) ** 2 if name in termination else 1.0
+              for name in densities}
+    noisy = sum(weight[name] * density for name, density in densities.items())
+    factor = 10 ** (nf_db / 10)
+    total = noisy * factor / (factor - 1) if noisy > 0 else 1.0
+    ranked = sorted(densities, key=lambda name: weight[name] * densities[name], reverse=True)
+
+    print(f"noise: estimate from .noise with the lo frozen in each state, at {options.f_noise / 1e6:g} MHz")
+    print(f"noise: conversion gain taken at a {options.f_if / 1e6:g} MHz beat")
+    print(f"noise: source {r_source:.4g} ohm, termination {r_termination:.4g} ohm, differential")
+    print(f"noise: source {100 / factor:.1f} % of the output noise")
+    for name in ranked[:CONTRIBUTORS]:
+        share = 100 * weight[name] * densities[name] / total
+        part = 100 * weight[name] * flicker[name] / total
+        print(f"noise: {name} {share:.1f} % of the output noise, 1/f {part:.1f} %")
+
+    return {"gain_db": gain_db, "nf_dsb_db": nf_db}
+
+
 def parser():
     top = argparse.ArgumentParser(
         prog="python3 -m taiquad.post", description=DESCRIPTION,
@@ -156,6 +314,21 @@ def parser():
     bench = benches.add_parser("trim", parents=[common],
                                help="held-state offset after the search and at mid-scale")
     bench.set_defaults(measure=trim)
+
+    bench = benches.add_parser("noise", parents=[common],
+                               help="double-sideband noise figure estimate, LO frozen")
+    bench.add_argument("--termination", action="append", metavar="NAME",
+                       help="termination instance, once for each (default "
+                            + " and ".join(TERMINATION) + ")")
+    bench.add_argument("--f-noise", type=float, default=5e6, metavar="HZ",
+                       help="frequency of the .noise run, Hz (default 5e6)")
+    bench.add_argument("--f-rf", type=float, default=5.3e9, metavar="HZ",
+                       help="RF frequency of the gain run, Hz (default 5.3e9)")
+    bench.add_argument("--f-if", type=float, default=50e6, metavar="HZ",
+                       help="beat frequency of the gain run, Hz (default 50e6)")
+    bench.add_argument("--t-start", type=float, default=10e-9, metavar="S",
+                       help="start of the beat period, s (default 10e-9)")
+    bench.set_defaults(measure=noise)
     return top
 
 

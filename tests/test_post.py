@@ -250,5 +250,5 @@ def test_trim_missing_file(tmp_path):
 
 
 def test_unknown_bench(tmp_path):
-    result, figures = run("noise", tmp_path)
+    result, figures = run("nosuch", tmp_path)
     assert_fails(result, figures, "invalid choice")

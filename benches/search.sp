@@ -1,0 +1,89 @@
+taiquad search: the whole search from reset with the lo source running, then reception
+.include ../circuits/taiquad.sp
+.include search_logic.inc
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd ibias 50u
+
+* rf source idle behind 50 ohm
+rs_rf_p rf_p 0 50
+rs_rf_n rf_n 0 50
+
+* lo source running, 0 dBm available, 50 ohm a side
+vlo_p src_lo_p 0 sin(0 0.4472 5.295g)
+vlo_n src_lo_n 0 sin(0 -0.4472 5.295g)
+rs_lo_p src_lo_p lo_p 50
+rs_lo_n src_lo_n lo_n 50
+
+* logic pins, 200 MHz clock
+vclk clk 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
+vrst rst_n 0 pwl(0 0 10n 0 10.05n {vdd})
+vstart cal_start 0 pwl(0 0 200n 0 200.05n {vdd})
+vover test_override 0 0
+vtc0 test_code0 0 0
+vtc1 test_code1 0 0
+vtc2 test_code2 0 0
+vtc3 test_code3 0 0
+vtc4 test_code4 0 0
+vtc5 test_code5 0 0
+
+* held states at mid-scale before the search, at the picked code after it, then reception
+vth0 test_hold0 0 pwl(0 0 20n 0 20.05n {vdd} 100n {vdd} 100.05n 0 1200n 0 1200.05n {vdd} 1280n {vdd} 1280.05n 0)
+vth1 test_hold1 0 pwl(0 0 100n 0 100.05n {vdd} 180n {vdd} 180.05n 0 1280n 0 1280.05n {vdd} 1360n {vdd} 1360.05n 0)
+
+xdut vdd 0 ibias rf_p rf_n lo_p lo_n out_p out_n
++ lo_enable clamp_p clamp_n swap sample_a sample_b share strobe
++ code0 code1 code2 code3 code4 code5 decision taiquad
+
+* baseband stage
+xcl_p out_p 0 cap_cmim w=25.8u l=25.8u
+xcl_n out_n 0 cap_cmim w=25.8u l=25.8u
+xrbb out_p out_n 0 rppd w=0.5u l=19.2u
+
+* the lo sine at the input sets the step through most of the run, so the tolerance is looser than in
+* the other benches; the held-state levels it measures are dc and settle exactly as in the trim bench
+.option method=gear reltol=1e-3 chgtol=1e-13
+.save v(out_p) v(out_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(strobe)
+
+.control
+set num_threads=1
+tran 5p 1440n 0 10p
+
+* the search must have ended before the held states
+meas tran done_at when v(cal_done)=0.6 rise=1
+let search_ns = (done_at - 200e-9) * 1e9
+echo "search_ns = $&search_ns"
+meas tran level0 find v(code0) at=1190e-9
+meas tran level1 find v(code1) at=1190e-9
+meas tran level2 find v(code2) at=1190e-9
+meas tran level3 find v(code3) at=1190e-9
+meas tran level4 find v(code4) at=1190e-9
+meas tran level5 find v(code5) at=1190e-9
+let picked = (level0 gt 0.6) + 2 * (level1 gt 0.6) + 4 * (level2 gt 0.6) + 8 * (level3 gt 0.6) + 16 * (level4 gt 0.6) + 32 * (level5 gt 0.6)
+echo "trim_code = $&picked"
+
+meas tran rap find v(out_p) at=99n
+meas tran ran find v(out_n) at=99n
+meas tran rbp find v(out_p) at=179n
+meas tran rbn find v(out_n) at=179n
+meas tran vap find v(out_p) at=1279n
+meas tran van find v(out_n) at=1279n
+meas tran vbp find v(out_p) at=1359n
+meas tran vbn find v(out_n) at=1359n
+echo "va_p $&vap" > trim.txt
+echo "va_n $&van" >> trim.txt
+echo "vb_p $&vbp" >> trim.txt
+echo "vb_n $&vbn" >> trim.txt
+echo "ra_p $&rap" >> trim.txt
+echo "ra_n $&ran" >> trim.txt
+echo "rb_p $&rbp" >> trim.txt
+echo "rb_n $&rbn" >> trim.txt
+
+* reception again, 200 lo periods
+let out_diff = v(out_p) - v(out_n)
+meas tran running_v avg out_diff from=1400n to=1437.771n
+let running_offset_mv = 1000 * running_v
+echo "running_offset_mv = $&running_offset_mv"
+.endc
+.end

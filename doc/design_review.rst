@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand. A second reading of the plan added cases S1 and S2. Nothing in either reading was simulated. The table keeps each failing case, the fix taken and the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A search with the LO running cannot see the quad threshold term, about 2.4 mV sigma, which the held-state offset row does not contain either, so one seed in five misses 3 mV.
+     - serious
+     - The search runs in the held states. Each decision samples state A and state B onto two capacitor pairs, shares them and strobes on the average.
+     - trim bench, 40 samples a corner (offset, offset_untrimmed); search bench prints running_offset_mv after the return to reception.
+   * - R2
+     - A negative offset or gain change passes a one-sided maximum.
+     - serious
+     - Every figure under a one-sided limit is a magnitude. offset_raw_mv alone is signed.
+     - tests/test_measure.py and tests/test_post.py, negative known answers.
+   * - R3
+     - The bleed window leaves less quad current than the RF peak at -14 dBm, or breaks the load-drop budget.
+     - serious
+     - One rule: quad pair current above 1.1 times the RF peak plus C_X dV_X/dt, load drop at most 0.42 V at ss_cold. Bleed at 55 % of 2.7 mA.
+     - mixer bench prints quad_pair_ma, quad_pair_min_ma, out_cm_v at every corner.
+   * - R4
+     - Node X capacitance draws more current at twice the LO frequency than the quad carries at ss_cold.
+     - serious
+     - LO amplitude at the quad gates 0.35 to 0.5 V. Compression at ss_cold on the first sized schematic decides the bleed fraction.
+     - mixer bench at ss_cold and ff_hot prints quad_pair_min_m14_ma and gain_change_db.
+   * - R5
+     - The Gm replica sets node X at its level without LO, so the quad current rises with the LO running.
+     - serious
+     - gm/gds of 30 is out of reach for sg13_lv at 0.4 V drain (13 measured), so the replica stack is used. Its node sits at the static level and the running level is printed.
+     - mixer bench prints node_x_v and quad_pair_ma with the LO running.
+   * - R6
+     - At ss_cold the output trough meets the node X peak and the conducting quad device is in deep triode.
+     - serious
+     - Load drop at most 0.42 V and at least 50 mV of quad drain-source voltage at the -14 dBm trough.
+     - mixer bench prints quad_vds_min_m14_v.
+   * - R7
+     - The CPU budget of the sign-off run does not close.
+     - serious
+     - The trim run has no 5.3 GHz content and the mixer bench takes one beat period a level.
+     - doc/bench_times.rst, each bench at tt and one whole sign-off run.
+   * - R8
+     - The LSB scales with rppd and moves out of its window at the resistor corners.
+     - minor
+     - LSB 1.1 to 1.3 mV at typical.
+     - dac bench at every corner prints lsb_mv and range_mv.
+   * - R9
+     - LO ripple on the comparator input during a search.
+     - minor
+     - No LO reaches the comparator during a search (R1).
+     - trim and search benches search with the LO held.
+   * - R10
+     - At 5 MHz the coupling caps block the source, so .noise overstates the termination noise.
+     - minor
+     - The termination share is scaled to its 5.3 GHz value and the source noise is added from the conversion gain over both sidebands.
+     - noise bench; the matched-termination deck in the tests reads 3.0 +- 0.5 dB.
+   * - S1
+     - No pin sets a trim code or holds an LO state, so a tester cannot measure the offset or the trim step.
+     - serious
+     - The search logic has test pins: test_override with test_code[5:0] set the DAC code, test_hold[1:0] selects reception, state A or state B.
+     - dac bench steps the codes through test_code in both held states; trim and search benches read the offset through test_hold.
+   * - S2
+     - The quad current and node X budgets break the compression rule at 80 fF and -14 dBm.
+     - serious
+     - Open. The first sized schematic runs 1.32 mA of quad pair current at tt with 0.27 dB of compression. The extracted node X is not available until the core is drawn.
+     - mixer bench compression row at every corner; the drawn core is pending.
