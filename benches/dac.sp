@@ -40,6 +40,9 @@ xcl_n out_n 0 cap_cmim w=25.8u l=25.8u
 xrbb out_p out_n 0 rppd w=0.5u l=19.2u
 
 .option method=gear reltol=1e-4
+* the hold nodes of the comparator float in dc and its output latch has two stable states
+.option rshunt=1e11
+.nodeset v(xdut.decision_raw)=0 v(xdut.xcmp.decision_n)={vdd}
 .save v(out_p) v(out_n) v(code0) v(code5)
 
 .control

@@ -35,6 +35,9 @@ xcl_n out_n 0 cap_cmim w=25.8u l=25.8u
 xrbb out_p out_n 0 rppd w=0.5u l=19.2u
 
 .option method=gear reltol=1e-4
+* the hold nodes of the comparator float in dc and its output latch has two stable states
+.option rshunt=1e11
+.nodeset v(xdut.decision_raw)=0 v(xdut.xcmp.decision_n)={vdd}
 .save v(rf_p) v(rf_n) v(out_p) v(out_n) i(vdd) v(xdut.xcore.x_p) v(xdut.xcore.x_n)
 .save @n.xdut.xcore.xq1.nsg13_lv_nmos[ids] @n.xdut.xcore.xq2.nsg13_lv_nmos[ids]
 

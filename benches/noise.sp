@@ -41,6 +41,9 @@ xrbb out_p out_n 0 rppd w=0.5u l=19.2u
 
 * klu breaks .noise, and the held states need itl1=500 to reach a true operating point
 .option sparse method=gear reltol=1e-4 itl1=500
+* the hold nodes of the comparator float in dc and its output latch has two stable states
+.option rshunt=1e11
+.nodeset v(xdut.decision_raw)=0 v(xdut.xcmp.decision_n)={vdd}
 
 .control
 set num_threads=1

@@ -44,6 +44,9 @@ xrbb out_p out_n 0 rppd w=0.5u l=19.2u
 * the lo sine at the input sets the step through most of the run, so the tolerance is looser than in
 * the other benches; the held-state levels it measures are dc and settle exactly as in the trim bench
 .option method=gear reltol=1e-3 chgtol=1e-13
+* the hold nodes of the comparator float in dc and its output latch has two stable states
+.option rshunt=1e11
+.nodeset v(xdut.decision_raw)=0 v(xdut.xcmp.decision_n)={vdd}
 .save v(out_p) v(out_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(strobe)
 
 .control

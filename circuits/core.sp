@@ -3,8 +3,8 @@
 * rf coupling and termination
 xcc_p rf_p g_p cap_cmim w=36u l=36u           $ 2 pF, 15 ohm at 5.3 GHz against the 50 ohm termination
 xcc_n rf_n g_n cap_cmim w=36u l=36u
-xrt_p g_p vg_gm vss rppd w=4u l=0.72u          $ 50 ohm to vg_gm, termination and gate bias in one
-xrt_n g_n vg_gm vss rppd w=4u l=0.72u
+xrt_p g_p vg_gm vss rppd w=4u l=0.5u           $ 50 ohm to vg_gm with the heads, termination and gate bias in one
+xrt_n g_n vg_gm vss rppd w=4u l=0.5u
 
 * transconductors, sources grounded
 xgm_p x_p g_p vss vss sg13_lv_nmos w=80u l=0.13u ng=32   $ 2.7 mA at gm/id near 7.5, about 20 mS

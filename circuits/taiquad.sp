@@ -30,16 +30,16 @@ xi_d4 dn4 code4 vdd vss sg13g2_inv_1
 xb_d5 d5 code5 vdd vss sg13g2_buf_1
 xi_d5 dn5 code5 vdd vss sg13g2_inv_1
 
-* comparator controls
-xb_sw swap_t swap vdd vss sg13g2_buf_1
-xi_sw swap_c swap vdd vss sg13g2_inv_1
-xb_sa sample_a_t sample_a vdd vss sg13g2_buf_1
-xi_sa sample_a_c sample_a vdd vss sg13g2_inv_1
-xb_sb sample_b_t sample_b vdd vss sg13g2_buf_1
-xi_sb sample_b_c sample_b vdd vss sg13g2_inv_1
+* comparator controls, strong cells for the 16 um switch gates
+xb_sw swap_t swap vdd vss sg13g2_buf_4
+xi_sw swap_c swap vdd vss sg13g2_inv_4
+xb_sa sample_a_t sample_a vdd vss sg13g2_buf_4
+xi_sa sample_a_c sample_a vdd vss sg13g2_inv_4
+xb_sb sample_b_t sample_b vdd vss sg13g2_buf_4
+xi_sb sample_b_c sample_b vdd vss sg13g2_inv_4
 xb_sh share_t share vdd vss sg13g2_buf_1
 xi_sh share_c share vdd vss sg13g2_inv_1
-xb_st strobe_t strobe vdd vss sg13g2_buf_2
+xb_st strobe_t strobe vdd vss sg13g2_buf_4
 xb_dec decision decision_raw vdd vss sg13g2_buf_1
 
 .ends taiquad
