@@ -52,7 +52,8 @@ let iquad = @n.xdut.xcore.xq1.nsg13_lv_nmos[ids] + @n.xdut.xcore.xq2.nsg13_lv_nm
 meas tran idd_a avg i(vdd) from=10n to=210n
 meas tran iquad_a avg iquad from=10n to=210n
 meas tran iquad_min_a min iquad from=10n to=210n
-meas tran cm_a avg v(out_p)+v(out_n) from=10n to=210n
+let out_sum = v(out_p) + v(out_n)
+meas tran cm_a avg out_sum from=10n to=210n
 meas tran x_a avg v(xdut.xcore.x_p) from=10n to=210n
 let idd_ma = -1000 * idd_a
 let quad_pair_ma = 1000 * iquad_a

@@ -13,10 +13,10 @@ xtd vb_tail vb_tail vss vss sg13_lv_nmos w=2u l=0.5u       $ the tail is 70 of t
 xc_tail vb_tail vss cap_cmim w=20u l=20u
 
 * node x replica and quad gate bias
-xpq vb_quad vp vdd vdd sg13_lv_pmos w=4u l=0.5u            $ 50 uA
-xqrep vb_quad vb_quad xr vss sg13_lv_nmos w=2.67u l=0.13u  $ quad density with the lo running, 0.6 mA in 32 um
-xrx xr vss vss rppd w=0.5u l=17u                           $ 8.8 kohm, node x at 0.38 V
-xc_quad vb_quad vss cap_cmim w=60u l=60u                   $ 5.4 pF, recharges the quad gates after a held state
+xpq vb_quad vp vdd vdd sg13_lv_pmos w=16u l=0.5u           $ 200 uA, recharges the quad gates within a clock after a held state
+xqrep vb_quad vb_quad xr vss sg13_lv_nmos w=10.7u l=0.13u ng=2 $ 18.7 uA/um, puts node x near 0.37 V static and 0.44 V with the lo running
+xrx xr vss vss rppd w=2u l=18u                             $ 2.35 kohm, 0.37 V at 160 uA
+xc_quad vb_quad vss cap_cmim w=82u l=82u                   $ 10 pF, holds the dip to about 80 mV when a held state changes
 
 * gm gate bias, wide-swing replica of one half at 1/32
 xpg vg_gm vp vdd vdd sg13_lv_pmos w=6.8u l=0.5u            $ 84 uA, 1/32 of 2.7 mA

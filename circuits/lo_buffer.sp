@@ -20,8 +20,8 @@ xen_off tail_g en_n vss vss sg13_lv_nmos w=2u l=0.13u
 * output coupling to the quad gates
 xco_p buf_p gate_p cap_cmim w=20u l=20u        $ 0.6 pF against about 0.12 pF of quad gates
 xco_n buf_n gate_n cap_cmim w=20u l=20u
-xrq_p gate_p hold_p vss rppd w=0.5u l=9u       $ 5 kohm, recovery tau about 3.5 ns
-xrq_n gate_n hold_n vss rppd w=0.5u l=9u
+xrq_p gate_p hold_p vss rppd w=0.5u l=5.6u     $ 3 kohm, recovery tau about 2.4 ns
+xrq_n gate_n hold_n vss rppd w=0.5u l=5.6u
 
 * hold clamps
 * the clamp pulls the far end of the gate bias resistor, so no current fights vb_quad in a held state
