@@ -19,19 +19,19 @@ rf_p/rf_n --> | core: 2 pF + 50 ohm a side -> Gm, sources at vss |
 
 ## Results
 
-Schematic figures, every one from `signoff sim signoff/taiquad.toml BENCH --corner tt` on the first-cut transistor netlists of this revision (junction areas from the PDK's defaults, estimated wire loads). Nothing is drawn or extracted yet. The corner and mismatch figures of the whole sign-off run are in doc/results.rst.
+Schematic figures at tt from one run of `make test` (`signoff run signoff/taiquad.toml`) on revision 2916144, made outside CI, on the first-cut transistor netlists (the PDK's default junction areas, estimated wire loads). Nothing is drawn or extracted yet. The same run's figures at ss_cold and ff_hot, and the review figures, are in doc/results.rst. Every binding row that has a bench was met at all three corners.
 
 | Figure | Limit | tt | Bench |
 |---|---|---|---|
-| Conversion gain, rf pins to the 5 MHz beat | at least 8 dB | GAIN dB | mixer |
-| Gain change from -40 to -14 dBm | at most 1 dB | COMP dB | mixer |
-| Supply current | at most 16 mA | IDD mA | mixer |
-| Trim step at the output | at most 1.5 mV | LSB mV | dac |
-| Offset after the search, 40 samples, largest | at most 3 mV | OFFSET mV | trim |
-| Offset before trim, sigma of 40 samples | stretch | RAW mV | trim |
-| Offset after the transient search, 2 samples | at most 3 mV | SEARCH mV | search |
-| LO power at the RF port | at most -35 dB | FT dB | feedthrough |
-| DSB noise figure, an estimate from .noise with the LO frozen | stretch, 12 dB | NF dB | noise |
+| Conversion gain, rf pins to the 5 MHz beat | at least 8 dB | 8.92 dB | mixer |
+| Gain change from -40 to -14 dBm | at most 1 dB | 0.20 dB | mixer |
+| Supply current | at most 16 mA | 9.40 mA | mixer |
+| Trim step at the output | at most 1.5 mV | 1.19 mV | dac |
+| Offset after the search, 40 samples, largest | at most 3 mV | 1.00 mV | trim |
+| Offset before trim, sigma of 40 samples | stretch | 1.45 mV | trim |
+| Offset after the transient search, 2 samples | at most 3 mV | 0.84 mV | search |
+| LO power at the RF port | at most -35 dB | -111.0 dB, no mismatch | feedthrough |
+| DSB noise figure, an estimate from .noise with the LO frozen | stretch, 12 dB | 16.5 dB, missed | noise |
 
 ## Use
 
