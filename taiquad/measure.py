@@ -11,14 +11,18 @@ class MeasureError(Exception):
     pass
 
 
-def _lines(path):
+def read_text(path):
     path = Path(path)
     try:
-        text = path.read_text()
+        return path.read_text()
     except FileNotFoundError:
         raise MeasureError(f"{path}: no such file") from None
     except OSError as error:
         raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+
+
+def _lines(path):
+    text = read_text(path)
     numbered = enumerate(text.splitlines(), 1)
     return [(number, line.split()) for number, line in numbered if line.strip()]
 

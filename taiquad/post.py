@@ -156,12 +156,7 @@ def read_noise(path):
     sub-contributions carry its name followed by '_' or a space, and only the
     device totals are counted, which must add up to onoise_spectrum.
     """
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    text = measure.read_text(path)
 
     entries = {}
     for number, line in enumerate(text.splitlines(), 1):
