@@ -35,7 +35,7 @@ def _is_number(field):
     return True
 
 
-def _number(path, number, field):
+def parse_number(path, number, field):
     try:
         value = float(field)
     except ValueError:
@@ -74,7 +74,7 @@ def read_table(path, columns, scale=None):
     for row, (number, fields) in enumerate(rows):
         if len(fields) != len(names):
             raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
-        values[row] = [_number(path, number, field) for field in fields]
+        values[row] = [parse_number(path, number, field) for field in fields]
 
     table = {name: values[:, names.index(name)] for name in columns}
 
@@ -95,7 +95,7 @@ def read_keys(path, keys):
         key, field = fields
         if key in values:
             raise MeasureError(f"{path}:{number}: repeated key {key}")
-        values[key] = _number(path, number, field)
+        values[key] = parse_number(path, number, field)
 
     missing = [key for key in keys if key not in values]
     if missing:

@@ -165,13 +165,7 @@ def read_noise(path):
         name, separator, field = line.strip().rpartition(" = ")
         if not separator or not name:
             raise MeasureError(f"{path}:{number}: expected 'name = value', got '{line.strip()}'")
-        try:
-            value = float(field)
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: '{field}' is not a number") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}:{number}: non-finite value '{field}'")
-        entries.setdefault(name, []).append(value)
+        entries.setdefault(name, []).append(measure.parse_number(path, number, field))
 
     for name in ("frequency", "onoise_spectrum"):
         if name not in entries:
