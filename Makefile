@@ -8,10 +8,8 @@ VVP := build/rtl/trim_search.vvp
 
 all: rtl
 
-# ngspice lowercases the d_cosim image path, so a checkout path with capitals cannot load the logic
 rtl: $(VVP)
 $(VVP): rtl/trim_search.sv
-	@case "$(CURDIR)" in *[A-Z]*) echo "error: $(CURDIR) has capital letters, which d_cosim cannot load" >&2; exit 1;; esac
 	mkdir -p build/rtl
 	iverilog -g2012 -s trim_search -o $@ $<
 

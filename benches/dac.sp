@@ -1,10 +1,6 @@
 taiquad dac: trim step through the test pins, each code in held states a and b
-.include ../circuits/taiquad.sp
+.include macro.inc
 .include search_logic.inc
-
-* supply and reference
-vdd vdd 0 {vdd}
-iref vdd ibias 50u
 
 * rf and lo sources idle behind 50 ohm
 rs_rf_p rf_p 0 50
@@ -34,15 +30,7 @@ xdut vdd 0 ibias rf_p rf_n lo_p lo_n out_p out_n
 + lo_enable clamp_p clamp_n swap sample_a sample_b share strobe
 + code0 code1 code2 code3 code4 code5 decision taiquad
 
-* baseband stage
-xcl_p out_p 0 cap_cmim w=25.8u l=25.8u
-xcl_n out_n 0 cap_cmim w=25.8u l=25.8u
-xrbb out_p out_n 0 rppd w=0.5u l=19.2u
-
 .option method=gear reltol=1e-4
-* the hold nodes of the comparator float in dc and its output latch has two stable states
-.option rshunt=1e11
-.nodeset v(xdut.decision_raw)=0 v(xdut.xcmp.decision_n)={vdd}
 .save v(out_p) v(out_n) v(code0) v(code5)
 
 .control

@@ -1,11 +1,7 @@
 taiquad feedthrough: lo power reaching the rf source in reception
-.include ../circuits/taiquad.sp
+.include macro.inc
 
 .param alo=0.4472
-
-* supply and reference
-vdd vdd 0 {vdd}
-iref vdd ibias 50u
 
 * rf source at zero, 50 ohm a side
 rs_rf_p rf_p 0 50
@@ -24,15 +20,7 @@ xdut vdd 0 ibias rf_p rf_n lo_p lo_n out_p out_n
 + ctl_hi ctl_lo ctl_lo ctl_lo ctl_lo ctl_lo ctl_lo ctl_lo
 + ctl_lo ctl_lo ctl_lo ctl_lo ctl_lo ctl_hi decision taiquad
 
-* baseband stage
-xcl_p out_p 0 cap_cmim w=25.8u l=25.8u
-xcl_n out_n 0 cap_cmim w=25.8u l=25.8u
-xrbb out_p out_n 0 rppd w=0.5u l=19.2u
-
 .option method=gear reltol=1e-4
-* the hold nodes of the comparator float in dc and its output latch has two stable states
-.option rshunt=1e11
-.nodeset v(xdut.decision_raw)=0 v(xdut.xcmp.decision_n)={vdd}
 .save v(rf_p) v(rf_n)
 
 .control

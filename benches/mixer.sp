@@ -1,14 +1,8 @@
 taiquad mixer: conversion gain and compression, 5.3 GHz rf against a 5.295 GHz lo
-.include ../circuits/taiquad.sp
+.include macro.inc
 
 .param arf=4.472m
 .param alo=0.4472
-.param tstart=10n
-.param tstop=210n
-
-* supply and reference
-vdd vdd 0 {vdd}
-iref vdd ibias 50u
 
 * rf source, 50 ohm a side
 vrf_p src_rf_p 0 sin(0 {arf} 5.3g)
@@ -29,15 +23,7 @@ xdut vdd 0 ibias rf_p rf_n lo_p lo_n out_p out_n
 + ctl_hi ctl_lo ctl_lo ctl_lo ctl_lo ctl_lo ctl_lo ctl_lo
 + ctl_lo ctl_lo ctl_lo ctl_lo ctl_lo ctl_hi decision taiquad
 
-* baseband stage
-xcl_p out_p 0 cap_cmim w=25.8u l=25.8u
-xcl_n out_n 0 cap_cmim w=25.8u l=25.8u
-xrbb out_p out_n 0 rppd w=0.5u l=19.2u
-
 .option method=gear reltol=1e-4
-* the hold nodes of the comparator float in dc and its output latch has two stable states
-.option rshunt=1e11
-.nodeset v(xdut.decision_raw)=0 v(xdut.xcmp.decision_n)={vdd}
 .save v(rf_p) v(rf_n) v(out_p) v(out_n) i(vdd) v(xdut.xcore.x_p) v(xdut.xcore.x_n)
 .save @n.xdut.xcore.xq1.nsg13_lv_nmos[ids] @n.xdut.xcore.xq2.nsg13_lv_nmos[ids]
 

@@ -1,13 +1,9 @@
 taiquad noise: double-sideband noise figure estimate at 5 MHz, lo frozen in each state
-.include ../circuits/taiquad.sp
+.include macro.inc
 
 .param hold_a=1
 .param hold_b=0
 .param receive=0
-
-* supply and reference
-vdd vdd 0 {vdd}
-iref vdd ibias 50u
 
 * rf source, 50 ohm a side, -40 dBm available for the gain run
 * the source resistors are noiseless because the post adds the source noise from the gain
@@ -34,16 +30,8 @@ xdut vdd 0 ibias rf_p rf_n lo_p lo_n out_p out_n
 + lo_enable clamp_p clamp_n ctl_lo ctl_lo ctl_lo ctl_lo ctl_lo
 + ctl_lo ctl_lo ctl_lo ctl_lo ctl_lo ctl_hi decision taiquad
 
-* baseband stage
-xcl_p out_p 0 cap_cmim w=25.8u l=25.8u
-xcl_n out_n 0 cap_cmim w=25.8u l=25.8u
-xrbb out_p out_n 0 rppd w=0.5u l=19.2u
-
 * klu breaks .noise, and the held states need itl1=500 to reach a true operating point
 .option sparse method=gear reltol=1e-4 itl1=500
-* the hold nodes of the comparator float in dc and its output latch has two stable states
-.option rshunt=1e11
-.nodeset v(xdut.decision_raw)=0 v(xdut.xcmp.decision_n)={vdd}
 
 .control
 set num_threads=1

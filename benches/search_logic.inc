@@ -1,7 +1,8 @@
 * trim search logic in d_cosim
 
 * The d_cosim pins follow the module's port order, inputs then outputs, each bus MSB first.
-* ngspice lowercases the image path, so the project root must contain no capital letters.
+* ngspice lowercases the image path. Sign-off links the image into each run folder under a lowercase
+* name, but a deck run by hand from a path with capitals loads no logic and leaves every output low.
 * Outputs change 100 ps after the clock edge instead of d_cosim's default 1 ns.
 .model search_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model search_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
