@@ -35,7 +35,7 @@ The plan was reviewed before design work by readers who had no part in it, worki
    * - R5
      - The Gm replica sets node X at its level without LO, so the quad current rises with the LO running.
      - serious
-     - gm/gds of 30 is out of reach for sg13_lv at 0.4 V drain (13 measured), so the replica stack is used. Its node sits at the static level and the running level is printed.
+     - gm/gds of 30 is out of reach for sg13_lv at 0.4 V drain (13.6 in a DC sweep of one 0.13 um device at tt), so the replica stack is used. Its node sits at the static level and the running level is printed.
      - mixer bench prints node_x_v and quad_pair_ma with the LO running.
    * - R6
      - At ss_cold the output trough meets the node X peak and the conducting quad device is in deep triode.
@@ -70,5 +70,5 @@ The plan was reviewed before design work by readers who had no part in it, worki
    * - S2
      - The quad current and node X budgets break the compression rule at 80 fF and -14 dBm.
      - serious
-     - Open. The first sized schematic runs 1.32 mA of quad pair current at tt with 0.27 dB of compression. The extracted node X is not available until the core is drawn.
+     - Open. In the schematic sign-off run of doc/results.rst the quad pair current is 1.32 mA at tt and 1.16 mA at ss_cold, with at most 0.27 dB of gain change. The extracted node X is not available until the core is drawn.
      - mixer bench compression row at every corner; the drawn core is pending.
