@@ -35,4 +35,4 @@ CPU time of one ngspice run of each bench at tt, taken from the run folders of t
      - 3
      - 1.3 min
 
-The benches add up to about 180 CPU minutes, above the 150 CPU minutes planned for the whole sign-off run, and no faults or core configuration run yet. The trim bench takes two thirds of it because its 40 samples at three corners each run the whole transient search. One run of .ci/run on a clean clone of revision bb8e480, with an empty HOME on the eight-core development machine, took 21.5 minutes of wall time and 161 CPU minutes (159.5 user, 1.4 system), tests and the whole sign-off run included. Its sign-off table was the same, figure for figure, as the run that doc/results.rst reports.
+The benches add up to about 180 CPU minutes, above the 150 CPU minutes planned for the whole sign-off run, and no faults or core configuration run yet. The trim bench takes two thirds of it because its 40 samples at three corners each run the whole transient search. The last run of .ci/run, on a clean clone of revision 3330ac0 with an empty HOME on the eight-core development machine, took 20.9 minutes of wall time and 157 CPU minutes (155.5 user, 1.3 system), tests and the whole sign-off run included. An earlier run on revision bb8e480 took 21.5 minutes and 161 CPU minutes.

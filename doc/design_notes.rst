@@ -36,7 +36,7 @@ The mixer bench at ss_cold stopped before its transient because the operating po
 Held states not settled during the search
 -----------------------------------------
 
-The first trim runs left offsets up to 2.7 mV at ss_cold, with a bias toward low codes. A run of one such sample with the sampler nodes saved showed that the held-state average seen by the comparator was about 2 mV above the settled value measured 80 ns into a held state. Each change of held state recharges one phase's coupling capacitor and quad gates from vb_quad, about 0.8 pF through 0.95 V, and the 50 uA stack behind the 5.4 pF decoupling capacitor took longer than the 25 ns settle time to restore it. The vb_quad stack now carries 200 uA, its decoupling capacitor is 10 pF, and the gate bias resistors are 3 kohm. After the change the comparator's average agreed with the settled value within 0.2 mV in the same sample, and the largest offset over 40 samples fell to 1.0 mV at every corner.
+The first trim runs left offsets up to 2.7 mV at ss_cold, with a bias toward low codes. A run of one such sample with the sampler nodes saved showed that the held-state average seen by the comparator was about 2 mV above the settled value measured 80 ns into a held state. Each change of held state recharges one phase's coupling capacitor and quad gates from vb_quad, about 0.8 pF through 0.95 V, and the 50 uA stack behind the 5.4 pF decoupling capacitor took longer than the 25 ns settle time to restore it. The vb_quad stack now carries 200 uA, its decoupling capacitor is 10 pF, and the gate bias resistors are 3 kohm. After the change the comparator's average agreed with the settled value within 0.2 mV in the same sample, and the largest offset over 40 samples fell to 1.0 mV at every corner in the sign-off run on revision 2916144.
 
 Output common mode spread under mismatch
 ----------------------------------------

@@ -1,7 +1,7 @@
 Results
 =======
 
-Every figure on this page comes from one run of ``make test`` (``signoff run signoff/taiquad.toml``) on revision 2916144, made on the development machine outside CI. All blocks are first-cut schematics with the PDK's default junction areas and estimated wire loads, so every figure is a schematic figure. Nothing is drawn or extracted. The run ended SIGNOFF OPEN, with the rows of the model, the logic bench and the flow not measured because their benches are not built.
+Every figure on this page comes from one run of .ci/run (``make test``, then ``signoff run signoff/taiquad.toml``) on a clean clone of revision 3330ac0 with an empty HOME, on the development machine. All blocks are first-cut schematics with the PDK's default junction areas and estimated wire loads, so every figure is a schematic figure. Nothing is drawn or extracted. The run ended SIGNOFF OPEN, with the rows of the model, the logic bench and the flow not measured because their benches are not built.
 
 Specification rows
 ------------------
@@ -35,21 +35,21 @@ Specification rows
      - mixer
    * - Offset after the search, largest of 40 samples (offset)
      - at most 3 mV
-     - 1.00 mV
-     - 0.99 mV
-     - 1.00 mV
+     - 1.04 mV
+     - 1.14 mV
+     - 0.94 mV
      - trim
    * - Offset before trim, sigma of 40 samples (offset_untrimmed, stretch)
      - none
-     - 1.45 mV
-     - 1.39 mV
-     - 1.46 mV
+     - 1.62 mV
+     - 1.63 mV
+     - 1.59 mV
      - trim
    * - Offset after the transient search, largest of 2 samples (search)
      - at most 3 mV
-     - 0.84 mV
-     - 0.74 mV
-     - 0.88 mV
+     - 0.67 mV
+     - 0.64 mV
+     - 0.33 mV
      - search
    * - Trim step (trim_lsb)
      - at most 1.5 mV
@@ -70,7 +70,7 @@ Specification rows
      - 18.0 dB
      - noise
 
-The macro is simulated without mismatch in the feedthrough bench, so the two LO phases cancel at the RF pins and the feedthrough figure says only that no path is unbalanced by design. The offset rows are judged on the held-state average at the code the logic picked, 40 mismatch samples a corner with fixed seeds.
+The macro is simulated without mismatch in the feedthrough bench, so the two LO phases cancel at the RF pins and the feedthrough figure says only that no path is unbalanced by design. The offset rows are judged on the held-state average at the code the logic picked, 40 mismatch samples a corner with fixed seeds. The draws follow the order of the devices in the netlist, so a revision that moves an element draws other samples: an earlier run on revision 2916144 gave 1.00 mV as the largest trimmed offset and 1.45 mV of untrimmed sigma at tt.
 
 The noise figure estimate misses the stretch row. At tt about three quarters of the Gm and bleed noise at 5 MHz is 1/f noise, which a frozen LO passes straight to the output while a running LO moves it to the LO harmonics, so the estimate reads high. It is labelled an estimate in the bench output and gates nothing.
 
@@ -124,28 +124,28 @@ Search bench
      - Held-state offset
      - Running-LO offset
    * - tt, 1
-     - 31
-     - 0.84 mV
-     - -0.10 mV
+     - 33
+     - 0.67 mV
+     - -0.86 mV
    * - tt, 2
-     - 31
-     - 0.02 mV
-     - 1.02 mV
+     - 30
+     - 0.37 mV
+     - -1.47 mV
    * - ss_cold, 1
-     - 31
-     - 0.74 mV
-     - 0.51 mV
+     - 33
+     - 0.56 mV
+     - -0.58 mV
    * - ss_cold, 2
-     - 31
-     - 0.09 mV
-     - 1.62 mV
+     - 30
+     - 0.64 mV
+     - -3.57 mV
    * - ff_hot, 1
-     - 31
-     - 0.88 mV
-     - -0.06 mV
+     - 34
+     - 0.33 mV
+     - 0.11 mV
    * - ff_hot, 2
-     - 31
-     - 0.02 mV
-     - 0.99 mV
+     - 30
+     - 0.09 mV
+     - -1.27 mV
 
-A search takes 185 clocks (922.7 ns at 200 MHz) from cal_start to cal_done. The running-LO offset is the mean of out_p - out_n over 200 LO periods after the return to reception. It carries the quad threshold term that the held states cannot see, so it is reported beside the specification's figure and is not trimmed.
+A search takes 185 clocks (922.7 ns at 200 MHz) from cal_start to cal_done. The running-LO offset is the mean of out_p - out_n over 200 LO periods after the return to reception. It carries the quad threshold term that the held states cannot see, so it is reported beside the specification's figure and is not trimmed. It reaches 3.6 mV in one of the six samples (ss_cold, sample 2), above the 3 mV that the specification sets for the held-state figure.

@@ -19,7 +19,7 @@ rf_p/rf_n --> | core: 2 pF + 50 ohm a side -> Gm, sources at vss |
 
 ## Results
 
-Schematic figures at tt from one run of `make test` (`signoff run signoff/taiquad.toml`) on revision 2916144, made outside CI, on the first-cut transistor netlists (the PDK's default junction areas, estimated wire loads). Nothing is drawn or extracted yet. The same run's figures at ss_cold and ff_hot, and the review figures, are in doc/results.rst. Every binding row that has a bench was met at all three corners.
+Schematic figures at tt from one run of .ci/run (`make test`, then `signoff run signoff/taiquad.toml`) on a clean clone of revision 3330ac0, on the first-cut transistor netlists (the PDK's default junction areas, estimated wire loads). Nothing is drawn or extracted yet. The same run's figures at ss_cold and ff_hot, and the review figures, are in doc/results.rst. Every binding row that has a bench was met at all three corners.
 
 | Figure | Limit | tt | Bench |
 |---|---|---|---|
@@ -27,9 +27,9 @@ Schematic figures at tt from one run of `make test` (`signoff run signoff/taiqua
 | Gain change from -40 to -14 dBm | at most 1 dB | 0.20 dB | mixer |
 | Supply current | at most 16 mA | 9.40 mA | mixer |
 | Trim step at the output | at most 1.5 mV | 1.19 mV | dac |
-| Offset after the search, 40 samples, largest | at most 3 mV | 1.00 mV | trim |
-| Offset before trim, sigma of 40 samples | stretch | 1.45 mV | trim |
-| Offset after the transient search, 2 samples | at most 3 mV | 0.84 mV | search |
+| Offset after the search, 40 samples, largest | at most 3 mV | 1.04 mV | trim |
+| Offset before trim, sigma of 40 samples | stretch | 1.62 mV | trim |
+| Offset after the transient search, 2 samples | at most 3 mV | 0.67 mV | search |
 | LO power at the RF port | at most -35 dB | -111.0 dB, no mismatch | feedthrough |
 | DSB noise figure, an estimate from .noise with the LO frozen | stretch, 12 dB | 16.5 dB, missed | noise |
 
