@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP := build/rtl/trim_search.vvp
 
-.PHONY: all rtl sim pytest test clean
+.PHONY: all rtl sim pytest test clean layout crossings yield
 
 all: rtl
 
@@ -13,17 +13,51 @@ $(VVP): rtl/trim_search.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s trim_search -o $@ $<
 
+# the drawn core, always redrawn because it takes seconds
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout:
+	mkdir -p build/gds
+	$(KLAYOUT) -r layout/core.py
+
+doc/core_layout.png: layout/core.py layout/plot.py
+	$(MAKE) layout
+	$(KLAYOUT) -r layout/plot.py
+
 sim: rtl
 	$(SIGNOFF) sim signoff/taiquad.toml mixer --corner tt
 
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
-test: pytest
+test: pytest layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# sweeps outside CI
+JOBS ?= 2
+CROSSINGS := tt,ss_cold_low,ss_cold_high,ff_hot_low,ss_bcs_cold_low,ss_bcs_cold_high,ff_wcs_hot_low,ff_wcs_hot_high
+YIELD_SAMPLES ?= 200
+YIELD_CORNER ?= ss_cold
+
+# The bias bench reads the core's devices by name, so it runs on the schematic core. The mixer runs
+# last, because it takes most of the time.
+crossings: rtl layout
+	@status=0; \
+	$(SIGNOFF) sim sweeps/crossings.toml bias --schematic --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/bias || status=1; \
+	$(SIGNOFF) sim sweeps/crossings.toml lo_swing comparator dac --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/short || status=1; \
+	$(SIGNOFF) sim sweeps/crossings.toml mixer --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/mixer || status=1; \
+	$(PYTHON) -m taiquad.crossings --corners $(CROSSINGS) --out build/crossings \
+		build/crossings/bias build/crossings/short build/crossings/mixer || status=1; \
+	exit $$status
+
+# a sample whose run fails counts as missed, so the bound is printed after a failed run too
+yield: rtl layout
+	@status=0; \
+	$(SIGNOFF) sim signoff/taiquad.toml trim --corner $(YIELD_CORNER) --samples $(YIELD_SAMPLES) -j $(JOBS) --out build/yield || status=1; \
+	$(PYTHON) -m taiquad.yield_bound --config signoff/taiquad.toml --samples $(YIELD_SAMPLES) build/yield || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -23,9 +23,18 @@ xdut vdd 0 ibias rf_p rf_n lo_p lo_n out_p out_n
 + ctl_hi ctl_lo ctl_lo ctl_lo ctl_lo ctl_lo ctl_lo ctl_lo
 + ctl_lo ctl_lo ctl_lo ctl_lo ctl_lo ctl_hi decision taiquad
 
+* load replicas at the output levels, as meters of the load current, on a supply of their own so
+* that idd stays the macro's; the core is extracted, so its devices cannot be probed by name
+vmeter vdd_meter 0 {vdd}
+eload_p copy_p 0 out_p 0 1
+eload_n copy_n 0 out_n 0 1
+xrep_p vdd_meter meter_p 0 rppd w=4u l=4.6u
+xrep_n vdd_meter meter_n 0 rppd w=4u l=4.6u
+vrep_p meter_p copy_p 0
+vrep_n meter_n copy_n 0
+
 .option method=gear reltol=1e-4
-.save v(rf_p) v(rf_n) v(out_p) v(out_n) i(vdd) v(xdut.xcore.x_p) v(xdut.xcore.x_n)
-.save @n.xdut.xcore.xq1.nsg13_lv_nmos[ids] @n.xdut.xcore.xq2.nsg13_lv_nmos[ids]
+.save v(rf_p) v(rf_n) v(out_p) v(out_n) i(vdd) v(xdut.xcore.x_p) v(xdut.xcore.x_n) i(vrep_p) i(vrep_n)
 
 .control
 set num_threads=1
@@ -34,19 +43,16 @@ set wr_vecnames
 set numdgt=15
 
 tran 2p 210n 0 4p
-let iquad = @n.xdut.xcore.xq1.nsg13_lv_nmos[ids] + @n.xdut.xcore.xq2.nsg13_lv_nmos[ids]
+let iload = (i(vrep_p) + i(vrep_n)) / 2
 meas tran idd_a avg i(vdd) from=10n to=210n
-meas tran iquad_a avg iquad from=10n to=210n
-meas tran iquad_min_a min iquad from=10n to=210n
+meas tran iload_a avg iload from=10n to=210n
 let out_sum = v(out_p) + v(out_n)
 meas tran cm_a avg out_sum from=10n to=210n
 meas tran x_a avg v(xdut.xcore.x_p) from=10n to=210n
 let idd_ma = -1000 * idd_a
-let quad_pair_ma = 1000 * iquad_a
-let quad_pair_min_ma = 1000 * iquad_min_a
+let load_ma = 1000 * iload_a
 echo "idd_ma = $&idd_ma"
-echo "quad_pair_ma = $&quad_pair_ma"
-echo "quad_pair_min_ma = $&quad_pair_min_ma"
+echo "load_ma = $&load_ma"
 let out_cm_v = cm_a / 2
 let node_x_v = x_a
 echo "out_cm_v = $&out_cm_v"
@@ -56,13 +62,9 @@ wrdata mixer_m40.txt v(rf_p) v(rf_n) v(out_p) v(out_n)
 alterparam arf=89.2m
 reset
 tran 2p 210n 0 4p
-let iquad = @n.xdut.xcore.xq1.nsg13_lv_nmos[ids] + @n.xdut.xcore.xq2.nsg13_lv_nmos[ids]
 let vds_quad = min(v(out_p), v(out_n)) - max(v(xdut.xcore.x_p), v(xdut.xcore.x_n))
-meas tran iquad_min_b min iquad from=10n to=210n
 meas tran vds_min_b min vds_quad from=10n to=210n
-let quad_pair_min_m14_ma = 1000 * iquad_min_b
 let quad_vds_min_m14_v = vds_min_b
-echo "quad_pair_min_m14_ma = $&quad_pair_min_m14_ma"
 echo "quad_vds_min_m14_v = $&quad_vds_min_m14_v"
 wrdata mixer_m14.txt v(rf_p) v(rf_n) v(out_p) v(out_n)
 .endc

@@ -1,4 +1,4 @@
-taiquad search: the whole search from reset with the lo source running, then reception
+taiquad search: the whole search from reset with the lo source running, the held states, then reception
 .include macro.inc
 .include search_logic.inc
 
@@ -12,10 +12,10 @@ vlo_n src_lo_n 0 sin(0 -0.4472 5.295g)
 rs_lo_p src_lo_p lo_p 50
 rs_lo_n src_lo_n lo_n 50
 
-* logic pins, 200 MHz clock
-vclk clk 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
+* logic pins, 200 MHz clock with 1 ns edges as in the trim bench
+vclk clk 0 pulse(0 {vdd} 2.025n 1n 1n 1.5n 5n)
 vrst rst_n 0 pwl(0 0 10n 0 10.05n {vdd})
-vstart cal_start 0 pwl(0 0 200n 0 200.05n {vdd})
+vstart cal_start 0 pwl(0 0 20n 0 20.05n {vdd})
 vover test_override 0 0
 vtc0 test_code0 0 0
 vtc1 test_code1 0 0
@@ -24,9 +24,10 @@ vtc3 test_code3 0 0
 vtc4 test_code4 0 0
 vtc5 test_code5 0 0
 
-* held states at mid-scale before the search, at the picked code after it, then reception
-vth0 test_hold0 0 pwl(0 0 20n 0 20.05n {vdd} 100n {vdd} 100.05n 0 1200n 0 1200.05n {vdd} 1280n {vdd} 1280.05n 0)
-vth1 test_hold1 0 pwl(0 0 100n 0 100.05n {vdd} 180n {vdd} 180.05n 0 1280n 0 1280.05n {vdd} 1360n {vdd} 1360.05n 0)
+* held states at the picked code right after the search, a, then b and a read as in the trim
+* bench, then reception; the trim bench reads the offset at mid-scale, so this one starts at once
+vth0 test_hold0 0 pwl(0 0 955n 0 955.05n {vdd} 1015n {vdd} 1015.05n 0 1095n 0 1095.05n {vdd} 1175n {vdd} 1175.05n 0)
+vth1 test_hold1 0 pwl(0 0 1015n 0 1015.05n {vdd} 1095n {vdd} 1095.05n 0)
 
 xdut vdd 0 ibias rf_p rf_n lo_p lo_n out_p out_n
 + lo_enable clamp_p clamp_n swap sample_a sample_b share strobe
@@ -35,45 +36,43 @@ xdut vdd 0 ibias rf_p rf_n lo_p lo_n out_p out_n
 * the lo sine at the input sets the step through most of the run, so the tolerance is looser than in
 * the other benches; the held-state levels it measures are dc and settle exactly as in the trim bench
 .option method=gear reltol=1e-3 chgtol=1e-13
-.save v(out_p) v(out_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(strobe)
+.save v(out_p) v(out_n) v(lo_enable) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
 .control
 set num_threads=1
-tran 5p 1440n 0 10p
+tran 5p 1298n 0 10p
 
-* the search must have ended before the held states
-meas tran done_at when v(cal_done)=0.6 rise=1
-let search_ns = (done_at - 200e-9) * 1e9
+* the search must have ended, lo_enable back high, before the held states
+meas tran release_at when v(lo_enable)=0.6 rise=1 td=100n
+let search_ns = (release_at - 20e-9) * 1e9
 echo "search_ns = $&search_ns"
-meas tran level0 find v(code0) at=1190e-9
-meas tran level1 find v(code1) at=1190e-9
-meas tran level2 find v(code2) at=1190e-9
-meas tran level3 find v(code3) at=1190e-9
-meas tran level4 find v(code4) at=1190e-9
-meas tran level5 find v(code5) at=1190e-9
+meas tran level0 find v(code0) at=954e-9
+meas tran level1 find v(code1) at=954e-9
+meas tran level2 find v(code2) at=954e-9
+meas tran level3 find v(code3) at=954e-9
+meas tran level4 find v(code4) at=954e-9
+meas tran level5 find v(code5) at=954e-9
 let picked = (level0 gt 0.6) + 2 * (level1 gt 0.6) + 4 * (level2 gt 0.6) + 8 * (level3 gt 0.6) + 16 * (level4 gt 0.6) + 32 * (level5 gt 0.6)
 echo "trim_code = $&picked"
 
-meas tran rap find v(out_p) at=99n
-meas tran ran find v(out_n) at=99n
-meas tran rbp find v(out_p) at=179n
-meas tran rbn find v(out_n) at=179n
-meas tran vap find v(out_p) at=1279n
-meas tran van find v(out_n) at=1279n
-meas tran vbp find v(out_p) at=1359n
-meas tran vbn find v(out_n) at=1359n
-echo "va_p $&vap" > trim.txt
-echo "va_n $&van" >> trim.txt
-echo "vb_p $&vbp" >> trim.txt
-echo "vb_n $&vbn" >> trim.txt
-echo "ra_p $&rap" >> trim.txt
-echo "ra_n $&ran" >> trim.txt
-echo "rb_p $&rbp" >> trim.txt
-echo "rb_n $&rbn" >> trim.txt
+meas tran vap find v(out_p) at=1174n
+meas tran van find v(out_n) at=1174n
+meas tran vbp find v(out_p) at=1094n
+meas tran vbn find v(out_n) at=1094n
+if release_at gt 950e-9
+  echo "the search ended at $&release_at s, too late for the held states"
+  quit 1
+end
+echo "va_p $&vap" > search.txt
+echo "va_n $&van" >> search.txt
+echo "vb_p $&vbp" >> search.txt
+echo "vb_n $&vbn" >> search.txt
 
-* reception again, 200 lo periods
+* reception again, 200 lo periods from cal_done, once the lo buffer has recovered
+meas tran done_at when v(cal_done)=0.6 rise=1
+let running_end = done_at + 200 / 5.295e9
 let out_diff = v(out_p) - v(out_n)
-meas tran running_v avg out_diff from=1400n to=1437.771n
+meas tran running_v avg out_diff from=$&done_at to=$&running_end
 let running_offset_mv = 1000 * running_v
 echo "running_offset_mv = $&running_offset_mv"
 .endc

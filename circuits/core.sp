@@ -7,12 +7,12 @@ xrt_p g_p vg_gm vss rppd w=4u l=0.5u           $ 50 ohm to vg_gm with the heads,
 xrt_n g_n vg_gm vss rppd w=4u l=0.5u
 
 * transconductors, sources grounded
-xgm_p x_p g_p vss vss sg13_lv_nmos w=80u l=0.13u ng=32   $ 2.7 mA at gm/id near 7.5, about 20 mS
-xgm_n x_n g_n vss vss sg13_lv_nmos w=80u l=0.13u ng=32
+xgm_p x_p g_p vss vss sg13_lv_nmos w=96u l=0.13u ng=32   $ 3.2 mA, 3 um fingers at the replica's density; more gm at the same quad current
+xgm_n x_n g_n vss vss sg13_lv_nmos w=96u l=0.13u ng=32
 
 * bleed sources
-xbl_p x_p vb_bleed vdd vdd sg13_lv_pmos w=64u l=0.3u ng=8   $ 1.5 mA, 55 % of the gm current; 0.3 um keeps node x small
-xbl_n x_n vb_bleed vdd vdd sg13_lv_pmos w=64u l=0.3u ng=8
+xbl_p x_p vb_bleed vdd vdd sg13_lv_pmos w=84u l=0.3u ng=12   $ 2.0 mA, 62 % of the gm current; 0.3 um keeps node x small
+xbl_n x_n vb_bleed vdd vdd sg13_lv_pmos w=84u l=0.3u ng=12
 
 * switching quad
 xq1 out_p gate_p x_p vss sg13_lv_nmos w=48u l=0.13u ng=12  $ 1.2 mA pair current; wide for gm against node x, sharp handover at 0.45 V diff peak
@@ -23,13 +23,5 @@ xq4 out_n gate_p x_n vss sg13_lv_nmos w=48u l=0.13u ng=12
 * loads
 xrl_p vdd out_p vss rppd w=4u l=4.6u            $ 310 ohm, 0.37 V drop at 1.2 mA
 xrl_n vdd out_n vss rppd w=4u l=4.6u
-
-* estimated wiring
-cw_xp x_p vss 10f
-cw_xn x_n vss 10f
-cw_op out_p vss 15f
-cw_on out_n vss 15f
-cw_gp g_p vss 10f
-cw_gn g_n vss 10f
 
 .ends core

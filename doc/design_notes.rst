@@ -42,3 +42,23 @@ Output common mode spread under mismatch
 ----------------------------------------
 
 In the trim bench at tt the held output levels spread over 0.77 to 0.93 V across the 40 samples (36 mV sigma). The quad current is the difference of the Gm current, set by a 2.5 um by 0.13 um replica, and the bleed current, set by a 2.13 um by 0.3 um diode, and both small devices carry large threshold mismatch. The offset rows are not affected, because the spread is common to both outputs, but the headroom rules of the review (R3, R6) were checked without mismatch only. Larger replica and bleed reference devices are the fix to evaluate with the corner and mismatch closure.
+
+Wide single-finger devices
+--------------------------
+
+The first supply-independent bias tree drew 6 uA where its 64 um PMOS mirror should have carried 200 uA, and the Gm replica feed carried 3 uA instead of 400 uA, so node X and the Gm current collapsed. In a DC check at tt a single 64 um by 0.5 um sg13_lv_pmos finger carries 6 uA at the gate voltage where a 16 um finger carries 55 uA and eight 8 um fingers carry 235 uA. The PSP model of the PDK does not hold for one finger that wide, and the current falls once a finger passes about 16 um. Every device of the bias tree now has fingers of at most 12 um.
+
+Bias current that followed the supply
+-------------------------------------
+
+With the PMOS reference fed by a 2 um long NMOS mirror, the Gm current still rose 5 % from 1.08 to 1.32 V at tt. The mirror's drain moves with the supply from 0.53 to 0.77 V while the reference diode's sits at 0.39 V. The reference pin now sits one 3.4 kohm rppd drop above the diode, and that pin voltage biases an NMOS cascode on the mirror, so the mirror's drain stays near 0.2 V. The Gm current then moves 3.5 % over the supply range at tt, most of it from the bleed mirror, which has no room for a cascode.
+
+Quad in triode at the slow-cold corner
+--------------------------------------
+
+With Gm at 3.2 mA the schematic mixer bench at ss_cold gave 11.5 dB and a least quad drain-source voltage of -47 mV at -14 dBm. The larger baseband swing met node X, which sits 0.12 V above its held level with the LO running. The node X replica resistor was cut from 2.35 to 1.6 kohm, which moves node X down by about 0.1 V. On the extracted core the least quad drain-source voltage at ss_cold is now 63 mV.
+
+Extracted devices are not probed by name
+----------------------------------------
+
+The mixer bench read the quad pair current from the quad devices' drain currents, which do not exist in the extracted core, where Magic numbers every finger as a device of its own. The bench now prints the load current, read from rppd replicas of the loads driven to the output levels from a supply of their own, so the supply row still sees the macro's current alone.

@@ -72,3 +72,53 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - serious
      - Open. In the schematic sign-off run of doc/results.rst the quad pair current is 1.32 mA at tt and 1.16 mA at ss_cold, with at most 0.27 dB of gain change. The extracted node X is not available until the core is drawn.
      - mixer bench compression row at every corner; the drawn core is pending.
+
+Review of the first whole-macro landing
+---------------------------------------
+
+The landed macro was read and simulated again before the corner and layout work. Each case below was simulated unless it says read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - After a held state at ss_cold the LO buffer tail is back to 31 % of its current 10 ns after re-enable, because its NMOS pass gate sits near threshold, and cal_done rises at once.
+     - serious
+     - A transmission gate passes vb_tail to the tail with decoupling on the tail gate, and trim_search raises cal_done only after a recovery count once the tail is enabled again.
+     - recovery bench, row lo_recovery at every corner; planted fault lo_tail_nmos_pass brings the NMOS pass gate back and must fail that row; search bench reads the running-LO offset after cal_done.
+   * - R12
+     - Gain fell 1.24 dB from 1.32 to 1.08 V at ff, 85 C, because the PMOS mirrors behind the Gm replica and the vb_quad stack ran out of drain voltage, and the crossing gave 6.38 dB on the schematic.
+     - serious
+     - NMOS cascodes biased from a resistor drop at the reference pin, long low-overdrive PMOS mirrors, and Gm raised to 3.2 mA a side with the bleed raised to 2.1 mA, so the quad current and load drop stay where they were.
+     - mixer bench at every corner; row gain_hot_low of signoff/crossings.toml at the fast-hot low-supply crossing, on the extracted core.
+   * - R13
+     - The held output common mode spread 36 mV rms over 40 samples at tt, because the quad current is the difference of currents set by a small Gm replica and a small bleed diode.
+     - serious
+     - Gm replica at half the Gm current in sixteen single-finger instances, bleed reference of two single-finger instances at 1/6, reference mirrors of 128 um2.
+     - trim bench prints held_cm_mv, row held_cm (sigma over 40 samples at tt); mixer at ss_cold on the samples with the least and the most quad current, outside CI.
+   * - R14
+     - The trim step was 1.504 mV at ff MOS against high-resistance rppd, 85 C, 1.32 V.
+     - serious
+     - Typical step centred at 0.9 mV and the DAC unit bias cascoded, so the largest step over the crossings stays near 1.1 mV and the smallest still covers the untrimmed spread.
+     - dac bench at every corner; row trim_lsb_crossing of signoff/crossings.toml at that crossing.
+   * - R15
+     - The frozen-LO noise estimate counts Gm and bleed 1/f noise that a running LO moves away from the baseband (read).
+     - minor
+     - Open, with the noise estimate's rework.
+     - noise bench, labelled an estimate; noise_figure_estimate on signoff/pending.
+   * - R16
+     - The plan asked for own checks of latch-up and wide-metal spacing, which the sign-off DRC already runs (read).
+     - minor
+     - No rule check of the project's own.
+     - DRC of signoff/core.toml, the PDK's main and maximal decks.
+   * - R17
+     - CI took 157 CPU minutes, 120 of them in the trim bench.
+     - serious
+     - The trim bench runs with 1 ns clock edges at the logic bridge, looser tolerances where the circuit is static and shorter held-state windows.
+     - doc/bench_times.rst, one whole CI run measured.

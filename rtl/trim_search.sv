@@ -4,7 +4,8 @@ module trim_search #(
     parameter int SETTLE_CLOCKS = 5,
     parameter int SAMPLE_CLOCKS = 2,
     parameter int SHARE_CLOCKS = 1,
-    parameter int STROBE_CLOCKS = 1
+    parameter int STROBE_CLOCKS = 1,
+    parameter int RECOVERY_CLOCKS = 16  // 80 ns, twice the lo buffer tail's recovery to 1 % at ss_cold
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -32,6 +33,8 @@ module trim_search #(
     localparam logic [COUNT_WIDTH-1:0] SAMPLE_COUNT = SAMPLE_CLOCKS;
     localparam logic [COUNT_WIDTH-1:0] SHARE_COUNT = SHARE_CLOCKS;
     localparam logic [COUNT_WIDTH-1:0] STROBE_COUNT = STROBE_CLOCKS - 1;
+    localparam int RECOVERY_WIDTH = RECOVERY_CLOCKS > 0 ? $clog2(RECOVERY_CLOCKS + 1) : 1;
+    localparam logic [RECOVERY_WIDTH-1:0] RECOVERY_COUNT = RECOVERY_CLOCKS;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -50,6 +53,7 @@ module trim_search #(
     logic [5:0] search_code, search_code_next;
     logic [5:0] first_code, first_code_next;
     logic calibrated, calibrated_next;
+    logic [RECOVERY_WIDTH-1:0] recovery;
 
     logic [2:0] start_sync;
     logic start_request;
@@ -183,6 +187,18 @@ module trim_search #(
     assign clamp_p_next = want_a & ~lo_enable;
     assign clamp_n_next = want_b & ~lo_enable;
 
+    // The lo buffer's tail is back to its steady current only some clocks after lo_enable rises,
+    // so cal_done waits for the recovery count to run out whenever the tail has been off.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            recovery <= RECOVERY_COUNT;
+        end else if (!lo_enable_next) begin
+            recovery <= RECOVERY_COUNT;
+        end else if (recovery != 0) begin
+            recovery <= recovery - 1'b1;
+        end
+    end
+
     // state and registered outputs
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -215,7 +231,7 @@ module trim_search #(
             first_code <= first_code_next;
             calibrated <= calibrated_next;
 
-            cal_done <= calibrated_next & lo_enable_next;
+            cal_done <= calibrated_next & lo_enable_next & (recovery == 0);
             trim_code <= test_override ? test_code : search_code_next;
             lo_enable <= lo_enable_next;
             clamp_p <= clamp_p_next;

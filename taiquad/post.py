@@ -39,6 +39,13 @@ Any failure prints an error on stderr, prints no figure and exits non-zero.
                              from t-start, dB
       gain_change_db         magnitude of gain_m14_db - gain_db, dB
 
+  core --t-start S [--f-rf HZ] [--f-if HZ]
+      reads core.txt (columns time v(rf_p) v(rf_n) v(out_p) v(out_n)), the core
+      alone with its bias block and baseband stage.
+      gain_db                f_if amplitude of v(out_p) - v(out_n) over the f_rf
+                             amplitude of v(rf_p) - v(rf_n), one f_if period
+                             from t-start, dB
+
   feedthrough --lo-amplitude V --t-start S [--periods N] [--f-lo HZ] [--r-source OHM]
       reads feedthrough.txt (columns time v(rf_p) v(rf_n)), RF source at 0 V.
       lo_rf_db               (A_p^2 + A_n^2) / (2 R) over V^2 / (4 R), dB, where
@@ -57,6 +64,11 @@ Any failure prints an error on stderr, prints no figure and exits non-zero.
       code and ra_p ra_n rb_p rb_n at mid-scale (code 32).
       offset_mv              magnitude of H at the picked code, mV
       offset_raw_mv          H at mid-scale, signed, mV
+
+  search
+      reads search.txt, lines 'key value' with va_p va_n vb_p vb_n at the
+      picked code, the lo source running.
+      offset_mv              magnitude of H at the picked code, mV
 
   noise [--termination NAME ...] [--f-noise HZ] [--f-rf HZ] [--f-if HZ] [--t-start S]
       reads noise_a.txt and noise_b.txt ('print all' of the .noise plot of
@@ -109,6 +121,18 @@ def mixer(folder, options):
     }
 
 
+def core(folder, options):
+    path = folder / "core.txt"
+    table = measure.read_table(path, WAVEFORMS, scale="time")
+    with _source(path):
+        gain = measure.conversion_gain_db(
+            table["time"],
+            table["v(rf_p)"] - table["v(rf_n)"],
+            table["v(out_p)"] - table["v(out_n)"],
+            options.f_rf, options.f_if, options.t_start)
+    return {"gain_db": gain}
+
+
 def feedthrough(folder, options):
     path = folder / "feedthrough.txt"
     table = measure.read_table(path, ["time", "v(rf_p)", "v(rf_n)"], scale="time")
@@ -142,6 +166,11 @@ def trim(folder, options):
         "offset_mv": abs(measure.held_offset_mv(*(values[key] for key in HELD))),
         "offset_raw_mv": measure.held_offset_mv(*(values[key] for key in MIDSCALE)),
     }
+
+
+def search(folder, options):
+    values = measure.read_keys(folder / "search.txt", HELD)
+    return {"offset_mv": abs(measure.held_offset_mv(*(values[key] for key in HELD)))}
 
 
 def _instance(device):
@@ -284,6 +313,15 @@ def parser():
                        help="start of the beat period, s")
     bench.set_defaults(measure=mixer)
 
+    bench = benches.add_parser("core", parents=[common], help="conversion gain of the core alone")
+    bench.add_argument("--f-rf", type=float, default=5.3e9, metavar="HZ",
+                       help="RF frequency, Hz (default 5.3e9)")
+    bench.add_argument("--f-if", type=float, default=50e6, metavar="HZ",
+                       help="beat frequency, Hz (default 50e6)")
+    bench.add_argument("--t-start", type=float, required=True, metavar="S",
+                       help="start of the beat period, s")
+    bench.set_defaults(measure=core)
+
     bench = benches.add_parser("feedthrough", parents=[common], help="LO power at the RF pins")
     bench.add_argument("--f-lo", type=float, default=5.295e9, metavar="HZ",
                        help="LO frequency, Hz (default 5.295e9)")
@@ -303,6 +341,10 @@ def parser():
     bench = benches.add_parser("trim", parents=[common],
                                help="held-state offset after the search and at mid-scale")
     bench.set_defaults(measure=trim)
+
+    bench = benches.add_parser("search", parents=[common],
+                               help="held-state offset after the transient search")
+    bench.set_defaults(measure=search)
 
     bench = benches.add_parser("noise", parents=[common],
                                help="double-sideband noise figure estimate, LO frozen")

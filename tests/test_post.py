@@ -161,6 +161,57 @@ def test_mixer_without_t_start(tmp_path, mixer_runs):
     assert_fails(result, figures, "--t-start")
 
 
+# core
+
+CORE_LO = 5.25e9
+CORE_IF = 50e6
+CORE_START = 10e-9
+
+
+def test_core_gain(tmp_path):
+    t = uneven_time(CORE_START + 1 / CORE_IF + 0.5e-9, 1e-12, 3e-12, seed=14)
+    settling = np.where(t < CORE_START, 3.0, 1.0)
+    rf_diff = 8.9e-3 * np.sin(2 * np.pi * F_RF * t) + 2e-3 * np.cos(2 * np.pi * CORE_LO * t)
+    out_diff = (settling * 2.5 * 8.9e-3 * np.cos(2 * np.pi * CORE_IF * t + 1.0)
+                - 4e-3 + 0.03 * np.cos(2 * np.pi * 2 * CORE_LO * t))
+    write_table(tmp_path / "core.txt", {
+        "time": t,
+        "v(rf_p)": 0.45 + rf_diff / 2,
+        "v(rf_n)": 0.45 - rf_diff / 2,
+        "v(out_p)": 0.83 + out_diff / 2,
+        "v(out_n)": 0.83 - out_diff / 2,
+    })
+
+    # a beat of 2.5 times the rf amplitude is 7.959 dB
+    result, figures = run("core", tmp_path, "--t-start", str(CORE_START))
+    assert result.returncode == 0, result.stderr
+    assert figures == {"gain_db": pytest.approx(7.9588, abs=0.02)}
+
+
+def test_core_missing_file(tmp_path):
+    result, figures = run("core", tmp_path, "--t-start", str(CORE_START))
+    assert_fails(result, figures, "core.txt", "no such file")
+
+
+@pytest.mark.parametrize("line, text, fragment", [
+    (2, "Error: measure gain failed", "core.txt:3"),
+    (2, " 1.0e-12 4.6e-01 4.4e-01 inf 8.2e-01", "non-finite"),
+    (0, " time v(rf_p) v(rf_n) v(out_p)", "no column v(out_n)"),
+])
+def test_core_garbled(tmp_path, line, text, fragment):
+    path = tmp_path / "core.txt"
+    write_table(path, SHORT)
+    garble(path, line, text)
+    result, figures = run("core", tmp_path, "--t-start", "0")
+    assert_fails(result, figures, fragment)
+
+
+def test_core_window_past_data(tmp_path):
+    write_table(tmp_path / "core.txt", SHORT)
+    result, figures = run("core", tmp_path, "--t-start", "0")
+    assert_fails(result, figures, "core.txt", "outside the data")
+
+
 # feedthrough
 
 def test_feedthrough_known_leak(tmp_path):
@@ -247,6 +298,27 @@ def test_trim_garbled(case, fragment):
 def test_trim_missing_file(tmp_path):
     result, figures = run("trim", tmp_path)
     assert_fails(result, figures, "trim.txt", "no such file")
+
+
+# search
+
+def test_search_offset(tmp_path):
+    lines = (CASES / "post_trim" / "trim.txt").read_text().splitlines()
+    (tmp_path / "search.txt").write_text("\n".join(line for line in lines if line[0] in "v") + "\n")
+    result, figures = run("search", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures == {"offset_mv": pytest.approx(1.9)}
+
+
+def test_search_missing_key(tmp_path):
+    (tmp_path / "search.txt").write_text("va_p 0.8012\nva_n 0.8030\nvb_p 0.8101\n")
+    result, figures = run("search", tmp_path)
+    assert_fails(result, figures, "search.txt", "no key vb_n")
+
+
+def test_search_missing_file(tmp_path):
+    result, figures = run("search", tmp_path)
+    assert_fails(result, figures, "search.txt", "no such file")
 
 
 def test_unknown_bench(tmp_path):

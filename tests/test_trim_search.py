@@ -14,9 +14,12 @@ TIMINGS = {
     "default": {},
     "short_settle": {"SETTLE_CLOCKS": 4, "SAMPLE_CLOCKS": 1, "SHARE_CLOCKS": 2, "STROBE_CLOCKS": 2},
     "long_settle": {"SETTLE_CLOCKS": 6, "SAMPLE_CLOCKS": 3},
+    "no_recovery": {"RECOVERY_CLOCKS": 0},
+    "one_recovery_clock": {"RECOVERY_CLOCKS": 1},
+    "long_recovery": {"RECOVERY_CLOCKS": 40},
 }
 
-SEARCH_CLOCK_LIMIT = 200
+SEARCH_CLOCK_LIMIT = 210
 
 SUMMARY = re.compile(r"trim_search_tb finished: (\d+) cases, (\d+) failing, (\d+) errors")
 
@@ -60,6 +63,15 @@ def test_bench(tmp_path, timing):
     assert clocks, output
     if timing == "default":
         assert int(clocks.group(1)) <= SEARCH_CLOCK_LIMIT
+
+
+def parameters(path):
+    return dict(re.findall(r"parameter\s+int\s+(\w+)\s*=\s*(\d+)", path.read_text()))
+
+
+# the bench passes its own parameter values, so its defaults must be the logic's
+def test_bench_defaults_follow_rtl():
+    assert parameters(BENCH) == parameters(RTL)
 
 
 def rtl_pins():

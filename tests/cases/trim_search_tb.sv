@@ -6,9 +6,10 @@ module trim_search_tb;
     parameter int SAMPLE_CLOCKS = 2;
     parameter int SHARE_CLOCKS = 1;
     parameter int STROBE_CLOCKS = 1;
+    parameter int RECOVERY_CLOCKS = 16;
 
     localparam int DECISION_CLOCKS = 2 * (SETTLE_CLOCKS + 1) + SHARE_CLOCKS + 1 + STROBE_CLOCKS;
-    localparam int SEARCH_LIMIT = 12 * DECISION_CLOCKS + 20;
+    localparam int SEARCH_LIMIT = 12 * DECISION_CLOCKS + RECOVERY_CLOCKS + 20;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
@@ -33,7 +34,8 @@ module trim_search_tb;
         .SETTLE_CLOCKS(SETTLE_CLOCKS),
         .SAMPLE_CLOCKS(SAMPLE_CLOCKS),
         .SHARE_CLOCKS(SHARE_CLOCKS),
-        .STROBE_CLOCKS(STROBE_CLOCKS)
+        .STROBE_CLOCKS(STROBE_CLOCKS),
+        .RECOVERY_CLOCKS(RECOVERY_CLOCKS)
     ) dut (
         .clk(clk),
         .rst_n(rst_n),
@@ -114,6 +116,7 @@ module trim_search_tb;
     int strobe_count = 0;
     int swapped_strobe_count = 0;
     int search_clocks = 0;
+    int recovery_clocks = -1;
     logic monitor_enable = 1'b0;
 
     task automatic report_error(input string message);
@@ -150,8 +153,10 @@ module trim_search_tb;
     logic was_sample_b;
     logic was_share;
     logic was_strobe;
+    logic was_cal_done;
     logic share_done;
     int stable_clocks;
+    int enabled_clocks;
 
     wire [14:0] outputs = {cal_done, trim_code, lo_enable, clamp_p, clamp_n, swap,
                            sample_a, sample_b, share, strobe};
@@ -193,9 +198,16 @@ module trim_search_tb;
 
             if (swap !== was_swap && (share || was_sample_a || was_sample_b || was_share))
                 report_error("swap moved while sampling or sharing");
+
+            // clocks that lo_enable has been high, this one included
+            enabled_clocks = lo_enable ? enabled_clocks + 1 : 0;
+            if (cal_done && enabled_clocks <= RECOVERY_CLOCKS)
+                report_error($sformatf("cal_done %0d clocks after lo_enable rose", enabled_clocks - 1));
+            if (cal_done && !was_cal_done) recovery_clocks = enabled_clocks - 1;
         end else begin
             stable_clocks = 0;
             share_done = 1'b0;
+            enabled_clocks = 0;
         end
 
         was_code = trim_code;
@@ -207,6 +219,7 @@ module trim_search_tb;
         was_sample_b = sample_b;
         was_share = share;
         was_strobe = strobe;
+        was_cal_done = cal_done;
     end
 
     task automatic expect_reset_values(input string when);
@@ -272,6 +285,7 @@ module trim_search_tb;
         test_code = override_code;
         strobe_count = 0;
         swapped_strobe_count = 0;
+        recovery_clocks = -1;
         cal_start = 1'b1;
 
         clocks = 0;
@@ -304,6 +318,8 @@ module trim_search_tb;
             #0.1;
             if (!cal_done || strobe) report_error("search restarted while cal_start stayed high");
         end
+        if (recovery_clocks != RECOVERY_CLOCKS)
+            report_error($sformatf("cal_done %0d clocks after lo_enable rose, not %0d", recovery_clocks, RECOVERY_CLOCKS));
         cal_start = 1'b0;
         test_override = 1'b0;
         @(posedge clk);
@@ -323,9 +339,10 @@ module trim_search_tb;
         logic reception;
         logic [3:0] expected;
 
+        // break before make takes two clocks, then cal_done waits out the recovery count
         @(negedge clk);
         test_hold = hold;
-        repeat (3) @(posedge clk);
+        repeat (3 + RECOVERY_CLOCKS) @(posedge clk);
         #0.1;
         reception = hold == 2'd0 || hold == 2'd3;
         expected = {reception, hold == 2'd1, hold == 2'd2, 1'b0};
