@@ -8,8 +8,8 @@ rs_rf_n rf_n 0 50
 rs_lo_p lo_p 0 50
 rs_lo_n lo_n 0 50
 
-* logic pins, 200 MHz clock
-vclk clk 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
+* logic pins, 200 MHz sine clock as in the trim bench
+vclk clk 0 sin({vdd/2} {vdd/2} 200meg 0 0 178.2)
 vrst rst_n 0 pwl(0 0 10n 0 10.05n {vdd})
 vstart cal_start 0 0
 vover test_override 0 {vdd}

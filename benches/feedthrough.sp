@@ -28,7 +28,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-tran 2p 30n 0 4p
+tran 2p 17.5n 0 4p
 wrdata feedthrough.txt v(rf_p) v(rf_n)
 .endc
 .end

@@ -33,7 +33,8 @@ xrep_n vdd_meter meter_n 0 rppd w=4u l=4.6u
 vrep_p meter_p copy_p 0
 vrep_n meter_n copy_n 0
 
-.option method=gear reltol=1e-4
+* reltol=1e-3 gave the gain and gain change of reltol=1e-4 within 0.003 dB at tt, for 14 % less cpu
+.option method=gear reltol=1e-3
 .save v(rf_p) v(rf_n) v(out_p) v(out_n) i(vdd) v(xdut.xcore.x_p) v(xdut.xcore.x_n) i(vrep_p) i(vrep_n)
 
 .control

@@ -13,8 +13,8 @@ vlo_n src_lo_n 0 sin(0 -0.4472 5.295g 935n)
 rs_lo_p src_lo_p lo_p 50
 rs_lo_n src_lo_n lo_n 50
 
-* logic pins, 200 MHz clock with 1 ns edges as in the trim bench
-vclk clk 0 pulse(0 {vdd} 2.025n 1n 1n 1.5n 5n)
+* logic pins, 200 MHz sine clock as in the trim bench
+vclk clk 0 sin({vdd/2} {vdd/2} 200meg 0 0 178.2)
 vrst rst_n 0 pwl(0 0 10n 0 10.05n {vdd})
 vstart cal_start 0 pwl(0 0 20n 0 20.05n {vdd})
 vover test_override 0 0

@@ -9,9 +9,10 @@ rs_lo_p lo_p 0 50
 rs_lo_n lo_n 0 50
 
 * logic pins, 200 MHz clock
-* The clock reaches only the logic, through its bridge, so its edges take 1 ns. Sharp edges cost
-* the run 15 % more steps.
-vclk clk 0 pulse(0 {vdd} 2.025n 1n 1n 1.5n 5n)
+* The clock reaches only the logic, through its bridge, which switches at vdd/2 on the sine's
+* 0.75 V/ns slope, rising at 2.525 ns as a pulse would. A sine sets no breakpoints, where a pulse's
+* corners forced short steps in the whole macro at every edge, a quarter of the run's time.
+vclk clk 0 sin({vdd/2} {vdd/2} 200meg 0 0 178.2)
 vrst rst_n 0 pwl(0 0 10n 0 10.05n {vdd})
 vstart cal_start 0 pwl(0 0 250n 0 250.05n {vdd})
 vover test_override 0 0

@@ -122,7 +122,7 @@ Every run at every crossing ended and printed its figures. The comparator made n
 Rows in CI
 ----------
 
-Two crossings are kept as rows in signoff/crossings.toml, a configuration of its own that CI runs whole, with the core extracted like signoff/taiquad.toml. It holds only these two corners and rows, so that it costs about 12 CPU minutes.
+Two crossings are kept as rows in signoff/crossings.toml, a configuration of its own that CI runs whole, with the core extracted from its layout like signoff/taiquad.toml. It holds only these two corners and rows.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +143,9 @@ Two crossings are kept as rows in signoff/crossings.toml, a configuration of its
      - 1.093 mV
      - 1.093 mV
 
-Both columns come from ``signoff run signoff/crossings.toml --only lock,spec -j 2``, run at 02:58 UTC before the configuration had its layout key and at 03:04 UTC after, on revision 92a2f76 with the working tree's circuits/bias.sp, circuits/core.sp and circuits/lo_buffer.sp (sha256 3d5559d7, 3c86b084 and 4122e81c) and the core drawn by layout/core.py (sha256 347382b5). The two runs took 413 and 716 CPU seconds. The extracted core loses 1.4 dB of gain at ff_hot_low against its schematic.
+Both columns come from ``signoff run signoff/crossings.toml --only lock,spec -j 2``, run at 02:58 UTC before the configuration had its layout key and at 03:04 UTC after, on revision 92a2f76 with the working tree's circuits/bias.sp, circuits/core.sp and circuits/lo_buffer.sp (sha256 3d5559d7, 3c86b084 and 4122e81c) and the core drawn by layout/core.py (sha256 347382b5). The two runs took 413 and 716 CPU seconds. Both rows are met, but the extracted core keeps only 0.42 dB of gain over the specification's 6 dB at ff_hot_low and loses 1.4 dB against its schematic.
+
+A whole ``signoff run signoff/crossings.toml -j 2`` at 04:46 UTC on revision 7ade51e ended SIGNOFF PASS in 487 CPU seconds, every check but lock and spec being not applicable, so CI adds no run beyond the two rows. That run simulated a core netlist with its fingers merged, which has since been dropped because it understates node X, so its 7.82 dB does not stand for the extracted core.
 
 Figures
 -------

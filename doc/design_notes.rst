@@ -62,3 +62,12 @@ Extracted devices are not probed by name
 ----------------------------------------
 
 The mixer bench read the quad pair current from the quad devices' drain currents, which do not exist in the extracted core, where Magic numbers every finger as a device of its own. The bench now prints the load current, read from rppd replicas of the loads driven to the output levels from a supply of their own, so the supply row still sees the macro's current alone.
+
+CPU time of the extracted core
+------------------------------
+
+With the drawn core in every bench, a trim sample took 45 CPU s at tt against 21 s on the first-cut schematic. Magic writes each of the core's 148 fingers as a device of its own, and every Newton step evaluates each of them, on top of the larger bias tree. Merging the fingers that share their nets into multi-finger devices cut the run to 26 s, but the merged netlist is not the extracted core: the PSP model of a device with ng fingers and given junction areas gives about 20 % less drain capacitance than the same fingers apart (6.6 against 8.4 fF for four 3 um fingers at 10.5 GHz), so node X read 207 fF against 251 fF and the core bench at ss_cold gained 0.55 dB. The merge was dropped, and the benches run Magic's netlist as it is.
+
+The benches that run the logic clocked it from a pulse source, whose corners are breakpoints: at every clock edge ngspice cut its step for the whole macro, although the clock reaches only the logic through its bridge. The clock is now a 200 MHz sine that crosses vdd/2 where the pulse did. Sample 1 of the trim bench at tt then took 33 CPU s against 45 s, with the same code and held levels within 7 uV.
+
+The search bench spent most of its time on the 5.3 GHz LO sine, which holds the step near 10 ps through the whole search although the buffer is off and the quad gates are clamped. The LO now starts 13 ns before the search releases the buffer. On samples 1 and 2 at tt both benches picked the same codes (34 and 32), the held-state offsets agreed within 0.07 mV and the running-LO offsets within 0.05 mV, and a run took 200 CPU s against 495 s.

@@ -64,6 +64,8 @@ Any failure prints an error on stderr, prints no figure and exits non-zero.
       code and ra_p ra_n rb_p rb_n at mid-scale (code 32).
       offset_mv              magnitude of H at the picked code, mV
       offset_raw_mv          H at mid-scale, signed, mV
+      held_cm_mv             mean of va_p, va_n, vb_p and vb_n, the held output
+                             common mode at the picked code, mV
 
   search
       reads search.txt, lines 'key value' with va_p va_n vb_p vb_n at the
@@ -101,19 +103,18 @@ def _source(path):
         raise MeasureError(f"{path}: {error}") from None
 
 
-def mixer(folder, options):
-    gains = []
-    for name in ("mixer_m40.txt", "mixer_m14.txt"):
-        path = folder / name
-        table = measure.read_table(path, WAVEFORMS, scale="time")
-        with _source(path):
-            gains.append(measure.conversion_gain_db(
-                table["time"],
-                table["v(rf_p)"] - table["v(rf_n)"],
-                table["v(out_p)"] - table["v(out_n)"],
-                options.f_rf, options.f_if, options.t_start))
+def _gain_db(path, options):
+    table = measure.read_table(path, WAVEFORMS, scale="time")
+    with _source(path):
+        return measure.conversion_gain_db(
+            table["time"],
+            table["v(rf_p)"] - table["v(rf_n)"],
+            table["v(out_p)"] - table["v(out_n)"],
+            options.f_rf, options.f_if, options.t_start)
 
-    small, large = gains
+
+def mixer(folder, options):
+    small, large = (_gain_db(folder / name, options) for name in ("mixer_m40.txt", "mixer_m14.txt"))
     return {
         "gain_db": small,
         "gain_m14_db": large,
@@ -122,15 +123,7 @@ def mixer(folder, options):
 
 
 def core(folder, options):
-    path = folder / "core.txt"
-    table = measure.read_table(path, WAVEFORMS, scale="time")
-    with _source(path):
-        gain = measure.conversion_gain_db(
-            table["time"],
-            table["v(rf_p)"] - table["v(rf_n)"],
-            table["v(out_p)"] - table["v(out_n)"],
-            options.f_rf, options.f_if, options.t_start)
-    return {"gain_db": gain}
+    return {"gain_db": _gain_db(folder / "core.txt", options)}
 
 
 def feedthrough(folder, options):
@@ -165,6 +158,7 @@ def trim(folder, options):
     return {
         "offset_mv": abs(measure.held_offset_mv(*(values[key] for key in HELD))),
         "offset_raw_mv": measure.held_offset_mv(*(values[key] for key in MIDSCALE)),
+        "held_cm_mv": 1000 * sum(values[key] for key in HELD) / len(HELD),
     }
 
 

@@ -282,7 +282,8 @@ def test_dac_missing_file(tmp_path):
 def test_trim_offsets():
     result, figures = run("trim", CASES / "post_trim")
     assert result.returncode == 0, result.stderr
-    assert figures == {"offset_mv": pytest.approx(1.9), "offset_raw_mv": pytest.approx(-7.0)}
+    assert figures == {"offset_mv": pytest.approx(1.9), "offset_raw_mv": pytest.approx(-7.0),
+                       "held_cm_mv": pytest.approx(806.6)}
 
 
 @pytest.mark.parametrize("case, fragment", [
