@@ -1,38 +1,48 @@
 Bench times
 ===========
 
-CPU time of one ngspice run of each bench at tt, taken from the run folders of the whole sign-off run on revision 2916144 and run again under ``/usr/bin/time`` on the development machine, six at once on eight cores. The Python post step adds under one second a run.
+The whole run of .ci/run on a clean clone of revision 53a3b88 with an empty HOME (tests, then ``signoff run`` on signoff/core.toml, signoff/crossings.toml and signoff/taiquad.toml, faults included) took 215.9 CPU minutes (12,863 s user and 88 s system) and 46.5 minutes of wall time on the eight-core development machine, measured once with ``/usr/bin/time -v``. That is above the 150 CPU minutes that the whole CI run must stay within, and cpu_budget stays on signoff/pending. The machine was not idle during the run: ``make crossings`` ran three mixer runs at a time beside it for most of the run, and two more mixer runs for the quad-current samples ran in its first half, so the measured figure includes the slowdown of shared cores and is not a figure for an idle machine.
+
+CPU of one ngspice run of each bench at tt, on the extracted core, each timed once under ``/usr/bin/time`` while other runs shared the machine:
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - CPU a run
-     - Runs in a sign-off
-     - CPU in a sign-off
+     - Runs in CI
+     - Timed run
    * - mixer
-     - 329 s
-     - 3
-     - 16.5 min
-   * - search
-     - 383 s
-     - 6
-     - 38.3 min
+     - 545 s
+     - 3 in taiquad, 2 in crossings
+     - the deck of a ``signoff sim`` run at tt with reltol=1e-3
    * - trim
-     - 60 s
+     - 33 s
      - 120
-     - 120.1 min
+     - sample 1 at tt with the sine clock
+   * - search
+     - 288 s
+     - 6
+     - ``signoff sim ... search --samples 2`` at tt, 576 s for both
+   * - recovery
+     - 194 s at ss_cold
+     - 3, and 3 for its fault
+     - ``signoff sim ... recovery --corner ss_cold``
    * - dac
-     - 47 s
-     - 3
-     - 2.4 min
+     - 116 s
+     - 3 in taiquad, 1 in crossings
+     - ``signoff sim ... dac --corner tt``
    * - feedthrough
-     - 27 s
-     - 3
-     - 1.3 min
+     - 31 s with the 30 ns window, not timed with the 17.5 ns window
+     - 18
+     - a ``signoff sim`` run with 5 mismatch samples before the window was halved
+   * - core (signoff/core.toml)
+     - 21 to 25 s
+     - 3, and the layout fault's LVS
+     - ``signoff sim signoff/core.toml core``
    * - noise
-     - 27 s
+     - stopped at its first line on the extracted core
      - 3
-     - 1.3 min
+     -
 
-The benches add up to about 180 CPU minutes, above the 150 CPU minutes planned for the whole sign-off run, and no faults or core configuration run yet. The trim bench takes two thirds of it because its 40 samples at three corners each run the whole transient search. The last run of .ci/run, on a clean clone of revision 3330ac0 with an empty HOME on the eight-core development machine, took 20.9 minutes of wall time and 157 CPU minutes (155.5 user, 1.3 system), tests and the whole sign-off run included. An earlier run on revision bb8e480 took 21.5 minutes and 161 CPU minutes.
+The trim bench is the largest part (about 66 CPU minutes for its 120 samples), then the five mixer runs (about 45) and the search bench (about 29). The drawn core is simulated as Magic extracts it, one device a finger (148 devices), which makes every Newton step about twice as costly as on the schematic. The savings taken (the sine clock of the logic benches, the trim bench's tolerances and windows, the search bench's LO started at the release, the feedthrough window and the mixer's tolerance) did not make up for that. A netlist with the fingers merged was tried and dropped because it understates node X (doc/design_notes.rst).

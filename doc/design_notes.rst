@@ -56,7 +56,7 @@ With the PMOS reference fed by a 2 um long NMOS mirror, the Gm current still ros
 Quad in triode at the slow-cold corner
 --------------------------------------
 
-With Gm at 3.2 mA the schematic mixer bench at ss_cold gave 11.5 dB and a least quad drain-source voltage of -47 mV at -14 dBm. The larger baseband swing met node X, which sits 0.12 V above its held level with the LO running. The node X replica resistor was cut from 2.35 to 1.6 kohm, which moves node X down by about 0.1 V. On the extracted core the least quad drain-source voltage at ss_cold is now 63 mV.
+With Gm at 3.2 mA and the node X replica at 2.15 kohm, the schematic mixer bench at ss_cold gave 11.5 dB and a least quad drain-source voltage of -47 mV at -14 dBm. The larger baseband swing met node X, which sits 0.12 V above its held level with the LO running. The node X replica resistor was cut in steps to 1.6 kohm, which moves node X down by about 0.1 V against the first cut's 2.35 kohm. On the first drawing of the core the least quad drain-source voltage at ss_cold was 63 mV. Once node X's capacitance was cut, the gain rose again and the CI run on revision 53a3b88 gave 40 mV, below the review's 50 mV floor, with 0.47 dB of gain change. The three attempts gave -47 mV (2.15 kohm), -34 mV (1.85 kohm) and 8.5 mV (1.6 kohm) on the schematic at ss_cold. The floor stays open on signoff/pending.
 
 Extracted devices are not probed by name
 ----------------------------------------
@@ -71,3 +71,28 @@ With the drawn core in every bench, a trim sample took 45 CPU s at tt against 21
 The benches that run the logic clocked it from a pulse source, whose corners are breakpoints: at every clock edge ngspice cut its step for the whole macro, although the clock reaches only the logic through its bridge. The clock is now a 200 MHz sine that crosses vdd/2 where the pulse did. Sample 1 of the trim bench at tt then took 33 CPU s against 45 s, with the same code and held levels within 7 uV.
 
 The search bench spent most of its time on the 5.3 GHz LO sine, which holds the step near 10 ps through the whole search although the buffer is off and the quad gates are clamped. The LO now starts 13 ns before the search releases the buffer. On samples 1 and 2 at tt both benches picked the same codes (34 and 32), the held-state offsets agreed within 0.07 mV and the running-LO offsets within 0.05 mV, and a run took 200 CPU s against 495 s.
+
+Layout script slips
+-------------------
+
+The first drawings of layout/core.py failed LVS and DRC for reasons of the script, each found by the sign-off run of signoff/core.toml. The gate contacts of every row were placed without the row's x offset, which shorted every gate of a row together. Centred vias landed off the 5 nm grid, so every shape is now snapped to it. The g_p and g_n column stopped 0.05 um short of its gate bus and left the Gm gates open. A vdd column ended on the corner of the n-well tie strap and broke the via enclosure rules, so vias are skipped on overlaps narrower than 0.3 um. Two side vss columns with their own Metal2 landings left a 0.20 um gap against the 0.21 um rule (M2.b), so one landing now spans both.
+
+Coupling and loading asymmetries of the drawn core
+--------------------------------------------------
+
+The x_p strap first ran beside the g_p bus, which gave 7.3 fF from g_p to x_p against 0.3 fF from g_n to x_p. A vss strap now runs between the gate buses and the node X straps, and each side has 0.8 fF. With the same bus order in both quad rows, gate_p saw 20.4 fF of wiring and gate_n 16.4 fF. The second row reverses the order, and each gate now sees 18.3 to 18.6 fF.
+
+Node X capacitance of the drawn core
+------------------------------------
+
+The first drawn core carried 313 fF on node X at ss_cold against 199 fF on the schematic, and lost 1.2 dB of gain. About 65 fF was wiring, and most of the rest was the quad's end dummies, which shared node X's diffusion, so Magic lumped 29 um2 of junction onto each node X. The dummies now sit on diffusion of their own tied to vss, the node X straps are narrower and spaced from their neighbours, and the node X columns stop at their own rows. Node X now carries 251 fF, and the core bench gained 0.5 to 0.6 dB at every corner.
+
+LO buffer recovery
+------------------
+
+The first-cut tail enable, a 2 um NMOS pass gate from vb_tail to the 140 um tail gate, sat near threshold at ss_cold, so the tail was back to only 65 % of its current 60 ns after a held state. The pass gate is now a transmission gate (20 um NMOS, 40 um PMOS), and cal_done rises 16 clocks after the buffer is enabled. At ss_cold the tail is within 2 % after about 33 ns. More decoupling on the tail gate made the recovery slower (95.9 % at 40 ns with 5.4 pF against 98.1 % with 0.6 pF), so the block keeps 0.6 pF.
+
+Compression at the fast-MOS, high-resistance crossing
+-----------------------------------------------------
+
+The first crossing runs, on the schematic before node X was lowered, gave 1.06 dB of gain change at ff, 85 C, 1.08 V with high-resistance rppd, because the loads drop 0.50 V at 1.08 V and the quad went into triode at the -14 dBm trough. After the node X replica was cut to 1.6 kohm, the extracted core gives 0.72 dB there, and the crossing is kept as rows of signoff/crossings.toml.

@@ -298,23 +298,17 @@ def parser():
                         help="run folder (default $SIGNOFF_DIR)")
     benches = top.add_subparsers(dest="bench", required=True, metavar="BENCH")
 
-    bench = benches.add_parser("mixer", parents=[common], help="conversion gain and gain change")
-    bench.add_argument("--f-rf", type=float, default=5.3e9, metavar="HZ",
-                       help="RF frequency, Hz (default 5.3e9)")
-    bench.add_argument("--f-if", type=float, default=5e6, metavar="HZ",
-                       help="beat frequency, Hz (default 5e6)")
-    bench.add_argument("--t-start", type=float, required=True, metavar="S",
-                       help="start of the beat period, s")
-    bench.set_defaults(measure=mixer)
-
-    bench = benches.add_parser("core", parents=[common], help="conversion gain of the core alone")
-    bench.add_argument("--f-rf", type=float, default=5.3e9, metavar="HZ",
-                       help="RF frequency, Hz (default 5.3e9)")
-    bench.add_argument("--f-if", type=float, default=50e6, metavar="HZ",
-                       help="beat frequency, Hz (default 50e6)")
-    bench.add_argument("--t-start", type=float, required=True, metavar="S",
-                       help="start of the beat period, s")
-    bench.set_defaults(measure=core)
+    for name, measure_, summary, f_if in (
+            ("mixer", mixer, "conversion gain and gain change", "5e6"),
+            ("core", core, "conversion gain of the core alone", "50e6")):
+        bench = benches.add_parser(name, parents=[common], help=summary)
+        bench.add_argument("--f-rf", type=float, default=5.3e9, metavar="HZ",
+                           help="RF frequency, Hz (default 5.3e9)")
+        bench.add_argument("--f-if", type=float, default=float(f_if), metavar="HZ",
+                           help=f"beat frequency, Hz (default {f_if})")
+        bench.add_argument("--t-start", type=float, required=True, metavar="S",
+                           help="start of the beat period, s")
+        bench.set_defaults(measure=measure_)
 
     bench = benches.add_parser("feedthrough", parents=[common], help="LO power at the RF pins")
     bench.add_argument("--f-lo", type=float, default=5.295e9, metavar="HZ",

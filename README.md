@@ -1,6 +1,6 @@
 # Taiquad
 
-Taiquad is a hard macro for the I or Q branch of a 5.3 GHz direct-conversion WiMAX receiver in IHP SG13G2. A MOS Gilbert cell with current bleeding converts the differential RF input to a DC-coupled differential baseband output. PMOS bleed sources carry 55 % of each transconductor's current, so the quad and the rppd loads carry less and the loads can be larger within 1.2 V. A CML buffer drives the quad from the LO, a mirror tree biases every block from one 50 uA reference, and a 6-bit current-steering DAC into the load nodes trims the output DC offset. A StrongARM comparator with input-swap switches and a held-state sampler lets the SystemVerilog search logic run two successive approximations and average them, so the comparator's own offset cancels. Every device is sg13_lv MOS, rppd or cap_cmim from the PDK.
+Taiquad is a hard macro for the I or Q branch of a 5.3 GHz direct-conversion WiMAX receiver in IHP SG13G2. A MOS Gilbert cell with current bleeding converts the differential RF input to a DC-coupled differential baseband output. PMOS bleed sources carry two thirds of each transconductor's 3.2 mA, so the quad and the rppd loads carry less and the loads can be larger within 1.2 V. A CML buffer drives the quad from the LO, a cascoded mirror tree biases every block from one 50 uA reference, so the currents hold over the supply range, and a 6-bit current-steering DAC into the load nodes trims the output DC offset. A StrongARM comparator with input-swap switches and a held-state sampler lets the SystemVerilog search logic run two successive approximations and average them, so the comparator's own offset cancels. Every device is sg13_lv MOS, rppd or cap_cmim from the PDK.
 
 ```
              ibias (50 uA in)
@@ -19,28 +19,39 @@ rf_p/rf_n --> | core: 2 pF + 50 ohm a side -> Gm, sources at vss |
 
 ## Results
 
-Schematic figures at tt from one run of .ci/run (`make test`, then `signoff run signoff/taiquad.toml`) on a clean clone of revision 3330ac0, on the first-cut transistor netlists (the PDK's default junction areas, estimated wire loads). Nothing is drawn or extracted yet. The same run's figures at ss_cold and ff_hot, and the review figures, are in doc/results.rst. Every binding row that has a bench was met at all three corners.
+Figures from one run of .ci/run (`make test`, then `signoff run` on each configuration in signoff/) on a clean clone of revision 53a3b88. The core is drawn by layout/core.py and simulated from Magic's extraction of it, so every figure below that depends on the core is an extracted-core figure. The other blocks are first-cut schematics. Every binding row that has a bench is met at all three corners, and the same run's figures at ss_cold and ff_hot, the crossings kept as rows, the review figures and the records outside CI are in doc/results.rst. `signoff run signoff/core.toml` ended SIGNOFF PASS (zero DRC errors with the PDK's main and maximal decks, LVS match, core gain row met), and `signoff run signoff/taiquad.toml` ended SIGNOFF OPEN with only the model, logic and flow rows not measured.
 
-| Figure | Limit | tt | Bench |
-|---|---|---|---|
-| Conversion gain, rf pins to the 5 MHz beat | at least 8 dB | 8.92 dB | mixer |
-| Gain change from -40 to -14 dBm | at most 1 dB | 0.20 dB | mixer |
-| Supply current | at most 16 mA | 9.40 mA | mixer |
-| Trim step at the output | at most 1.5 mV | 1.19 mV | dac |
-| Offset after the search, 40 samples, largest | at most 3 mV | 1.04 mV | trim |
-| Offset before trim, sigma of 40 samples | stretch | 1.62 mV | trim |
-| Offset after the transient search, 2 samples | at most 3 mV | 0.67 mV | search |
-| LO power at the RF port | at most -35 dB | -111.0 dB, no mismatch | feedthrough |
-| DSB noise figure, an estimate from .noise with the LO frozen | stretch, 12 dB | 16.5 dB, missed | noise |
+| Figure | Limit | tt | Worst corner | Bench |
+|---|---|---|---|---|
+| Conversion gain, rf pins to the 5 MHz beat | at least 8 dB at tt, 6 dB at every corner | 9.65 dB | 7.80 dB, ff_hot | mixer |
+| Conversion gain at ff, 85 C, 1.08 V, rppd bcs | at least 6 dB | | 6.92 dB | mixer |
+| Gain change from -40 to -14 dBm | at most 1 dB | 0.27 dB | 0.47 dB, ss_cold | mixer |
+| Supply current | at most 16 mA at tt | 12.64 mA | | mixer |
+| Trim step at the output | at most 1.5 mV | 0.91 mV | 1.09 mV, ff, 85 C, 1.32 V, rppd wcs | dac |
+| Offset after the search, 40 samples, largest | at most 3 mV | 0.72 mV | 0.82 mV, ff_hot | trim |
+| Offset yield, 40 of 40 at each corner | lower 95 % bound | 92.8 % | 92.8 % | trim |
+| Offset before trim, sigma of 40 samples | stretch | 1.77 mV | 1.86 mV, ss_cold | trim |
+| Held output common mode, sigma of 40 samples | at most 15 mV | 12.8 mV | | trim |
+| Offset after the transient search, 2 samples | at most 3 mV | 0.56 mV | 0.57 mV, ss_cold | search |
+| LO tail current at cal_done against 60 ns later | at most 2 % | 0.04 % | 0.17 %, ss_cold | recovery |
+| LO power at the RF port, 5 mismatch samples | at most -35 dB | -70.5 dB | -69.9 dB, ss_cold | feedthrough |
+| DSB noise figure, an estimate from .noise with the LO frozen | stretch, 12 dB | not measured on the extracted core | | noise |
+
+The yield bounds of the other rows with samples, the quad-current records at ss_cold, the crossing table and the CPU time of the run are in doc/results.rst, doc/crossings.rst, doc/yield.rst and doc/bench_times.rst.
+
+![The drawn core](doc/core_layout.png)
 
 ## Use
 
 ```
-make sim     # build the search logic, then the mixer bench at typical
-make test    # build everything, run the tests, then signoff run on each configuration in signoff/
+make sim         # build the search logic, then the mixer bench at typical
+make test        # build everything, run the tests, then signoff run on each configuration in signoff/
+make layout      # draw the core into build/gds/core.gds
+make crossings   # each block's shortest bench at every crossing of the ranges, outside CI (JOBS=2)
+make yield       # 200 mismatch samples of the trim bench at ss_cold, outside CI
 ```
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3.11 with numpy and pytest, the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. A run is signed off only when the last line that `signoff run` prints is SIGNOFF PASS. Until every row is built and met it ends SIGNOFF OPEN, and signoff/pending lists what is still open and why.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, KLayout with the PDK's PCell library, Python 3.11 with numpy and pytest, the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the project's sign-off command, which runs the PDK's KLayout DRC decks, Magic and netgen on the drawn core. A run is signed off only when the last line that `signoff run` prints is SIGNOFF PASS. Until every row is built and met it ends SIGNOFF OPEN, and signoff/pending lists what is still open and why.
 
 ## Layout of the tree
 
@@ -49,10 +60,12 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 
 | circuits/ | one hand-written SPICE subcircuit a block, and the top netlist taiquad.sp with the standard-cell interface |
 | rtl/ | trim_search.sv, the search and test-mode logic |
 | benches/ | the ngspice decks that sign-off runs, and benches/blocks/ for block benches run by hand |
-| taiquad/ | the Python measurements that turn waveforms into figures |
+| taiquad/ | the Python measurements that turn waveforms into figures, and the scripts that gather the crossing table and the yield bounds |
 | tests/ | pytest tests on synthetic signals, the logic's Icarus bench, and their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, bench times and results |
+| layout/ | core.py, the KLayout script that draws the core from the PDK's PCells, and plot.py for its picture |
+| signoff/ | the sign-off configurations (taiquad.toml for the macro, core.toml for the drawn core, crossings.toml for two crossings), the locked limits and the pending list |
+| sweeps/ | crossings.toml, the corners of `make crossings`, which CI does not run |
+| doc/ | design review, design notes, bench times, results, crossings, yield and the layout picture |
 
 ## Pins
 
