@@ -63,7 +63,7 @@ Benches
    * - Block
      - Bench
      - What it runs
-     - CPU a run
+     - CPU a run, schematic core
    * - bias
      - benches/bias.sp
      - Whole macro in reception, RF and LO sources at 0 V behind 50 ohm (LO static), 50 ns transient. Every branch current of the bias block, the Gm, bleed, quad pair and LO tail currents, read from the devices at the last time point, and the bias nodes, node X and the output common mode.
@@ -87,12 +87,12 @@ Benches
 
 The block bench of the comparator sets its own 1.2 V supply and 27 C, which ``signoff sim`` refuses at another corner, so it is not run as a plain deck. taiquad/block_bench.py replaces its model, temperature and supply lines with the corner's and prints its figures as ``name = value``. The bias bench reads the devices of the bias block and the core by instance name (one line a current), so a change of the block's instances needs the same change in the bench. The drawn core's devices are renumbered in its extracted netlist, so the target runs the bias bench with ``--schematic`` and every other bench on the extracted core.
 
-Run on the schematic
---------------------
+Run on the extracted core
+-------------------------
 
-``make crossings`` was run once from 02:22 to 02:50 UTC on 24 December 2026 on revision 92a2f76 with the working tree's circuits/bias.sp and circuits/core.sp, which were being changed at the time and were not yet committed (sha256 f9482765 and 3c86b084). The other circuits were as committed. Both ``signoff sim`` calls of the target netlisted the same sources. The sweep configuration had no layout key then, so every figure is a schematic figure, without mismatch. The gain, compression and trim_lsb rows were added to sweeps/crossings.toml after this run, so its tables carry no judged rows, and the comparisons below are read from the figures.
+``make crossings JOBS=3`` was run once from 05:04 to 05:59 UTC on 24 December 2026 on revision 53a3b88 (the circuits, benches and configurations of that revision, unchanged in the working tree). The mixer, LO swing and DAC benches ran on Magic's extraction of the drawn core and the schematics of the other blocks. The bias bench ran with ``--schematic``, because it reads the core's devices by name. No mismatch is drawn.
 
-Every run at every crossing ended and printed its figures. The comparator made no wrong decision at any crossing, and its trip points read 4.9 uV either way, half a step of the bench's bisection, as no mismatch is drawn.
+Every run at every crossing ended and printed its figures, and every specification row that these benches carry is met at every crossing. The comparator made no wrong decision at any crossing.
 
 .. list-table::
    :header-rows: 1
@@ -100,29 +100,31 @@ Every run at every crossing ended and printed its figures. The comparator made n
    * - Finding
      - Crossing
      - Figure
-   * - The gain change from -40 to -14 dBm is above the specification's 1 dB, so the compression row is missed. The quad's least drain-source voltage at -14 dBm is negative and the output common mode sits 0.50 V below the 1.08 V supply, because high-resistance loads meet the fast quad's 1.49 mA.
+   * - Lowest conversion gain, 0.92 dB above the specification's 6 dB. It is a row of signoff/crossings.toml.
+     - ff_hot_low
+     - 6.92 dB
+   * - Largest gain change, within the specification's 1 dB. It is a row of signoff/crossings.toml, with the gain there (8.62 dB).
      - ff_wcs_hot_low
-     - 1.061 dB, quad_vds_min_m14_v -0.081 V, out_cm_v 0.579 V
-   * - Least quad drain-source voltage at -14 dBm below the 50 mV of review case R6 at every crossing but ss_bcs_cold_low and ss_bcs_cold_high, and below zero at three of them. Compression at ss_cold_low is 0.83 dB.
-     - ss_cold_low, ff_wcs_hot_high, ff_wcs_hot_low
-     - -0.065 V, -0.025 V, -0.081 V (tt 0.030 V)
-   * - Lowest conversion gain, 1.2 dB above the specification's 6 dB. It is lower at ff_wcs_hot_low than at ff_hot_low, the crossing that signoff/crossings.toml keeps as a row.
-     - ff_wcs_hot_low, ff_hot_low
-     - 7.16 dB, 7.51 dB
-   * - Trim step within the specification's 1.5 mV at every crossing. At low-resistance rppd the range is 23 mV either side, below the DAC's budget of 30 mV either side.
+     - 0.72 dB
+   * - Least quad drain-source voltage at -14 dBm below the review's 50 mV floor. The floor is open on signoff/pending (quad_headroom_mismatch).
+     - ss_cold_low, ff_wcs_hot_low
+     - 40 mV, -2 mV
+   * - Trim step within the specification's 1.5 mV at every crossing. Its largest value is a row of signoff/crossings.toml. At low-resistance rppd the range is 23 mV either side, which covers the untrimmed spread (1.86 mV sigma at ss_cold).
      - ss_bcs_cold_low to ff_wcs_hot_high
-     - lsb_mv 0.741 to 1.104 mV, range 46.7 mV at ss_bcs_cold_low
-   * - LO swing at the quad gates within 0.35 to 0.5 V, but spread about 15 % either side of its mean against a budget of 10 %. The gate peak at ss_cold_high is 38 mV above the supply.
-     - ff_hot_low, ss_cold_low, ss_cold_high
-     - 0.352 V, 0.472 V, gate_max_v 1.358 V
-   * - The vb_quad stack's current falls with the supply at slow and cold.
+     - 0.720 to 1.094 mV
+   * - LO swing at the quad gates within 0.33 to 0.42 V differential peak, 11 % either side of its mean, against the budget of 0.35 to 0.5 V within 10 %.
+     - ff_hot_low, ff_wcs_hot_high
+     - 0.334 V, 0.420 V
+   * - The vb_quad stack's PMOS source leaves triode only above 1.08 V at slow and cold, so its current falls with the supply there. The LO tail carries 2.5 mA without the LO at slow and cold, against 3.2 mA with it running (recovery bench).
      - ss_cold_low
-     - quad_replica_ua 136 uA against 178 uA at tt
+     - quad_replica_ua 166 uA against 184 uA at tt, lo_tail_ma 2.52 mA
+
+An earlier run of the target on the schematic, from 02:22 to 02:50 UTC on revision 92a2f76 with the bias and core then being changed, gave 1.061 dB of gain change at ff_wcs_hot_low, over the specification's 1 dB. Node X was lowered after it (doc/design_notes.rst), and that crossing was kept as rows.
 
 Rows in CI
 ----------
 
-Two crossings are kept as rows in signoff/crossings.toml, a configuration of its own that CI runs whole, with the core extracted from its layout like signoff/taiquad.toml. It holds only these two corners and rows.
+Three crossings are kept as rows in signoff/crossings.toml, a configuration of its own that CI runs whole, with the core extracted from its layout like signoff/taiquad.toml. It holds only these corners and rows. The figures are from the CI run on revision 53a3b88 (doc/results.rst).
 
 .. list-table::
    :header-rows: 1
@@ -130,27 +132,28 @@ Two crossings are kept as rows in signoff/crossings.toml, a configuration of its
    * - Row
      - Crossing
      - Limit
-     - Schematic core
      - Extracted core
    * - gain_hot_low (mixer.gain_db)
      - ff_hot_low
      - at least 6 dB
-     - 7.79 dB
-     - 6.42 dB
+     - 6.92 dB
+   * - gain_wcs_hot_low (mixer.gain_db)
+     - ff_wcs_hot_low
+     - at least 6 dB
+     - 8.62 dB
+   * - compression_wcs_hot_low (mixer.gain_change_db)
+     - ff_wcs_hot_low
+     - at most 1 dB
+     - 0.72 dB
    * - trim_lsb_crossing (dac.lsb_mv)
      - ff_wcs_hot_high
      - at most 1.5 mV
-     - 1.093 mV
-     - 1.093 mV
-
-Both columns come from ``signoff run signoff/crossings.toml --only lock,spec -j 2``, run at 02:58 UTC before the configuration had its layout key and at 03:04 UTC after, on revision 92a2f76 with the working tree's circuits/bias.sp, circuits/core.sp and circuits/lo_buffer.sp (sha256 3d5559d7, 3c86b084 and 4122e81c) and the core drawn by layout/core.py (sha256 347382b5). The two runs took 413 and 716 CPU seconds. Both rows are met, but the extracted core keeps only 0.42 dB of gain over the specification's 6 dB at ff_hot_low and loses 1.4 dB against its schematic.
-
-A whole ``signoff run signoff/crossings.toml -j 2`` at 04:46 UTC on revision 7ade51e ended SIGNOFF PASS in 487 CPU seconds, every check but lock and spec being not applicable, so CI adds no run beyond the two rows. That run simulated a core netlist with its fingers merged, which has since been dropped because it understates node X, so its 7.82 dB does not stand for the extracted core.
+     - 1.09 mV
 
 Figures
 -------
 
-The tables below are the build/crossings/crossings.rst of this run, written by taiquad/crossings.py and copied unchanged. Currents and voltages carry their unit in the figure's name. The mixer's quad figures are taken with the LO running, the bias bench's with the LO static.
+The tables below are the build/crossings/crossings.rst of this run, written by taiquad/crossings.py and copied unchanged. Currents and voltages carry their unit in the figure's name. The mixer's figures are taken with the LO running, the bias bench's with the LO static and the core as its schematic.
 
 bias
 ~~~~
@@ -168,23 +171,23 @@ bias
      - ff_wcs_hot_low
      - ff_wcs_hot_high
    * - bleed_ma
-     - 1.99
-     - 1.902
-     - 2.052
-     - 1.942
-     - 1.905
-     - 2.066
-     - 1.935
-     - 2.06
+     - 2.128
+     - 2.019
+     - 2.196
+     - 2.076
+     - 2.027
+     - 2.206
+     - 2.065
+     - 2.207
    * - bleed_ref_ua
-     - 332.6
-     - 320.3
-     - 341.9
-     - 325.4
-     - 320.3
-     - 341.9
-     - 325.4
-     - 340.8
+     - 352.3
+     - 338.9
+     - 362.1
+     - 344.6
+     - 338.9
+     - 362.1
+     - 344.6
+     - 361.3
    * - dac_ref_ua
      - 14.03
      - 13.41
@@ -195,32 +198,32 @@ bias
      - 14.76
      - 14.86
    * - gm_ma
-     - 3.254
-     - 3.104
-     - 3.204
-     - 3.291
-     - 3.035
-     - 3.148
-     - 3.337
-     - 3.45
+     - 3.282
+     - 3.122
+     - 3.229
+     - 3.324
+     - 3.06
+     - 3.184
+     - 3.359
+     - 3.462
    * - gm_replica_ua
-     - 1607
+     - 1606
      - 1546
-     - 1582
-     - 1625
-     - 1504
-     - 1547
-     - 1658
-     - 1683
+     - 1581
+     - 1624
+     - 1503
+     - 1546
+     - 1657
+     - 1682
    * - idd_ma
-     - 12.08
-     - 10.94
-     - 12.06
-     - 12.06
-     - 10.74
-     - 11.86
-     - 12.2
-     - 12.91
+     - 12.16
+     - 11.02
+     - 12.13
+     - 12.15
+     - 10.83
+     - 11.95
+     - 12.29
+     - 12.96
    * - lo_divider_ua
      - 58.27
      - 48.05
@@ -237,26 +240,26 @@ bias
      - 3.131
      - 2.488
      - 3.247
-     - 3.172
+     - 3.173
      - 3.581
    * - node_x_v
-     - 0.4182
-     - 0.3292
-     - 0.4604
-     - 0.377
-     - 0.3163
-     - 0.3911
-     - 0.4046
-     - 0.4983
+     - 0.3113
+     - 0.2916
+     - 0.3387
+     - 0.2844
+     - 0.2575
+     - 0.2871
+     - 0.3311
+     - 0.3643
    * - out_cm_v
-     - 0.8174
-     - 0.683
-     - 0.9406
-     - 0.7072
-     - 0.7715
-     - 1.025
-     - 0.6114
-     - 0.8558
+     - 0.852
+     - 0.7171
+     - 0.9815
+     - 0.7364
+     - 0.799
+     - 1.055
+     - 0.6489
+     - 0.9027
    * - pmos_ref_ua
      - 46.75
      - 45.75
@@ -267,32 +270,32 @@ bias
      - 48.19
      - 48.44
    * - quad_gate_v
-     - 1.018
-     - 0.9945
-     - 1.127
-     - 0.8974
-     - 0.9693
-     - 1.038
-     - 0.9455
-     - 1.031
+     - 0.8825
+     - 0.9423
+     - 0.9767
+     - 0.777
+     - 0.8934
+     - 0.9102
+     - 0.844
+     - 0.8586
    * - quad_pair_ma
-     - 1.264
-     - 1.203
-     - 1.152
-     - 1.35
-     - 1.13
-     - 1.082
-     - 1.402
-     - 1.39
+     - 1.154
+     - 1.103
+     - 1.033
+     - 1.248
+     - 1.033
+     - 0.9778
+     - 1.294
+     - 1.255
    * - quad_replica_ua
-     - 177.5
-     - 135.9
-     - 175.9
-     - 178.2
-     - 151
-     - 175.6
-     - 165.4
-     - 190.8
+     - 184.1
+     - 166.3
+     - 180.9
+     - 186.4
+     - 169.7
+     - 178
+     - 187.7
+     - 193.7
    * - ref_ua
      - 50
      - 50
@@ -310,16 +313,16 @@ bias
      - 44.23
      - 45.28
      - 48.45
-     - 49.1
+     - 49.11
    * - vb_bleed_v
-     - 0.3912
-     - 0.2367
-     - 0.4633
-     - 0.3343
-     - 0.2367
-     - 0.4633
-     - 0.3343
-     - 0.5634
+     - 0.3783
+     - 0.2251
+     - 0.4511
+     - 0.3209
+     - 0.2251
+     - 0.4511
+     - 0.3209
+     - 0.5495
    * - vb_dac_v
      - 0.5624
      - 0.4017
@@ -339,14 +342,14 @@ bias
      - 0.8069
      - 0.9862
    * - vb_quad_v
-     - 1.018
-     - 0.9945
-     - 1.127
-     - 0.8974
-     - 0.9693
-     - 1.038
-     - 0.9455
-     - 1.031
+     - 0.8825
+     - 0.9423
+     - 0.9767
+     - 0.777
+     - 0.8934
+     - 0.9102
+     - 0.844
+     - 0.8586
    * - vb_tail_v
      - 0.5553
      - 0.6048
@@ -357,14 +360,14 @@ bias
      - 0.5099
      - 0.512
    * - vg_gm_v
-     - 0.6529
-     - 0.7264
-     - 0.7219
-     - 0.5741
-     - 0.7249
-     - 0.7239
-     - 0.5735
-     - 0.5708
+     - 0.6621
+     - 0.7298
+     - 0.7301
+     - 0.5844
+     - 0.7305
+     - 0.7324
+     - 0.5808
+     - 0.5815
 
 comparator
 ~~~~~~~~~~
@@ -461,32 +464,32 @@ dac
      - ff_wcs_hot_low
      - ff_wcs_hot_high
    * - dnl_max_lsb
-     - 0.01015
-     - 0.01194
-     - 0.006663
-     - 0.02204
-     - 0.02117
-     - 0.02168
-     - 0.008304
-     - 0.006836
+     - 0.02824
+     - 0.05911
+     - 0.05329
+     - 0.03509
+     - 0.03279
+     - 0.03879
+     - 0.04593
+     - 0.04308
    * - lsb_mv
-     - 0.9208
-     - 0.9377
-     - 0.9589
-     - 0.8656
-     - 0.7412
-     - 0.7615
-     - 1.071
-     - 1.104
+     - 0.9059
+     - 0.93
+     - 0.9489
+     - 0.841
+     - 0.7201
+     - 0.7387
+     - 1.07
+     - 1.094
    * - range_mv
-     - 58.01
-     - 59.08
-     - 60.41
-     - 54.53
-     - 46.7
-     - 47.98
-     - 67.5
-     - 69.56
+     - 57.07
+     - 58.59
+     - 59.78
+     - 52.98
+     - 45.37
+     - 46.53
+     - 67.4
+     - 68.91
 
 lo_swing
 ~~~~~~~~
@@ -504,41 +507,41 @@ lo_swing
      - ff_wcs_hot_low
      - ff_wcs_hot_high
    * - gate_max_v
-     - 1.224
-     - 1.225
-     - 1.358
-     - 1.077
-     - 1.158
-     - 1.226
-     - 1.158
-     - 1.266
+     - 1.078
+     - 1.149
+     - 1.195
+     - 0.9491
+     - 1.061
+     - 1.088
+     - 1.052
+     - 1.084
    * - gate_min_v
-     - 0.7997
-     - 0.7232
-     - 0.8833
-     - 0.7061
-     - 0.7347
-     - 0.8265
-     - 0.7303
-     - 0.8023
+     - 0.6757
+     - 0.7105
+     - 0.7479
+     - 0.5942
+     - 0.693
+     - 0.7102
+     - 0.638
+     - 0.6402
    * - lo_cm_v
-     - 1.017
-     - 0.9882
-     - 1.126
-     - 0.8962
-     - 0.9645
-     - 1.037
-     - 0.9444
-     - 1.03
+     - 0.8802
+     - 0.9388
+     - 0.9745
+     - 0.7748
+     - 0.8899
+     - 0.9073
+     - 0.8417
+     - 0.8569
    * - lo_peak_v
-     - 0.3978
-     - 0.4715
-     - 0.4411
-     - 0.3522
-     - 0.3975
-     - 0.3713
-     - 0.4117
-     - 0.4434
+     - 0.3734
+     - 0.4055
+     - 0.4109
+     - 0.3335
+     - 0.3396
+     - 0.3469
+     - 0.3943
+     - 0.4203
 
 mixer
 ~~~~~
@@ -556,92 +559,113 @@ mixer
      - ff_wcs_hot_low
      - ff_wcs_hot_high
    * - gain_change_db
-     - 0.4353
-     - 0.8283
-     - 0.3561
-     - 0.4793
-     - 0.2627
-     - 0.2223
-     - 1.061
-     - 0.6629
+     - 0.273
+     - 0.4719
+     - 0.2406
+     - 0.2942
+     - 0.3194
+     - 0.2779
+     - 0.7205
+     - 0.2725
    * - gain_db
-     - 10.26
-     - 11.28
-     - 12.19
-     - 7.513
-     - 9.618
-     - 10.05
-     - 7.156
-     - 10.35
+     - 9.646
+     - 10.9
+     - 11.56
+     - 6.924
+     - 8.571
+     - 9.163
+     - 8.617
+     - 10.23
    * - gain_m14_db
-     - 9.828
-     - 10.45
-     - 11.83
-     - 7.034
-     - 9.355
-     - 9.823
-     - 6.095
-     - 9.686
+     - 9.373
+     - 10.43
+     - 11.32
+     - 6.63
+     - 8.252
+     - 8.885
+     - 7.897
+     - 9.955
    * - idd_ma
-     - 12.54
-     - 12.29
-     - 12.49
-     - 12.52
-     - 12.01
-     - 12.25
-     - 12.65
-     - 13.28
+     - 12.64
+     - 12
+     - 12.58
+     - 12.64
+     - 11.73
+     - 12.36
+     - 12.81
+     - 13.37
+   * - load_ma
+     - 1.235
+     - 1.193
+     - 1.128
+     - 1.31
+     - 1.103
+     - 1.052
+     - 1.365
+     - 1.343
    * - node_x_v
-     - 0.4764
-     - 0.4039
-     - 0.5365
-     - 0.4187
-     - 0.3767
-     - 0.4503
-     - 0.4436
-     - 0.5601
+     - 0.3636
+     - 0.351
+     - 0.4075
+     - 0.3223
+     - 0.3026
+     - 0.3388
+     - 0.378
+     - 0.4229
    * - out_cm_v
-     - 0.7789
-     - 0.6289
-     - 0.894
-     - 0.6781
-     - 0.7347
-     - 0.9934
-     - 0.5794
-     - 0.8116
-   * - quad_pair_ma
-     - 1.386
-     - 1.36
-     - 1.288
-     - 1.451
-     - 1.259
-     - 1.195
-     - 1.494
-     - 1.518
-   * - quad_pair_min_m14_ma
-     - 0.1282
-     - 0.05347
-     - 0.02659
-     - 0.3061
-     - 0.09973
-     - 0.0632
-     - 0.2146
-     - 0.1578
-   * - quad_pair_min_ma
-     - 0.7034
-     - 0.5663
-     - 0.4627
-     - 0.943
-     - 0.6523
-     - 0.5755
-     - 0.9986
-     - 0.7532
+     - 0.8103
+     - 0.6696
+     - 0.9323
+     - 0.7029
+     - 0.766
+     - 1.021
+     - 0.6049
+     - 0.8524
    * - quad_vds_min_m14_v
-     - 0.02991
-     - -0.0648
-     - 0.02566
-     - 0.04883
-     - 0.09994
-     - 0.2701
-     - -0.08063
-     - -0.02535
+     - 0.1918
+     - 0.03967
+     - 0.2167
+     - 0.1846
+     - 0.2377
+     - 0.4384
+     - -0.001689
+     - 0.1563
+
+Judged rows
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - Trim step at the differential output
+     - at most 1.5
+     - 1.0939
+     - mV
+     - ff_wcs_hot_high
+     - 0.72011
+     - 1.0939
+     - met on the schematic
+   * - Conversion gain at every corner
+     - at least 6
+     - 6.9244
+     - dB
+     - ff_hot_low
+     - 6.9244
+     - 11.561
+     - met on the schematic
+   * - Gain change, magnitude, from -40 dBm to -14 dBm available RF input
+     - at most 1
+     - 0.72054
+     - dB
+     - ff_wcs_hot_low
+     - 0.24064
+     - 0.72054
+     - met on the schematic

@@ -29,7 +29,7 @@ A sample whose run fails gives no value and counts as missed, so a failed run lo
 Result
 ------
 
-``make yield`` was run once from 03:17 to 04:40 UTC on 24 December 2026 on revision 92a2f76 with the working tree's uncommitted benches/trim.sp, circuits/bias.sp, circuits/core.sp, circuits/lo_buffer.sp and rtl/trim_search.sv (sha256 7236b0ed, 3d5559d7, 3c86b084, eaf57577 and 1ffbc384). The core was simulated from sign-off's own extraction of the layout that layout/core.py drew (build/gds/core.gds, sha256 b2512113), before the configuration named the project's netlist with merged fingers, and every other block from its schematic. The run took 9,826 CPU seconds, about 49 s a sample, and 83 minutes of wall time with two runs at once. No run failed.
+``make yield`` was run once from 03:17 to 04:40 UTC on 24 December 2026 on revision 92a2f76 with the working tree's uncommitted benches/trim.sp, circuits/bias.sp, circuits/core.sp, circuits/lo_buffer.sp and rtl/trim_search.sv (sha256 7236b0ed, 3d5559d7, 3c86b084, eaf57577 and 1ffbc384). The core was simulated from sign-off's own extraction of the layout that layout/core.py drew at the start of the run (build/gds/core.gds, sha256 b2512113), before node X's capacitance was cut, and every other block from its schematic. The trim bench still had its pulse clock then. The run has not been repeated on revision 53a3b88. The run took 9,826 CPU seconds, about 49 s a sample, and 83 minutes of wall time with two runs at once. No run failed.
 
 .. list-table::
    :header-rows: 1
@@ -46,3 +46,5 @@ Result
      - 1.18 mV (sample 173)
 
 Over the same 200 samples the untrimmed offset at mid-scale has a sigma of 1.88 mV (-5.05 to 4.76 mV), the picked codes lie between 27 and 37, and the held output levels spread with a sigma of 16 mV.
+
+The CI run on revision 53a3b88 (doc/results.rst) gives the bounds of every row with samples at the three sign-off corners: offset 40 of 40 at each corner (92.8 %), search 2 of 2 (22.4 %) and feedthrough_mismatch 5 of 5 (54.9 %).
