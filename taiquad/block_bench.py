@@ -1,12 +1,11 @@
 import argparse
-import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from taiquad.measure import MeasureError, read_text
+from taiquad.measure import MeasureError, parse_value, read_text
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -66,16 +65,6 @@ def rewrite(deck, header, netlist, stdcells, common_drop):
     return "\n".join(head + body) + "\n"
 
 
-def _number(key, field):
-    try:
-        value = float(field)
-    except ValueError:
-        raise MeasureError(f"{key}: '{field}' is not a number") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{key}: non-finite value '{field}'")
-    return value
-
-
 def figures(log):
     """Figures from the echo lines of the block bench."""
     found = {}
@@ -85,12 +74,12 @@ def figures(log):
         words = line.split()
         if len(words) == 6 and words[0] == "trip_swap_low_mv":
             for key, field in zip(words[0::2], words[1::2]):
-                found[key] = _number(key, field)
+                found[key] = parse_value(key, field)
         elif len(words) == 6 and words[0] == "swap" and words[2:5:2] == ["failures", "worst_delay_ps"]:
-            failures.append(_number("failures", words[3]))
-            delays.append(_number("worst_delay_ps", words[5]))
+            failures.append(parse_value("failures", words[3]))
+            delays.append(parse_value("worst_delay_ps", words[5]))
         elif len(words) == 6 and words[0] == "precharge_current" and words[4] == "energy_pj":
-            found["energy_pj"] = _number("energy_pj", words[5])
+            found["energy_pj"] = parse_value("energy_pj", words[5])
 
     if len(failures) != 2:
         raise MeasureError(f"{len(failures)} pattern runs in the log, expected 2")
@@ -121,7 +110,7 @@ def main(argv=None):
 
     try:
         folder = Path(_environment("SIGNOFF_DIR"))
-        vdd = _number("SIGNOFF_VDD", _environment("SIGNOFF_VDD"))
+        vdd = parse_value("SIGNOFF_VDD", _environment("SIGNOFF_VDD"))
         stdcells = Path(_environment("PDK_ROOT")) / STDCELLS
         deck = rewrite(read_text(options.deck), _environment("SIGNOFF_HEADER"),
                        _environment("SIGNOFF_NETLIST"), stdcells, options.common_drop)

@@ -36,12 +36,16 @@ def _is_number(field):
 
 
 def parse_number(path, number, field):
+    return parse_value(f"{path}:{number}", field)
+
+
+def parse_value(where, field):
     try:
         value = float(field)
     except ValueError:
-        raise MeasureError(f"{path}:{number}: '{field}' is not a number") from None
+        raise MeasureError(f"{where}: '{field}' is not a number") from None
     if not math.isfinite(value):
-        raise MeasureError(f"{path}:{number}: non-finite value '{field}'")
+        raise MeasureError(f"{where}: non-finite value '{field}'")
     return value
 
 
