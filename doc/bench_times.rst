@@ -1,7 +1,7 @@
 Bench times
 ===========
 
-The whole run of .ci/run on a clean clone of revision 53a3b88 with an empty HOME (tests, then ``signoff run`` on signoff/core.toml, signoff/crossings.toml and signoff/taiquad.toml, faults included) took 215.9 CPU minutes (12,863 s user and 88 s system) and 46.5 minutes of wall time on the eight-core development machine, measured once with ``/usr/bin/time -v``. That is above the 150 CPU minutes that the whole CI run must stay within, and cpu_budget stays on signoff/pending. The machine was not idle during the run: ``make crossings`` ran three mixer runs at a time beside it for most of the run, and two more mixer runs for the quad-current samples ran in its first half, so the measured figure includes the slowdown of shared cores and is not a figure for an idle machine.
+The whole run of .ci/run on a clean clone of revision 1d2fe75 with an empty HOME (tests, then ``signoff run`` on signoff/core.toml, signoff/crossings.toml and signoff/taiquad.toml, faults included), with nothing else running on the eight-core development machine, took 191.4 CPU minutes (11,412 s user and 72 s system) and 35.6 minutes of wall time, measured once with ``/usr/bin/time -v``. It exited 0 and ended SIGNOFF OPEN for the macro as the run on 53a3b88 did. That is above the 150 CPU minutes that the whole CI run must stay within, and cpu_budget stays on signoff/pending. The earlier run on revision 53a3b88, whose figures doc/results.rst reports, took 215.9 CPU minutes and 46.5 minutes of wall time while ``make crossings`` and two mixer runs shared the machine.
 
 CPU of one ngspice run of each bench at tt, on the extracted core, each timed once under ``/usr/bin/time`` while other runs shared the machine:
 
