@@ -33,7 +33,10 @@ xrep_n vdd_meter meter_n 0 rppd w=4u l=4.6u
 vrep_p meter_p copy_p 0
 vrep_n meter_n copy_n 0
 
-* reltol=1e-3 gave the gain and gain change of reltol=1e-4 within 0.003 dB at tt, for 14 % less cpu
+* reltol=1e-3 gave the gain and gain change of reltol=1e-4 within 0.003 dB at tt, for 14 % less cpu.
+* Steps of at most 4, 6 and 8 ps (47, 31 and 24 a lo period) gave 9.646, 9.633 and 9.609 dB of gain and
+* 0.273, 0.272 and 0.267 dB of gain change at tt on the drawn core of revision b774eeb, falling with
+* the square of the step, so 6 ps reads about 0.03 dB below a step of zero, for 30 % less cpu than 4 ps.
 .option method=gear reltol=1e-3
 .save v(rf_p) v(rf_n) v(out_p) v(out_n) i(vdd) v(xdut.xcore.x_p) v(xdut.xcore.x_n) i(vrep_p) i(vrep_n)
 
@@ -43,7 +46,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 
-tran 2p 210n 0 4p
+tran 2p 210n 0 6p
 let iload = (i(vrep_p) + i(vrep_n)) / 2
 meas tran idd_a avg i(vdd) from=10n to=210n
 meas tran iload_a avg iload from=10n to=210n
@@ -62,7 +65,7 @@ wrdata mixer_m40.txt v(rf_p) v(rf_n) v(out_p) v(out_n)
 
 alterparam arf=89.2m
 reset
-tran 2p 210n 0 4p
+tran 2p 210n 0 6p
 let vds_quad = min(v(out_p), v(out_n)) - max(v(xdut.xcore.x_p), v(xdut.xcore.x_n))
 meas tran vds_min_b min vds_quad from=10n to=210n
 let quad_vds_min_m14_v = vds_min_b

@@ -1,4 +1,4 @@
-taiquad search: the whole search from reset with the lo source running, the held states, then reception
+taiquad search: the whole search from reset, the held states, then reception with the lo running
 .include macro.inc
 .include search_logic.inc
 
@@ -7,11 +7,14 @@ rs_rf_p rf_p 0 50
 rs_rf_n rf_n 0 50
 
 * lo source, 0 dBm available, 50 ohm a side
-* The lo starts 13 ns before the search releases the buffer, so the held states after the search and
-* reception see it. With the tail off and the gates clamped, a lo running through the whole search
-* picked the same codes on samples 1 and 2 at tt, within 0.07 mV, at two and a half times the cpu time.
-vlo_p src_lo_p 0 sin(0 0.4472 5.295g 930n)
-vlo_n src_lo_n 0 sin(0 -0.4472 5.295g 930n)
+* The lo starts 13 ns before the held states end and the buffer is released into reception. The
+* search and the held states run with the lo source still, as in the trim bench. With the tail off
+* and the gates clamped, a lo running through the whole search picked the same codes on samples 1
+* and 2 at tt, within 0.07 mV. A lo running from the search's end through the held states moved the
+* held-state offset by 0.06 and 0.01 mV on the same samples and left the running offset within
+* 2 uV, at twice the cpu time.
+vlo_p src_lo_p 0 sin(0 0.4472 5.295g 1162n)
+vlo_n src_lo_n 0 sin(0 -0.4472 5.295g 1162n)
 rs_lo_p src_lo_p lo_p 50
 rs_lo_n src_lo_n lo_n 50
 
@@ -65,8 +68,9 @@ if release_at gt 950e-9
   echo "the search ended at $&release_at s, too late for the held states"
   quit 1
 end
-if release_at lt 935e-9
-  echo "the search released the buffer at $&release_at s, before the lo had started"
+meas tran reception_at when v(lo_enable)=0.6 rise=1 td=1100n
+if reception_at lt 1163e-9
+  echo "the buffer was released into reception at $&reception_at s, before the lo had started"
   quit 1
 end
 echo "va_p $&vap" > search.txt

@@ -27,22 +27,14 @@ xc_quad vb_quad vss cap_cmim w=82u l=82u                   $ 10 pF, holds the di
 * spreads about 16 mV rms over mismatch, against 31 mV at 1/8.
 xpg vg_gm vp vdd vdd sg13_lv_pmos w=2208u l=2u ng=240     $ 1.6 mA
 xcas vg_gm vb_quad y vss sg13_lv_nmos w=96u l=0.13u ng=16  $ quad density at the full gm current, so y sits at node x
-xgmrep1 y vg_gm vss vss sg13_lv_nmos w=3u l=0.13u          $ sixteen gm fingers, each its own instance so their length errors average
-xgmrep2 y vg_gm vss vss sg13_lv_nmos w=3u l=0.13u
-xgmrep3 y vg_gm vss vss sg13_lv_nmos w=3u l=0.13u
-xgmrep4 y vg_gm vss vss sg13_lv_nmos w=3u l=0.13u
-xgmrep5 y vg_gm vss vss sg13_lv_nmos w=3u l=0.13u
-xgmrep6 y vg_gm vss vss sg13_lv_nmos w=3u l=0.13u
-xgmrep7 y vg_gm vss vss sg13_lv_nmos w=3u l=0.13u
-xgmrep8 y vg_gm vss vss sg13_lv_nmos w=3u l=0.13u
-xgmrep9 y vg_gm vss vss sg13_lv_nmos w=3u l=0.13u
-xgmrep10 y vg_gm vss vss sg13_lv_nmos w=3u l=0.13u
-xgmrep11 y vg_gm vss vss sg13_lv_nmos w=3u l=0.13u
-xgmrep12 y vg_gm vss vss sg13_lv_nmos w=3u l=0.13u
-xgmrep13 y vg_gm vss vss sg13_lv_nmos w=3u l=0.13u
-xgmrep14 y vg_gm vss vss sg13_lv_nmos w=3u l=0.13u
-xgmrep15 y vg_gm vss vss sg13_lv_nmos w=3u l=0.13u
-xgmrep16 y vg_gm vss vss sg13_lv_nmos w=3u l=0.13u
+xgmrep1 y vg_gm vss vss sg13_lv_nmos w=6u l=0.13u          $ eight gm fingers, each its own instance so their length errors average
+xgmrep2 y vg_gm vss vss sg13_lv_nmos w=6u l=0.13u
+xgmrep3 y vg_gm vss vss sg13_lv_nmos w=6u l=0.13u
+xgmrep4 y vg_gm vss vss sg13_lv_nmos w=6u l=0.13u
+xgmrep5 y vg_gm vss vss sg13_lv_nmos w=6u l=0.13u
+xgmrep6 y vg_gm vss vss sg13_lv_nmos w=6u l=0.13u
+xgmrep7 y vg_gm vss vss sg13_lv_nmos w=6u l=0.13u
+xgmrep8 y vg_gm vss vss sg13_lv_nmos w=6u l=0.13u
 xc_gm vg_gm vss cap_cmim w=60u l=60u                       $ ac ground for the termination
 
 * bleed gate bias

@@ -3,14 +3,14 @@ import os
 import pya
 
 # device sizes; the pairs share sources in two-finger units, so the quad fingers come in fours
-GM_FINGER_W = 3.0
-GM_FINGERS = 32
+GM_FINGER_W = 6.0
+GM_FINGERS = 16
 GM_L = 0.13
 BLEED_FINGER_W = 7.0
 BLEED_FINGERS = 12
 BLEED_L = 0.3
-QUAD_FINGER_W = 4.0
-QUAD_FINGERS = 12
+QUAD_FINGER_W = 6.0
+QUAD_FINGERS = 8
 QUAD_L = 0.13
 LOAD_W = 4.0
 LOAD_L = 4.6
@@ -19,8 +19,8 @@ TERM_L = 0.5
 CAP_SIDE = 36.0
 
 # strap spans over the fingers; node x straps are kept narrow and spaced off their neighbours
-GM_BANDS = [(0.0, 0.8), (1.3, 1.7), (2.55, 2.95)]
-QUAD_BANDS = [(0.0, 0.5), (1.2, 2.45), (2.75, 4.0)]
+GM_BANDS = [(0.0, 2.0), (2.8, 3.2), (5.55, 5.95)]
+QUAD_BANDS = [(0.0, 0.5), (1.4, 3.55), (3.85, 6.0)]
 BLEED_BANDS = [(0.5, 0.95), (2.0, 5.0), (6.05, 6.5)]
 
 assert GM_FINGERS % 2 == 0 and BLEED_FINGERS % 2 == 0 and QUAD_FINGERS % 4 == 0
@@ -220,21 +220,40 @@ for sign, rf in ((-1, "rf_p"), (1, "rf_n")):
     place("cmim", x, 0, w=f"{CAP_SIDE}u", l=f"{CAP_SIDE}u")
     label("topmetal1", rf, x + CAP_SIDE / 2, CAP_SIDE / 2)
 
+# quad widths and the column places that follow from them, from the quad groups outwards
+half = QUAD_FINGERS // 2
+quad_width = (2 * half + 2) * pitch(QUAD_L) + 0.3
+quad_gap = 2.0
+x_out = max(quad_gap / 2 + 0.25 * quad_width, LOAD_W / 2 + 0.5)
+# end dummies sit on diffusion of their own tied to vss, so node x carries no dummy diffusion
+dummy_gap = 0.25
+centre_dummy = 2 * pitch(QUAD_L) + 0.3
+quad_left = centre_dummy / 2 + dummy_gap
+quad_right = quad_left + 2 * half * pitch(QUAD_L) + 0.3
+x_far = quad_gap / 2 + 0.5 * quad_width
+# the near column lands on its quad group's source strap, inside the group's last finger
+x_near = min(quad_gap / 2 + 0.8 * quad_width, quad_right - 0.4)
+x_lo = quad_gap / 2 + quad_width + 1.6
+x_vss = (x_lo + 2.0, x_lo + 3.0)
+
 # gm pair interdigitated, gates below towards the rf side
 gm_gates, gm_strips = interleave("g_p", "g_n", GM_FINGERS // 2, "vss", ("x_p", "x_n"))
 gm_width = len(gm_gates) * pitch(GM_L) + 0.3
+# the gate columns and terminations sit under the gm row's ends, or outside the quad's vss columns
+x_term = max(gm_width / 2 - 2.5, x_vss[1] + 1.5)
+gm_bus = (-max(gm_width / 2, x_term + 1.0), max(gm_width / 2, x_term + 1.0))
 y_term = CAP_SIDE + 3.0
 y_ptap = y_term + TERM_L + 1.6
 y_gm = y_ptap + 3.0
 gm_left, gm_right = mos_row("nmos", GM_FINGER_W, GM_L, gm_gates, gm_strips, -gm_width / 2, y_gm,
                             ["vss", "x_p", "x_n"], ["g_p", "g_n"], side=-1, bands=GM_BANDS,
-                            extend={"g_p": (-gm_width / 2, gm_width / 2), "g_n": (-gm_width / 2, gm_width / 2)})
+                            extend={"g_p": gm_bus, "g_n": gm_bus})
 
 # substrate tie under the gm pair, dummy terminations tied to it
-tap("ptap1", gm_left - 6.0, y_ptap, gm_right + 6.0, "vss")
+tap_half = max(gm_right + 6.0, x_term + 1.5 * TERM_W + 2.0)
+tap("ptap1", -tap_half, y_ptap, tap_half, "vss")
 
 # terminations with dummies, heads on g and vg_gm
-x_term = gm_width / 2 - 2.5
 for sign, g in ((-1, "g_p"), (1, "g_n")):
     bottom, upper = resistor(sign * x_term, y_term, TERM_W, TERM_L)
     head(g, bottom)
@@ -254,20 +273,12 @@ for sign, g in ((-1, "g_p"), (1, "g_n")):
     vias("via4", x - 0.45, CAP_SIDE + 0.55, x + 0.45, CAP_SIDE + 1.45, space=0.29)
 
 # switching quad, cross-coupled in two rows; each device in two halves placed diagonally
-half = QUAD_FINGERS // 2
-quad_width = (2 * half + 2) * pitch(QUAD_L) + 0.3
-quad_gap = 2.0
 rows = [
     (("gate_p", "out_p"), ("gate_n", "out_n"), ("gate_n", "out_p"), ("gate_p", "out_n")),  # q1 q2 | q3 q4
     (("gate_p", "out_n"), ("gate_n", "out_p"), ("gate_n", "out_n"), ("gate_p", "out_p")),  # q4 q3 | q2 q1
 ]
 y_quad = y_gm + GM_FINGER_W + 1.0
 
-# end dummies sit on diffusion of their own tied to vss, so node x carries no dummy diffusion
-dummy_gap = 0.25
-centre_dummy = 2 * pitch(QUAD_L) + 0.3
-quad_left = centre_dummy / 2 + dummy_gap
-quad_right = quad_left + 2 * half * pitch(QUAD_L) + 0.3
 quad_rows = []
 for index, devices in enumerate(rows):
     y = y_quad + index * (QUAD_FINGER_W + 2.0)
@@ -297,12 +308,6 @@ for index, devices in enumerate(rows):
     quad_rows.append(y)
 y_quad_top = quad_rows[-1] + QUAD_FINGER_W + 1.2
 
-# column places, from the quad groups outwards
-x_out = max(quad_gap / 2 + 0.25 * quad_width, LOAD_W / 2 + 0.5)
-x_far = quad_gap / 2 + 0.5 * quad_width
-x_near = quad_gap / 2 + 0.8 * quad_width
-x_lo = quad_gap / 2 + quad_width + 1.6
-x_vss = (x_lo + 2.0, x_lo + 3.0)
 assert x_near - x_far > 1.0 and x_far - x_out > 1.0 and x_term - x_vss[1] > 1.0
 
 # lo columns at the sides of the quad
@@ -324,8 +329,9 @@ label("metal2", "vb_bleed", -bleed_width / 2 - 2.2, y_bleed + BLEED_FINGER_W + 0
 y_ntap = y_bleed + BLEED_FINGER_W + 1.5
 tap("ntap1", -bleed_width / 2 + 0.5, y_ntap, bleed_width / 2 - 0.5, "vdd")
 box("nwell", -bleed_width / 2 - 1.0, y_bleed - 1.0, bleed_width / 2 + 1.0, y_ntap + 1.5)
-x_vdd = (x_out + x_far) / 2
-assert bleed_width / 2 - x_near > 0.5 and x_far - x_out > 1.5
+# the vdd columns take the near node x places, free above the first quad row
+x_vdd = x_near
+assert bleed_width / 2 - x_near > 0.5
 
 # loads with dummies, heads up to vdd
 y_load = y_ntap + 3.5
