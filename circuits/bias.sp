@@ -17,8 +17,8 @@ xc_tail vb_tail vss cap_cmim w=20u l=20u
 
 * node x replica and quad gate bias
 xpq vb_quad vp vdd vdd sg13_lv_pmos w=256u l=2u ng=32      $ 200 uA, recharges the quad gates within a clock after a held state
-xqrep vb_quad vb_quad xr vss sg13_lv_nmos w=10.7u l=0.13u ng=2 $ 18.7 uA/um, puts node x near 0.37 V static and 0.44 V with the lo running
-xrx xr vss vss rppd w=2u l=12u                             $ 1.6 kohm, node x near 0.27 V static at tt, so the quad keeps drain voltage at the -14 dBm trough at ss_cold
+xqrep vb_quad vb_quad xr vss sg13_lv_nmos w=10.7u l=0.13u ng=2 $ 18.7 uA/um; its gate-source drop puts vb_quad above the node x replica
+xrx xr vss vss rppd w=2u l=9u                              $ 1.2 kohm, node x near 0.30 V with the lo running at tt, so the quad keeps drain voltage at the -14 dBm trough at ss_cold
 xc_quad vb_quad vss cap_cmim w=82u l=82u                   $ 10 pF, holds the dip to about 80 mV when a held state changes
 
 * gm gate bias, wide-swing replica of one half at 1/2
