@@ -1,48 +1,48 @@
 Bench times
 ===========
 
-The whole run of .ci/run on a clean clone of revision 1d2fe75 with an empty HOME (tests, then ``signoff run`` on signoff/core.toml, signoff/crossings.toml and signoff/taiquad.toml, faults included), with nothing else running on the eight-core development machine, took 191.4 CPU minutes (11,412 s user and 72 s system) and 35.6 minutes of wall time, measured once with ``/usr/bin/time -v``. It exited 0 and ended SIGNOFF OPEN for the macro as the run on 53a3b88 did. That is above the 150 CPU minutes that the whole CI run must stay within, and cpu_budget stays on signoff/pending. The earlier run on revision 53a3b88, whose figures doc/results.rst reports, took 215.9 CPU minutes and 46.5 minutes of wall time while ``make crossings`` and two mixer runs shared the machine.
+The whole run of .ci/run on a clean clone of revision f6db1df with an empty HOME (tests, then ``signoff run`` on signoff/core.toml, signoff/crossings.toml and signoff/taiquad.toml, faults included), with nothing else running on the eight-core development machine, took 108.1 CPU minutes (6,435 s user and 51 s system) and 20.2 minutes of wall time, measured once with ``/usr/bin/time -v``. It exited 0, with SIGNOFF PASS for the core and the crossings and SIGNOFF OPEN for the macro. That is within the 150 CPU minutes that the whole CI run must stay within, and leaves about 42 CPU minutes for the model, the logic bench and the flow. The run before it, on revision 65eb446 (the same but for the node X replica), took 107.5 CPU minutes.
 
-CPU of one ngspice run of each bench at tt, on the extracted core, each timed once under ``/usr/bin/time`` while other runs shared the machine:
+The CPU of each bench below is the time from the writing of each run's deck to the last line of its log, summed over the bench's runs in that CI run. Each run is one ngspice process on one thread and eight ran at once on eight cores, so these times are close to CPU time; they add up to 106.5 of the 108.1 minutes, and the tests, the layout script, the extraction, DRC and LVS take the rest.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
+     - Runs
      - CPU a run
-     - Runs in CI
-     - Timed run
-   * - mixer
-     - 545 s
-     - 3 in taiquad, 2 in crossings
-     - the deck of a ``signoff sim`` run at tt with reltol=1e-3
+     - CPU in all
    * - trim
-     - 33 s
-     - 120
-     - sample 1 at tt with the sine clock
-   * - search
-     - 288 s
-     - 6
-     - ``signoff sim ... search --samples 2`` at tt, 576 s for both
+     - 120 (40 samples at each corner)
+     - 22 s
+     - 44.8 min
+   * - mixer
+     - 3 in taiquad, 2 in crossings
+     - 293 s, 327 s at the crossings
+     - 25.6 min
    * - recovery
-     - 194 s at ss_cold
-     - 3, and 3 for its fault
-     - ``signoff sim ... recovery --corner ss_cold``
-   * - dac
-     - 116 s
-     - 3 in taiquad, 1 in crossings
-     - ``signoff sim ... dac --corner tt``
+     - 3, and 3 for the fault lo_tail_nmos_pass
+     - 120 s
+     - 12.2 min
+   * - search
+     - 6 (2 samples at each corner)
+     - 106 s
+     - 10.6 min
    * - feedthrough
-     - 31 s with the 30 ns window, not timed with the 17.5 ns window
-     - 18
-     - a ``signoff sim`` run with 5 mismatch samples before the window was halved
-   * - core (signoff/core.toml)
-     - 21 to 25 s
-     - 3, and the layout fault's LVS
-     - ``signoff sim signoff/core.toml core``
+     - 18 (3 without mismatch, 15 with)
+     - 21 s
+     - 6.4 min
+   * - dac
+     - 3 in taiquad, 1 in crossings
+     - 65 s
+     - 4.4 min
    * - noise
-     - stopped at its first line on the extracted core
+     - 3, each stopped with an ngspice error after its transient (signoff/pending)
+     - 37 s
+     - 1.9 min
+   * - core (signoff/core.toml)
      - 3
-     -
+     - 15 s
+     - 0.8 min
 
-The trim bench is the largest part (about 66 CPU minutes for its 120 samples), then the five mixer runs (about 45) and the search bench (about 29). The drawn core is simulated as Magic extracts it, one device a finger (148 devices), which makes every Newton step about twice as costly as on the schematic. The savings taken (the sine clock of the logic benches, the trim bench's tolerances and windows, the search bench's LO started at the release, the feedthrough window and the mixer's tolerance) did not make up for that. A netlist with the fingers merged was tried and dropped because it understates node X (doc/design_notes.rst).
+The trim bench is the largest part, then the five mixer runs. The previous CI run, on revision 1d2fe75, took 191.4 CPU minutes. Four changes brought it down, each described with its check in doc/design_notes.rst (CPU time of the extracted core): the core redrawn with 6 um Gm and quad fingers, so Magic's netlist holds 100 devices instead of 148; the bias tree's Gm replica in eight 6 um fingers instead of sixteen 3 um ones; the mixer's step cap at 6 ps instead of 4 ps; and the search bench's LO started 13 ns before reception instead of before the search's release.

@@ -90,7 +90,7 @@ The block bench of the comparator sets its own 1.2 V supply and 27 C, which ``si
 Run on the extracted core
 -------------------------
 
-``make crossings JOBS=3`` was run once from 05:04 to 05:59 UTC on 24 December 2026 on revision 53a3b88 (the circuits, benches and configurations of that revision, unchanged in the working tree). The mixer, LO swing and DAC benches ran on Magic's extraction of the drawn core and the schematics of the other blocks. The bias bench ran with ``--schematic``, because it reads the core's devices by name. No mismatch is drawn.
+``make crossings JOBS=8`` was run once from 09:20 to 09:29 UTC on 24 December 2026 on a clean clone of revision f6db1df, with nothing changed in it, and took 3,531 CPU seconds and 8.6 minutes of wall time, while two mixer runs of the mismatch records shared the machine. The mixer, LO swing and DAC benches ran on Magic's extraction of the drawn core and the schematics of the other blocks. The bias bench ran with ``--schematic``, because it reads the core's devices by name. No mismatch is drawn.
 
 Every run at every crossing ended and printed its figures, and every specification row that these benches carry is met at every crossing. The comparator made no wrong decision at any crossing.
 
@@ -100,31 +100,33 @@ Every run at every crossing ended and printed its figures, and every specificati
    * - Finding
      - Crossing
      - Figure
-   * - Lowest conversion gain, 0.92 dB above the specification's 6 dB. It is a row of signoff/crossings.toml.
+   * - Lowest conversion gain, 0.91 dB above the specification's 6 dB. It is a row of signoff/crossings.toml.
      - ff_hot_low
-     - 6.92 dB
-   * - Largest gain change, within the specification's 1 dB. It is a row of signoff/crossings.toml, with the gain there (8.62 dB).
+     - 6.91 dB
+   * - Largest gain change, within the specification's 1 dB. It is a row of signoff/crossings.toml, with the gain there (9.20 dB).
      - ff_wcs_hot_low
-     - 0.72 dB
-   * - Least quad drain-source voltage at -14 dBm below the review's 50 mV floor. The floor is open on signoff/pending (quad_headroom_mismatch).
-     - ss_cold_low, ff_wcs_hot_low
-     - 40 mV, -2 mV
-   * - Trim step within the specification's 1.5 mV at every crossing. Its largest value is a row of signoff/crossings.toml. At low-resistance rppd the range is 23 mV either side, which covers the untrimmed spread (1.86 mV sigma at ss_cold).
+     - 0.59 dB
+   * - Least quad drain-source voltage at -14 dBm below the review's 50 mV floor, only at this crossing (67 mV at ss_cold_low). The floor is open on signoff/pending (quad_headroom_mismatch).
+     - ff_wcs_hot_low
+     - 35 mV
+   * - Trim step within the specification's 1.5 mV at every crossing. Its largest value is a row of signoff/crossings.toml. At low-resistance rppd the range is 22.5 mV either side, which covers the untrimmed spread (2.19 mV sigma at ss_cold).
      - ss_bcs_cold_low to ff_wcs_hot_high
-     - 0.720 to 1.094 mV
-   * - LO swing at the quad gates within 0.33 to 0.42 V differential peak, 11 % either side of its mean, against the budget of 0.35 to 0.5 V within 10 %.
+     - 0.716 to 1.087 mV
+   * - LO swing at the quad gates within 0.34 to 0.43 V differential peak, 12 % either side of its mean, against the budget of 0.35 to 0.5 V within 10 %.
      - ff_hot_low, ff_wcs_hot_high
-     - 0.334 V, 0.420 V
+     - 0.338 V, 0.426 V
    * - The vb_quad stack's PMOS source leaves triode only above 1.08 V at slow and cold, so its current falls with the supply there. The LO tail carries 2.5 mA without the LO at slow and cold, against 3.2 mA with it running (recovery bench).
      - ss_cold_low
-     - quad_replica_ua 166 uA against 184 uA at tt, lo_tail_ma 2.52 mA
+     - quad_replica_ua 175 uA against 185 uA at tt, lo_tail_ma 2.52 mA
+
+The run before it, from 05:04 to 05:59 UTC on revision 53a3b88 with the core drawn in 3 um Gm and 4 um quad fingers and the node X replica at 1.6 kohm, gave the lowest gain of 6.92 dB at ff_hot_low, a largest gain change of 0.72 dB at ff_wcs_hot_low and a least quad drain-source voltage of 40 mV at ss_cold_low and -2 mV at ff_wcs_hot_low.
 
 An earlier run of the target on the schematic, from 02:22 to 02:50 UTC on revision 92a2f76 with the bias and core then being changed, gave 1.061 dB of gain change at ff_wcs_hot_low, over the specification's 1 dB. Node X was lowered after it (doc/design_notes.rst), and that crossing was kept as rows.
 
 Rows in CI
 ----------
 
-Three crossings are kept as rows in signoff/crossings.toml, a configuration of its own that CI runs whole, with the core extracted from its layout like signoff/taiquad.toml. It holds only these corners and rows. The figures are from the CI run on revision 53a3b88 (doc/results.rst).
+Three crossings are kept as rows in signoff/crossings.toml, a configuration of its own that CI runs whole, with the core extracted from its layout like signoff/taiquad.toml. It holds only these corners and rows. The figures are from the CI run on revision f6db1df (doc/results.rst).
 
 .. list-table::
    :header-rows: 1
@@ -136,15 +138,15 @@ Three crossings are kept as rows in signoff/crossings.toml, a configuration of i
    * - gain_hot_low (mixer.gain_db)
      - ff_hot_low
      - at least 6 dB
-     - 6.92 dB
+     - 6.91 dB
    * - gain_wcs_hot_low (mixer.gain_db)
      - ff_wcs_hot_low
      - at least 6 dB
-     - 8.62 dB
+     - 9.20 dB
    * - compression_wcs_hot_low (mixer.gain_change_db)
      - ff_wcs_hot_low
      - at most 1 dB
-     - 0.72 dB
+     - 0.59 dB
    * - trim_lsb_crossing (dac.lsb_mv)
      - ff_wcs_hot_high
      - at most 1.5 mV
@@ -171,14 +173,14 @@ bias
      - ff_wcs_hot_low
      - ff_wcs_hot_high
    * - bleed_ma
-     - 2.128
-     - 2.019
-     - 2.196
-     - 2.076
-     - 2.027
-     - 2.206
-     - 2.065
-     - 2.207
+     - 2.14
+     - 2.029
+     - 2.208
+     - 2.088
+     - 2.037
+     - 2.215
+     - 2.08
+     - 2.22
    * - bleed_ref_ua
      - 352.3
      - 338.9
@@ -198,32 +200,32 @@ bias
      - 14.76
      - 14.86
    * - gm_ma
-     - 3.282
-     - 3.122
-     - 3.229
-     - 3.324
-     - 3.06
-     - 3.184
-     - 3.359
-     - 3.462
+     - 3.33
+     - 3.157
+     - 3.269
+     - 3.38
+     - 3.111
+     - 3.242
+     - 3.397
+     - 3.507
    * - gm_replica_ua
-     - 1606
-     - 1546
-     - 1581
+     - 1607
+     - 1548
+     - 1582
      - 1624
-     - 1503
-     - 1546
-     - 1657
+     - 1505
+     - 1547
+     - 1658
      - 1682
    * - idd_ma
-     - 12.16
-     - 11.02
-     - 12.13
-     - 12.15
-     - 10.83
-     - 11.95
-     - 12.29
-     - 12.96
+     - 12.26
+     - 11.1
+     - 12.21
+     - 12.26
+     - 10.94
+     - 12.07
+     - 12.37
+     - 13.05
    * - lo_divider_ua
      - 58.27
      - 48.05
@@ -243,23 +245,23 @@ bias
      - 3.173
      - 3.581
    * - node_x_v
-     - 0.3113
-     - 0.2916
-     - 0.3387
-     - 0.2844
-     - 0.2575
-     - 0.2871
-     - 0.3311
-     - 0.3643
+     - 0.2517
+     - 0.2467
+     - 0.2743
+     - 0.2295
+     - 0.2115
+     - 0.234
+     - 0.2679
+     - 0.293
    * - out_cm_v
-     - 0.852
-     - 0.7171
-     - 0.9815
-     - 0.7364
-     - 0.799
-     - 1.055
-     - 0.6489
-     - 0.9027
+     - 0.8408
+     - 0.7085
+     - 0.9721
+     - 0.7237
+     - 0.7872
+     - 1.041
+     - 0.6407
+     - 0.8915
    * - pmos_ref_ua
      - 46.75
      - 45.75
@@ -270,32 +272,32 @@ bias
      - 48.19
      - 48.44
    * - quad_gate_v
-     - 0.8825
-     - 0.9423
-     - 0.9767
-     - 0.777
-     - 0.8934
-     - 0.9102
-     - 0.844
-     - 0.8586
+     - 0.8068
+     - 0.8824
+     - 0.8958
+     - 0.7071
+     - 0.8341
+     - 0.8444
+     - 0.7611
+     - 0.7689
    * - quad_pair_ma
-     - 1.154
-     - 1.103
-     - 1.033
-     - 1.248
-     - 1.033
-     - 0.9778
-     - 1.294
-     - 1.255
+     - 1.19
+     - 1.128
+     - 1.061
+     - 1.292
+     - 1.074
+     - 1.026
+     - 1.318
+     - 1.287
    * - quad_replica_ua
-     - 184.1
-     - 166.3
-     - 180.9
-     - 186.4
-     - 169.7
-     - 178
-     - 187.7
-     - 193.7
+     - 185.4
+     - 175.2
+     - 182.3
+     - 187.8
+     - 172.6
+     - 178.9
+     - 190.6
+     - 194.6
    * - ref_ua
      - 50
      - 50
@@ -342,14 +344,14 @@ bias
      - 0.8069
      - 0.9862
    * - vb_quad_v
-     - 0.8825
-     - 0.9423
-     - 0.9767
-     - 0.777
-     - 0.8934
-     - 0.9102
-     - 0.844
-     - 0.8586
+     - 0.8068
+     - 0.8824
+     - 0.8958
+     - 0.7071
+     - 0.8341
+     - 0.8444
+     - 0.7611
+     - 0.7689
    * - vb_tail_v
      - 0.5553
      - 0.6048
@@ -360,14 +362,14 @@ bias
      - 0.5099
      - 0.512
    * - vg_gm_v
-     - 0.6621
-     - 0.7298
-     - 0.7301
-     - 0.5844
-     - 0.7305
-     - 0.7324
-     - 0.5808
-     - 0.5815
+     - 0.6524
+     - 0.7169
+     - 0.7182
+     - 0.5776
+     - 0.7191
+     - 0.7211
+     - 0.5728
+     - 0.5739
 
 comparator
 ~~~~~~~~~~
@@ -464,32 +466,32 @@ dac
      - ff_wcs_hot_low
      - ff_wcs_hot_high
    * - dnl_max_lsb
-     - 0.02824
-     - 0.05911
-     - 0.05329
-     - 0.03509
-     - 0.03279
-     - 0.03879
-     - 0.04593
-     - 0.04308
+     - 0.02819
+     - 0.05925
+     - 0.04837
+     - 0.03702
+     - 0.03176
+     - 0.02462
+     - 0.04463
+     - 0.04115
    * - lsb_mv
-     - 0.9059
-     - 0.93
-     - 0.9489
-     - 0.841
-     - 0.7201
-     - 0.7387
-     - 1.07
-     - 1.094
+     - 0.8996
+     - 0.9252
+     - 0.9458
+     - 0.8313
+     - 0.7157
+     - 0.7382
+     - 1.06
+     - 1.087
    * - range_mv
-     - 57.07
-     - 58.59
-     - 59.78
-     - 52.98
-     - 45.37
-     - 46.53
-     - 67.4
-     - 68.91
+     - 56.68
+     - 58.29
+     - 59.58
+     - 52.37
+     - 45.09
+     - 46.51
+     - 66.79
+     - 68.47
 
 lo_swing
 ~~~~~~~~
@@ -507,41 +509,41 @@ lo_swing
      - ff_wcs_hot_low
      - ff_wcs_hot_high
    * - gate_max_v
-     - 1.078
-     - 1.149
-     - 1.195
-     - 0.9491
-     - 1.061
-     - 1.088
-     - 1.052
-     - 1.084
+     - 1.003
+     - 1.089
+     - 1.115
+     - 0.8793
+     - 1.001
+     - 1.021
+     - 0.9706
+     - 0.9953
    * - gate_min_v
-     - 0.6757
-     - 0.7105
-     - 0.7479
-     - 0.5942
-     - 0.693
-     - 0.7102
-     - 0.638
-     - 0.6402
+     - 0.5959
+     - 0.6453
+     - 0.6621
+     - 0.5208
+     - 0.6298
+     - 0.6394
+     - 0.5516
+     - 0.5462
    * - lo_cm_v
-     - 0.8802
-     - 0.9388
-     - 0.9745
-     - 0.7748
-     - 0.8899
-     - 0.9073
-     - 0.8417
-     - 0.8569
+     - 0.803
+     - 0.8773
+     - 0.8919
+     - 0.7035
+     - 0.829
+     - 0.8388
+     - 0.758
+     - 0.7659
    * - lo_peak_v
-     - 0.3734
-     - 0.4055
-     - 0.4109
-     - 0.3335
-     - 0.3396
-     - 0.3469
-     - 0.3943
-     - 0.4203
+     - 0.3784
+     - 0.4112
+     - 0.4168
+     - 0.3377
+     - 0.3437
+     - 0.3514
+     - 0.4
+     - 0.4261
 
 mixer
 ~~~~~
@@ -559,77 +561,77 @@ mixer
      - ff_wcs_hot_low
      - ff_wcs_hot_high
    * - gain_change_db
-     - 0.273
-     - 0.4719
-     - 0.2406
-     - 0.2942
-     - 0.3194
-     - 0.2779
-     - 0.7205
-     - 0.2725
+     - 0.2954
+     - 0.4359
+     - 0.2629
+     - 0.2965
+     - 0.3601
+     - 0.3152
+     - 0.5866
+     - 0.2676
    * - gain_db
-     - 9.646
-     - 10.9
-     - 11.56
-     - 6.924
-     - 8.571
-     - 9.163
-     - 8.617
-     - 10.23
+     - 9.836
+     - 11.18
+     - 11.83
+     - 6.913
+     - 8.657
+     - 9.352
+     - 9.195
+     - 10.46
    * - gain_m14_db
-     - 9.373
-     - 10.43
-     - 11.32
-     - 6.63
-     - 8.252
-     - 8.885
-     - 7.897
-     - 9.955
+     - 9.54
+     - 10.74
+     - 11.56
+     - 6.616
+     - 8.297
+     - 9.036
+     - 8.608
+     - 10.19
    * - idd_ma
-     - 12.64
-     - 12
-     - 12.58
-     - 12.64
-     - 11.73
-     - 12.36
-     - 12.81
-     - 13.37
+     - 12.79
+     - 12.08
+     - 12.7
+     - 12.82
+     - 11.84
+     - 12.51
+     - 12.95
+     - 13.51
    * - load_ma
+     - 1.294
      - 1.235
-     - 1.193
-     - 1.128
-     - 1.31
-     - 1.103
-     - 1.052
-     - 1.365
-     - 1.343
+     - 1.175
+     - 1.383
+     - 1.166
+     - 1.12
+     - 1.417
+     - 1.401
    * - node_x_v
-     - 0.3636
-     - 0.351
-     - 0.4075
-     - 0.3223
-     - 0.3026
-     - 0.3388
-     - 0.378
-     - 0.4229
+     - 0.3027
+     - 0.3048
+     - 0.3423
+     - 0.2655
+     - 0.2538
+     - 0.2831
+     - 0.3158
+     - 0.3508
    * - out_cm_v
-     - 0.8103
-     - 0.6696
-     - 0.9323
-     - 0.7029
-     - 0.766
-     - 1.021
-     - 0.6049
-     - 0.8524
+     - 0.7915
+     - 0.6552
+     - 0.916
+     - 0.682
+     - 0.7481
+     - 1.001
+     - 0.5865
+     - 0.8324
    * - quad_vds_min_m14_v
-     - 0.1918
-     - 0.03967
-     - 0.2167
-     - 0.1846
-     - 0.2377
-     - 0.4384
-     - -0.001689
-     - 0.1563
+     - 0.2346
+     - 0.06702
+     - 0.2625
+     - 0.226
+     - 0.2732
+     - 0.4758
+     - 0.035
+     - 0.2071
 
 Judged rows
 ~~~~~~~~~~~
@@ -647,25 +649,25 @@ Judged rows
      - Status
    * - Trim step at the differential output
      - at most 1.5
-     - 1.0939
+     - 1.0868
      - mV
      - ff_wcs_hot_high
-     - 0.72011
-     - 1.0939
+     - 0.71573
+     - 1.0868
      - met on the schematic
    * - Conversion gain at every corner
      - at least 6
-     - 6.9244
+     - 6.9125
      - dB
      - ff_hot_low
-     - 6.9244
-     - 11.561
+     - 6.9125
+     - 11.827
      - met on the schematic
    * - Gain change, magnitude, from -40 dBm to -14 dBm available RF input
      - at most 1
-     - 0.72054
+     - 0.58659
      - dB
      - ff_wcs_hot_low
-     - 0.24064
-     - 0.72054
+     - 0.2629
+     - 0.58659
      - met on the schematic

@@ -56,7 +56,43 @@ With the PMOS reference fed by a 2 um long NMOS mirror, the Gm current still ros
 Quad in triode at the slow-cold corner
 --------------------------------------
 
-With Gm at 3.2 mA and the node X replica at 2.15 kohm, the schematic mixer bench at ss_cold gave 11.5 dB and a least quad drain-source voltage of -47 mV at -14 dBm. The larger baseband swing met node X, which sits 0.12 V above its held level with the LO running. The node X replica resistor was cut in steps to 1.6 kohm, which moves node X down by about 0.1 V against the first cut's 2.35 kohm. On the first drawing of the core the least quad drain-source voltage at ss_cold was 63 mV. Once node X's capacitance was cut, the gain rose again and the CI run on revision 53a3b88 gave 40 mV, below the review's 50 mV floor, with 0.47 dB of gain change. The three attempts gave -47 mV (2.15 kohm), -34 mV (1.85 kohm) and 8.5 mV (1.6 kohm) on the schematic at ss_cold. The floor stays open on signoff/pending.
+With Gm at 3.2 mA and the node X replica at 2.15 kohm, the schematic mixer bench at ss_cold gave 11.5 dB and a least quad drain-source voltage of -47 mV at -14 dBm. The larger baseband swing met node X, which sits 0.12 V above its held level with the LO running. The node X replica resistor was cut in steps to 1.6 kohm, which moves node X down by about 0.1 V against the first cut's 2.35 kohm. On the first drawing of the core the least quad drain-source voltage at ss_cold was 63 mV. Once node X's capacitance was cut, the gain rose again and the CI run on revision 53a3b88 gave 40 mV, below the review's 50 mV floor, with 0.47 dB of gain change. The three attempts gave -47 mV (2.15 kohm), -34 mV (1.85 kohm) and 8.5 mV (1.6 kohm) on the schematic at ss_cold.
+
+Redrawing the core with 6 um Gm and quad fingers (see the CPU note below) raised the gain by about 0.35 dB, and the CI run on revision 65eb446 gave a least quad drain-source voltage of 19 mV at ss_cold and -18 mV at ff, 85 C, 1.08 V with high-resistance rppd, where the gain change rose to 0.80 dB. The fourth attempt cut the node X replica again, run outside CI with ``signoff sim`` on the mixer bench, the extracted core of that revision and only the replica's length changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node X replica
+     - Least quad Vds, ss_cold
+     - Gain change, ss_cold
+     - Least quad Vds, ff, 85 C, 1.08 V, wcs
+     - Gain change there
+     - Gain at ff, 85 C, 1.08 V, bcs
+     - Gain at tt
+   * - 1.6 kohm (CI run on 65eb446)
+     - 19 mV
+     - 0.54 dB
+     - -18 mV
+     - 0.80 dB
+     - 7.29 dB
+     - 9.99 dB
+   * - 1.4 kohm (l = 10.5 um)
+     - 40 mV
+     - 0.48 dB
+     - 7 mV
+     - 0.69 dB
+     - 7.17 dB
+     - 9.94 dB
+   * - 1.2 kohm (l = 9 um)
+     - 67 mV
+     - 0.44 dB
+     - 35 mV
+     - 0.59 dB
+     - 6.91 dB
+     - 9.84 dB
+
+The replica is now 1.2 kohm. It meets the 50 mV floor at ss_cold and lowers the gain change at both slow and fast-high-resistance corners, at the cost of 0.38 dB of gain at the fast-hot low-supply crossing, which keeps 0.9 dB over the 6 dB row, as on revision 53a3b88. A lower node X would take the gain row at that crossing below the 1 dB aim, so the floor at ff, 85 C, 1.08 V with high-resistance rppd stays open on signoff/pending.
 
 Extracted devices are not probed by name
 ----------------------------------------
@@ -72,6 +108,15 @@ The benches that run the logic clocked it from a pulse source, whose corners are
 
 The search bench spent most of its time on the 5.3 GHz LO sine, which holds the step near 10 ps through the whole search although the buffer is off and the quad gates are clamped. The LO now starts 13 ns before the search releases the buffer. On samples 1 and 2 at tt both benches picked the same codes (34 and 32), the held-state offsets agreed within 0.07 mV and the running-LO offsets within 0.05 mV, and a run took 200 CPU s against 495 s.
 
+The CI run on revision 1d2fe75 still took 191.4 CPU minutes against 150. In one trim sample at tt ngspice spent 25 of its 27 s loading devices (17,031 Newton iterations over 4,331 time points), so the cost follows the number of device instances, of which the core's fingers were 148 of about 340. The core is now drawn with 6 um fingers on the Gm pair (16 a side, about 7 ohm of gate poly a side at 7 ohm a square, contacted on one side) and on the quad (8 a device), and the bias tree's Gm replica with eight 6 um fingers, so that it keeps the Gm's finger width. Magic's netlist now holds 100 devices, node X 249.6 fF at ss_cold against 251 fF, and sample 1 of the trim bench took 20.7 s against 27.5 s, each timed alone. Three more savings were taken: the mixer's step is capped at 6 ps instead of 4 ps (the bench's comment gives the error), and the search bench starts its LO 13 ns before the held states end instead of before the search's release, which halved its run (103 against 219 CPU s a sample at tt) with the held-state offsets within 0.06 mV and the running offsets within 2 uV. The CI run on revision 65eb446 took 107.5 CPU minutes and 19.7 minutes of wall time, and the run on f6db1df, with the node X replica lowered, 108.1 CPU minutes (doc/bench_times.rst).
+
+Tried and dropped on the way:
+
+- Reading the offset before trim in the held states of the search's first decision, which would have saved the trim bench's 230 ns of reads before the search (10 % of its time points). Over the 40 samples at tt it differed from the settled reads by up to 0.51 mV, because the first decision samples 30 ns after the change of held state, so the settled reads stay.
+- The dac bench at reltol=1e-3: 45 against 76 CPU s, the step within 0.001 mV, but the largest step error read 0.082 against 0.029 LSB, so the bench keeps 1e-4.
+- A step cap of 2 ns in the trim bench: 8 % less time and the held levels within 12 uV; not taken, because the sine clock's bridge then sees each edge up to 2 ns late.
+- A digital oscillator (XSPICE d_osc) feeding the logic without the bridge: d_cosim reported time reversals in Icarus whenever ngspice rejected a step after a clock event, so the logic could act out of order.
+
 Layout script slips
 -------------------
 
@@ -85,7 +130,7 @@ The x_p strap first ran beside the g_p bus, which gave 7.3 fF from g_p to x_p ag
 Node X capacitance of the drawn core
 ------------------------------------
 
-The first drawn core carried 313 fF on node X at ss_cold against 199 fF on the schematic, and lost 1.2 dB of gain. About 65 fF was wiring, and most of the rest was the quad's end dummies, which shared node X's diffusion, so Magic lumped 29 um2 of junction onto each node X. The dummies now sit on diffusion of their own tied to vss, the node X straps are narrower and spaced from their neighbours, and the node X columns stop at their own rows. Node X now carries 251 fF, and the core bench gained 0.5 to 0.6 dB at every corner.
+The first drawn core carried 313 fF on node X at ss_cold against 199 fF on the schematic, and lost 1.2 dB of gain. About 65 fF was wiring, and most of the rest was the quad's end dummies, which shared node X's diffusion, so Magic lumped 29 um2 of junction onto each node X. The dummies now sit on diffusion of their own tied to vss, the node X straps are narrower and spaced from their neighbours, and the node X columns stop at their own rows. Node X now carries 251 fF, and the core bench gained 0.5 to 0.6 dB at every corner. The third drawing, with 6 um Gm and quad fingers (see the CPU note), carries 250 fF.
 
 LO buffer recovery
 ------------------
@@ -95,4 +140,9 @@ The first-cut tail enable, a 2 um NMOS pass gate from vb_tail to the 140 um tail
 Compression at the fast-MOS, high-resistance crossing
 -----------------------------------------------------
 
-The first crossing runs, on the schematic before node X was lowered, gave 1.06 dB of gain change at ff, 85 C, 1.08 V with high-resistance rppd, because the loads drop 0.50 V at 1.08 V and the quad went into triode at the -14 dBm trough. After the node X replica was cut to 1.6 kohm, the extracted core gives 0.72 dB there, and the crossing is kept as rows of signoff/crossings.toml.
+The first crossing runs, on the schematic before node X was lowered, gave 1.06 dB of gain change at ff, 85 C, 1.08 V with high-resistance rppd, because the loads drop 0.50 V at 1.08 V and the quad went into triode at the -14 dBm trough. After the node X replica was cut to 1.6 kohm, the extracted core gave 0.72 dB there (revision 53a3b88), and 0.59 dB with the replica at 1.2 kohm (revision f6db1df). The crossing is kept as rows of signoff/crossings.toml.
+
+A trim sample that ngspice could not finish
+-------------------------------------------
+
+In the 200-sample yield run at ss_cold on revision f6db1df (doc/yield.rst), sample 147 stopped with "Timestep too small" 713 ns into the search. The same deck ran to the end with reltol=1e-4, with chgtol=1e-14 or with the trapezoidal method, and picked code 31 with 0.21 mV of offset, so the cause is the simulator at the trim bench's tolerances. Tighter tolerances would cost 58 % more CPU in every trim run, so the bench keeps them and the sample stays a miss in the record. The run also showed that sign-off writes no value of a row once one of its runs fails, which left taiquad/yield_bound.py with nothing to count; it now reads each sample run's post.log for such a row and says so.

@@ -70,7 +70,7 @@ The plan was reviewed before design work by readers who had no part in it, worki
    * - S2
      - The quad current and node X budgets break the compression rule at 80 fF and -14 dBm.
      - serious
-     - Open. The drawn core carries 251 fF on node X at ss_cold, the quad's gate capacitance included, and its quad pair current of 1.25 mA is below 1.1 times the 1.21 mA RF peak at -14 dBm plus 0.71 mA of C_X dV_X/dt. The compression row still holds at every corner and crossing on the extracted core (doc/results.rst), so the rule is kept as a record on signoff/pending.
+     - Open, and out of reach with the load-drop rule of R3. The drawn core carries 250 fF on node X at ss_cold, the quad's gate capacitance included, and its quad pair current of 1.29 mA is below 1.1 times the 1.23 mA RF peak at -14 dBm plus 0.72 mA of C_X dV_X/dt (margin -0.85 mA). Meeting the rule would take about 2.15 mA of quad current, a 0.67 V drop on the 310 ohm loads against the 0.42 V budget. Three drawings of node X are recorded (313, 251 and 250 fF, doc/design_notes.rst). The compression row holds at every corner and crossing on the extracted core (doc/results.rst), and the rule is kept as a record on signoff/pending.
      - core bench of signoff/core.toml prints c_x_ff, rf_peak_m14_ma, cx_dvdt_ma and s2_margin_ma at every corner; mixer bench compression row at every corner on the extracted core.
 
 Review of the first whole-macro landing
@@ -100,7 +100,7 @@ The landed macro was read and simulated again before the corner and layout work.
    * - R13
      - The held output common mode spread 36 mV rms over 40 samples at tt, because the quad current is the difference of currents set by a small Gm replica and a small bleed diode.
      - serious
-     - Gm replica at half the Gm current in sixteen single-finger instances, bleed reference of two single-finger instances at 1/6, reference mirrors of 128 um2.
+     - Gm replica at half the Gm current in eight single-finger instances of the Gm's finger width, bleed reference of two single-finger instances at 1/6, reference mirrors of 128 um2.
      - trim bench prints held_cm_mv, row held_cm (sigma over 40 samples at tt); mixer at ss_cold on the samples with the least and the most quad current, outside CI (doc/results.rst); quad_headroom_mismatch on signoff/pending.
    * - R14
      - The trim step was 1.504 mV at ff MOS against high-resistance rppd, 85 C, 1.32 V.
@@ -120,5 +120,5 @@ The landed macro was read and simulated again before the corner and layout work.
    * - R17
      - CI took 157 CPU minutes, 120 of them in the trim bench.
      - serious
-     - The logic benches take their clock from a sine, which sets no breakpoints, the trim bench runs looser tolerances where the circuit is static and shorter held-state windows, the search bench starts its LO when the search releases the buffer, and the feedthrough bench reads 50 LO periods. The drawn core is simulated finger by finger, as Magic extracts it, which costs more than these save.
-     - doc/bench_times.rst, one whole CI run measured; cpu_budget on signoff/pending while it is over.
+     - The logic benches take their clock from a sine, which sets no breakpoints, the trim bench runs looser tolerances where the circuit is static and shorter held-state windows, the feedthrough bench reads 50 LO periods, the core is drawn with 6 um Gm and quad fingers so that its extraction holds 100 devices instead of 148, the mixer's step is capped at 6 ps, and the search bench starts its LO just before reception.
+     - doc/bench_times.rst: the CI run on revision f6db1df took 108.1 CPU minutes, measured once.

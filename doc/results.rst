@@ -1,7 +1,7 @@
 Results
 =======
 
-Every figure on this page, unless its paragraph names another run, comes from one run of .ci/run (``make test``, then ``signoff run`` on signoff/core.toml, signoff/crossings.toml and signoff/taiquad.toml) on a clean clone of revision 53a3b88 with an empty HOME, on the eight-core development machine. The core is drawn by layout/core.py and simulated from Magic's extraction of it (one device a finger, every extracted capacitor), so every figure that depends on the core is an extracted-core figure. The bias tree, LO buffer, DAC, comparator and interface cells are first-cut schematics with the PDK's default junction areas. The sign-off command labels a row "met on the schematic" while any block of the run is a schematic, which is why its tables say so for rows on the extracted core. The run ended SIGNOFF PASS for the core and the crossings, and SIGNOFF OPEN for the macro with the rows of the model, the logic bench and the flow not measured, because their benches are not built.
+Every figure on this page, unless its paragraph names another run, comes from one run of .ci/run (``make test``, then ``signoff run`` on signoff/core.toml, signoff/crossings.toml and signoff/taiquad.toml) on a clean clone of revision f6db1df with an empty HOME, on the eight-core development machine. The run took 108.1 CPU minutes (doc/bench_times.rst). The core is drawn by layout/core.py and simulated from Magic's extraction of it (one device a finger, every extracted capacitor), so every figure that depends on the core is an extracted-core figure. The bias tree, LO buffer, DAC, comparator and interface cells are first-cut schematics with the PDK's default junction areas. The sign-off command labels a row "met on the schematic" while any block of the run is a schematic, which is why its tables say so for rows on the extracted core. The run ended SIGNOFF PASS for the core and the crossings, and SIGNOFF OPEN for the macro with the rows of the model, the logic bench and the flow not measured, because their benches are not built.
 
 Specification rows
 ------------------
@@ -17,51 +17,51 @@ Specification rows
      - Bench
    * - Conversion gain (gain_typ, gain)
      - at least 8 dB at tt, 6 dB at every corner
-     - 9.65 dB
-     - 10.90 dB
-     - 7.80 dB
+     - 9.84 dB
+     - 11.18 dB
+     - 7.86 dB
      - mixer
    * - Gain change, -40 to -14 dBm (compression)
      - at most 1 dB
-     - 0.27 dB
-     - 0.47 dB
-     - 0.23 dB
+     - 0.30 dB
+     - 0.44 dB
+     - 0.25 dB
      - mixer
    * - Supply current (supply)
      - at most 16 mA at tt
-     - 12.64 mA
-     - 12.00 mA
-     - 13.21 mA
+     - 12.79 mA
+     - 12.08 mA
+     - 13.40 mA
      - mixer
    * - Offset after the search, largest of 40 samples (offset)
      - at most 3 mV
-     - 0.72 mV
-     - 0.70 mV
-     - 0.82 mV
+     - 0.94 mV
+     - 1.17 mV
+     - 0.91 mV
      - trim
    * - Offset before trim, sigma of 40 samples (offset_untrimmed, stretch)
      - none
-     - 1.77 mV
-     - 1.86 mV
-     - 1.71 mV
+     - 2.11 mV
+     - 2.19 mV
+     - 2.07 mV
      - trim
    * - Offset after the transient search, largest of 2 samples (search)
      - at most 3 mV
-     - 0.56 mV
-     - 0.57 mV
-     - 0.49 mV
+     - 0.05 mV
+     - 0.14 mV
+     - 0.06 mV
      - search
    * - Trim step (trim_lsb)
      - at most 1.5 mV
-     - 0.91 mV
+     - 0.90 mV
      - 0.93 mV
      - 0.86 mV
      - dac
    * - LO power at the RF port, no mismatch (feedthrough)
      - at most -35 dB
-     - -93.1 dB
-     - -93.1 dB
-     - -93.3 dB
+     - -95.0 dB
+     - -94.8 dB
+     - -95.3 dB
      - feedthrough
    * - DSB noise figure, an estimate (noise_figure, stretch)
      - at most 12 dB
@@ -70,7 +70,7 @@ Specification rows
      - not measured
      - noise
 
-The noise bench did not run on the extracted core. It reads the termination resistors' values and noise by their instance names in the core (xrt_p, xrt_n), which Magic's netlist renumbers, so every run stopped with an ngspice error and the stretch row printed no figure. The last figure of the estimate, on the first-cut schematic, is 16.5 dB at tt. The bench and the estimate's method are to be reworked together, and the row stays on signoff/pending.
+The noise bench did not give a figure on the extracted core. It reads the termination resistors' values and noise by their instance names in the core (xrt_p, xrt_n), which Magic's netlist renumbers, so every run stopped with an ngspice error and the stretch row printed no figure. The last figure of the estimate, on the first-cut schematic, is 16.5 dB at tt. The bench and the estimate's method are to be reworked together, and the row stays on signoff/pending.
 
 Rows of the project's own
 -------------------------
@@ -86,19 +86,19 @@ Rows of the project's own
      - Bench
    * - LO tail current at cal_done against 60 ns later (lo_recovery)
      - at most 2 %
-     - 0.041 %
-     - 0.175 %
      - 0.013 %
+     - 0.184 %
+     - 0.018 %
      - recovery
    * - LO power at the RF port, largest of 5 mismatch samples (feedthrough_mismatch)
      - at most -35 dB
-     - -70.5 dB
-     - -69.9 dB
-     - -71.4 dB
+     - -73.0 dB
+     - -72.3 dB
+     - -73.9 dB
      - feedthrough
    * - Held output common mode, sigma of 40 samples (held_cm)
      - at most 15 mV at tt
-     - 12.8 mV
+     - 12.2 mV
      -
      -
      - trim
@@ -115,21 +115,21 @@ signoff/crossings.toml keeps three crossings as rows, judged on the extracted co
    * - gain_hot_low
      - ff, 85 C, 1.08 V, rppd bcs
      - at least 6 dB
-     - 6.92 dB
+     - 6.91 dB
    * - gain_wcs_hot_low
      - ff, 85 C, 1.08 V, rppd wcs
      - at least 6 dB
-     - 8.62 dB
+     - 9.20 dB
    * - compression_wcs_hot_low
      - ff, 85 C, 1.08 V, rppd wcs
      - at most 1 dB
-     - 0.72 dB
+     - 0.59 dB
    * - trim_lsb_crossing
      - ff, 85 C, 1.32 V, rppd wcs
      - at most 1.5 mV
      - 1.09 mV
 
-The aim of the corner work was 9.5 dB at tt and 7.5 dB at the fast-hot low-supply crossing on the schematic, so that the extracted core keeps about 1 dB over each gain row. The schematic gave 10.40 dB and 7.79 dB (mixer bench, ``signoff sim`` at tt and at ff_hot with vdd=1.08, schematic core, before the layout). On the extracted core the crossing keeps 0.92 dB over the specification's 6 dB and ff_hot 1.80 dB. The drawn core costs 0.75 dB at tt against its schematic.
+The aim of the corner work was 9.5 dB at tt and 7.5 dB at the fast-hot low-supply crossing on the schematic, so that the extracted core keeps about 1 dB over each gain row. The schematic gave 10.40 dB and 7.79 dB (mixer bench, ``signoff sim`` at tt and at ff_hot with vdd=1.08, schematic core, before the layout). On the extracted core the crossing keeps 0.91 dB over the specification's 6 dB and ff_hot 1.86 dB. Those schematic figures came before the node X replica was lowered to 1.2 kohm (doc/design_notes.rst), which costs 0.15 dB at tt and 0.38 dB at the crossing, so the schematic and extracted figures are not of the same circuit.
 
 Yield
 -----
@@ -156,7 +156,7 @@ Each row with mismatch samples is given as the samples met and the one-sided 95 
      - 5 of 5 at each
      - 54.9 % at each
 
-``make yield`` ran 200 samples of the trim bench at ss_cold once, outside CI, on an earlier state of the circuits: 200 of 200 met, a bound of 98.5 % (doc/yield.rst).
+``make yield`` ran 200 samples of the trim bench at ss_cold once, outside CI, on a clean clone of revision f6db1df: 199 of 200 met and one run stopped in ngspice with a time step too small, counted as missed, a bound of 97.7 % (doc/yield.rst).
 
 Review figures
 --------------
@@ -173,31 +173,31 @@ The mixer bench prints these figures for the review findings R3 to R6 and R13. T
      - ff, 85 C, 1.08 V, bcs
      - ff, 85 C, 1.08 V, wcs
    * - Load current, mean over a beat, -40 dBm
+     - 1.294 mA
      - 1.235 mA
-     - 1.193 mA
-     - 1.290 mA
-     - 1.310 mA
-     - 1.365 mA
+     - 1.372 mA
+     - 1.383 mA
+     - 1.417 mA
    * - Output common mode
-     - 0.810 V
-     - 0.670 V
-     - 0.949 V
-     - 0.703 V
-     - 0.605 V
+     - 0.792 V
+     - 0.655 V
+     - 0.925 V
+     - 0.682 V
+     - 0.587 V
    * - Node X, mean with the LO running
-     - 0.364 V
-     - 0.351 V
-     - 0.354 V
-     - 0.322 V
-     - 0.378 V
+     - 0.303 V
+     - 0.305 V
+     - 0.292 V
+     - 0.266 V
+     - 0.316 V
    * - Least quad drain-source voltage, -14 dBm
-     - 0.192 V
-     - 0.040 V
-     - 0.379 V
-     - 0.185 V
-     - -0.002 V
+     - 0.235 V
+     - 0.067 V
+     - 0.422 V
+     - 0.226 V
+     - 0.035 V
 
-The least quad drain-source voltage is below the review's 50 mV floor at ss_cold and at the fast-MOS, high-resistance crossing, where the gain change is 0.47 and 0.72 dB. The compression rows hold at both, and the floor stays open on signoff/pending (quad_headroom_mismatch).
+The least quad drain-source voltage meets the review's 50 mV floor at the three sign-off corners. It is below the floor at the fast-MOS, high-resistance crossing, where the gain change is 0.59 dB, and the floor stays open on signoff/pending (quad_headroom_mismatch).
 
 Review case S2, from the core bench of signoff/core.toml on the extracted core with the LO at the quad gates from 50 ohm through cap_cmim:
 
@@ -210,35 +210,35 @@ Review case S2, from the core bench of signoff/core.toml on the extracted core w
      - ff_hot
    * - Node X capacitance at 10.5 GHz, quad gates included
      - 247 fF
-     - 251 fF
-     - 243 fF
+     - 250 fF
+     - 242 fF
    * - Quad pair current
-     - 1.30 mA
-     - 1.25 mA
-     - 1.37 mA
+     - 1.36 mA
+     - 1.29 mA
+     - 1.46 mA
    * - RF peak current into node X at -14 dBm
-     - 1.15 mA
-     - 1.21 mA
+     - 1.16 mA
+     - 1.23 mA
      - 1.06 mA
    * - C_X dV_X/dt, peak
-     - 0.66 mA
-     - 0.71 mA
-     - 0.60 mA
+     - 0.67 mA
+     - 0.72 mA
+     - 0.61 mA
    * - Margin, quad pair current less 1.1 times the sum
-     - -0.69 mA
-     - -0.86 mA
-     - -0.46 mA
+     - -0.65 mA
+     - -0.85 mA
+     - -0.38 mA
    * - Core conversion gain, 50 MHz beat
-     - 9.38 dB
-     - 10.53 dB
-     - 7.76 dB
+     - 9.62 dB
+     - 10.86 dB
+     - 7.90 dB
 
-The rule of S2 is not met at any corner, while the gain change stays within 0.47 dB at every corner and 0.72 dB at the worst crossing. Node X was cut from 313 to 251 fF at ss_cold by moving the quad's end dummies onto diffusion of their own and narrowing the node X straps, which gave 0.5 to 0.6 dB of gain.
+The rule of S2 is not met at any corner, while the gain change stays within 0.44 dB at every corner and 0.59 dB at the worst crossing. Node X was cut from 313 to 251 fF at ss_cold by moving the quad's end dummies onto diffusion of their own and narrowing the node X straps, which gave 0.5 to 0.6 dB of gain, and the redrawing with 6 um fingers left it at 250 fF. Meeting the rule at ss_cold would take about 2.15 mA of quad current, a drop of 0.67 V on the 310 ohm loads against the review's 0.42 V budget (R3), so the rule is out of reach with the load budget and stays on signoff/pending (node_x_budget).
 
 Quad current under mismatch (R13)
 ---------------------------------
 
-The held output common mode spreads 12.8 mV rms over the 40 samples at tt (row held_cm), against 36 mV on the first cut. The mixer bench was run outside CI at ss_cold on the two samples of 40 with the least and the most quad current, ranked by an operating point of the same deck with each seed (seeds 29 and 26), with the extracted core of revision 53a3b88's layout.
+The held output common mode spreads 12.2 mV rms over the 40 samples at tt (row held_cm), against 36 mV on the first cut. The mixer bench was run outside CI at ss_cold, at mid-scale code, on the two samples of 40 with the least and the most quad current, taken as the highest and the lowest held output common mode at the picked code in the ss_cold trim runs of the CI run on revision f6db1df (seeds 29, 780.3 mV, and 26, 729.3 mV). Each deck is the CI run's ss_cold mixer deck with the mismatch models and the seed of that trim sample, on the same extracted core, run with ngspice by hand.
 
 .. list-table::
    :header-rows: 1
@@ -249,17 +249,17 @@ The held output common mode spreads 12.8 mV rms over the 40 samples at tt (row h
      - Gain change
      - Least quad drain-source voltage
    * - 29, least quad current
-     - 1.101 mA
-     - 10.79 dB
-     - 0.40 dB
-     - 51 mV
+     - 1.136 mA
+     - 11.12 dB
+     - 0.39 dB
+     - 86 mV
    * - 26, most quad current
-     - 1.316 mA
-     - 11.00 dB
-     - 0.64 dB
-     - -4 mV
+     - 1.330 mA
+     - 11.39 dB
+     - 0.54 dB
+     - 23 mV
 
-Both samples hold the 1 dB gain change. The sample with the most quad current puts the quad in triode at the -14 dBm trough.
+Both samples hold the 1 dB gain change. The sample with the most quad current has 23 mV of quad drain-source voltage at the -14 dBm trough, below the review's 50 mV floor. On revision 53a3b88 (node X replica 1.6 kohm, the core in narrower fingers) the same two seeds gave 51 and -4 mV, with 0.40 and 0.64 dB of gain change.
 
 Search bench
 ------------
@@ -272,31 +272,31 @@ Search bench
      - Held-state offset
      - Running-LO offset
    * - tt, 1
-     - 29
-     - 0.56 mV
-     - 2.07 mV
+     - 32
+     - 0.00 mV
+     - -0.65 mV
    * - tt, 2
-     - 33
-     - 0.19 mV
-     - -1.24 mV
+     - 30
+     - 0.05 mV
+     - 0.35 mV
    * - ss_cold, 1
-     - 29
-     - 0.57 mV
-     - 2.05 mV
+     - 32
+     - 0.02 mV
+     - -0.76 mV
    * - ss_cold, 2
-     - 33
-     - 0.18 mV
-     - -1.32 mV
+     - 30
+     - 0.14 mV
+     - 0.43 mV
    * - ff_hot, 1
-     - 29
-     - 0.49 mV
-     - 2.05 mV
+     - 32
+     - 0.06 mV
+     - -0.66 mV
    * - ff_hot, 2
-     - 33
-     - 0.13 mV
-     - -1.25 mV
+     - 30
+     - 0.06 mV
+     - 0.39 mV
 
-A search takes 185 clocks to the release of the LO buffer and cal_done rises 16 clocks (80 ns) later, once the recovery count has run out. The running-LO offset is the mean of out_p - out_n over 200 LO periods from cal_done. It carries the quad threshold term that the held states cannot see, and it is reported beside the specification's figure and not trimmed.
+The search bench runs the search and the held states with the LO source still, as the trim bench does, and starts the LO 13 ns before the held states end and the buffer is released into reception. A search takes 185 clocks to the release of the LO buffer and cal_done rises 16 clocks (80 ns) later, once the recovery count has run out. The running-LO offset is the mean of out_p - out_n over 200 LO periods from cal_done. It carries the quad threshold term that the held states cannot see, and it is reported beside the specification's figure and not trimmed.
 
 LO buffer recovery
 ------------------

@@ -24,12 +24,14 @@ Running
      - 2
      - runs at once
 
-A sample whose run fails gives no value and counts as missed, so a failed run lowers the bound instead of dropping out of it. ss_cold is the default corner because the sign-off run on revision 3330ac0 gave its largest trimmed offset there (1.14 mV, see Results).
+A sample whose run fails gives no value and counts as missed, so a failed run lowers the bound instead of dropping out of it. ss_cold is the default corner because the sign-off runs gave their largest trimmed offset there (1.14 mV on revision 3330ac0, 1.17 mV on f6db1df).
 
 Result
 ------
 
-``make yield`` was run once from 03:17 to 04:40 UTC on 24 December 2026 on revision 92a2f76 with the working tree's uncommitted benches/trim.sp, circuits/bias.sp, circuits/core.sp, circuits/lo_buffer.sp and rtl/trim_search.sv (sha256 7236b0ed, 3d5559d7, 3c86b084, eaf57577 and 1ffbc384). The core was simulated from sign-off's own extraction of the layout that layout/core.py drew at the start of the run (build/gds/core.gds, sha256 b2512113), before node X's capacitance was cut, and every other block from its schematic. The trim bench still had its pulse clock then. The run has not been repeated on revision 53a3b88. The run took 9,826 CPU seconds, about 49 s a sample, and 83 minutes of wall time with two runs at once. No run failed.
+``make yield JOBS=8`` was run once from 09:35 to 09:47 UTC on 24 December 2026 on a clean clone of revision f6db1df, with nothing changed in it. The core was simulated from sign-off's extraction of the layout that layout/core.py drew at the start of the run, and every other block from its schematic. The run took 5,648 CPU seconds, about 28 s a sample, and 12 minutes of wall time with eight runs at once.
+
+One run failed: sample 147 stopped in ngspice with "Timestep too small" at 713 ns, inside the search, so it gave no value, the target's bound line could not be printed, and ``make yield`` exited with an error. Sign-off writes no value of a row into values.csv once one of its runs fails, and taiquad/yield_bound.py then printed "no row with samples". The script now reads each sample run's post.log when values.csv holds no value of a sampled row, and says so in a note; run on the same folder with ``--samples 200`` it printed the table below, with sample 147 counted as missed.
 
 .. list-table::
    :header-rows: 1
@@ -41,10 +43,14 @@ Result
      - Largest offset
    * - offset
      - ss_cold
-     - 200 of 200
-     - 98.5 %
-     - 1.18 mV (sample 173)
+     - 199 of 200, 1 run failed
+     - 97.7 %
+     - 1.17 mV (sample 5)
 
-Over the same 200 samples the untrimmed offset at mid-scale has a sigma of 1.88 mV (-5.05 to 4.76 mV), the picked codes lie between 27 and 37, and the held output levels spread with a sigma of 16 mV.
+Over the 199 samples that ran, the untrimmed offset at mid-scale has a sigma of 2.05 mV (-6.33 to 5.60 mV), the picked codes lie between 26 and 38, and the held output levels spread with a sigma of 16 mV.
 
-The CI run on revision 53a3b88 (doc/results.rst) gives the bounds of every row with samples at the three sign-off corners: offset 40 of 40 at each corner (92.8 %), search 2 of 2 (22.4 %) and feedthrough_mismatch 5 of 5 (54.9 %).
+The deck of sample 147 was run again by hand, unchanged and with one tolerance changed at a time. Unchanged it stopped at the same time point. With reltol=1e-4, with chgtol=1e-14, or with the trapezoidal method it ran to the end, picked code 31 and gave a held-state offset of 0.21 mV. The failure is the simulator's, at the bench's tolerances, not the circuit's, but it stays counted as a miss. chgtol=1e-14 took 58 % more CPU on sample 1 at tt (32.7 against 20.6 s), so the bench keeps its tolerances; none of the 120 samples of CI failed.
+
+The run before it, from 03:17 to 04:40 UTC on revision 92a2f76 with uncommitted changes and the core drawn before node X's capacitance was cut, gave 200 of 200 met (98.5 %), a largest offset of 1.18 mV and an untrimmed sigma of 1.88 mV.
+
+The CI run on revision f6db1df (doc/results.rst) gives the bounds of every row with samples at the three sign-off corners: offset 40 of 40 at each corner (92.8 %), search 2 of 2 (22.4 %) and feedthrough_mismatch 5 of 5 (54.9 %).

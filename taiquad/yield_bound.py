@@ -12,6 +12,7 @@ from taiquad.measure import MeasureError, parse_number, read_text
 CONFIDENCE = 0.95
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
+RUN_FOLDER = re.compile(r"^(\S+)_sample_(\d+)$")
 
 DESCRIPTION = """\
 Yield of the rows with mismatch samples in a sign-off run, with its one-sided
@@ -22,6 +23,12 @@ spec/values.csv. Limits come from the [[spec]] rows of CONFIG and the files it
 includes. A sample is met when its value lies within the row's min and max.
 Rows judged on a statistic (sigma, mean) are listed without a yield. With
 --samples N, a sample that gave no value counts as missed.
+
+Once one run of a row fails, sign-off writes no value of that row into
+values.csv. For a RESULT folder, a sampled row with no value there is then read
+from each sample run's post.log (spec/BENCH/CORNER_sample_N/post.log, lines
+"figure = value"), and a note says so; a run with no post.log or no such line
+gave no value.
 
 Prints one line for each row and corner, for example
   offset ss_cold: 40 of 40 samples met (at most 3 mV), yield at least 92.8 %
@@ -121,6 +128,30 @@ def read_samples(path):
     return samples
 
 
+def read_run_folders(result, rows, known):
+    """{(row, corner): [value, ...]} from each sample run's post.log, for sampled rows not in known."""
+    spec = Path(result) / "spec"
+    samples = {}
+    for name, row in sorted(rows.items()):
+        bench, dot, figure = row.get("figure", "").partition(".")
+        if "samples" not in row or not dot or any(key[0] == name for key in known):
+            continue
+        for folder in sorted((spec / bench).glob("*_sample_*")):
+            match = RUN_FOLDER.match(folder.name)
+            if not match or not folder.is_dir():
+                continue
+            values = samples.setdefault((name, match.group(1)), [])
+            log = folder / "post.log"
+            if not log.is_file():
+                continue
+            for number, line in enumerate(read_text(log).splitlines(), 1):
+                key, equals, field = line.partition("=")
+                if equals and key.strip() == figure:
+                    values.append(parse_number(log, number, field.strip()))
+                    break
+    return samples
+
+
 def _limit_text(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
     parts = []
@@ -166,10 +197,17 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     try:
+        rows = load_rows(options.config)
         samples = read_samples(values_path(options.result))
+        notes = []
+        if Path(options.result).is_dir():
+            found = read_run_folders(options.result, rows, samples)
+            for name in sorted({key[0] for key in found}):
+                notes.append(f"note: {name}: values.csv holds no value, so the values are read from each sample run's post.log")
+            samples.update(found)
         if not samples:
             raise MeasureError(f"{options.result}: no row with samples")
-        lines = report(samples, load_rows(options.config), options.samples)
+        lines = notes + report(samples, rows, options.samples)
     except MeasureError as error:
         print(f"yield: {error}", file=sys.stderr)
         return 1

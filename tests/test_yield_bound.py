@@ -120,3 +120,44 @@ def test_samples_without_value_count_as_missed(tmp_path):
     assert result.stdout.splitlines() == [
         "offset ss_cold: 38 of 40 samples met (at most 3 mV, 2 gave no value), yield at least 85.1 %"]
     assert run(str(folder), "--config", CONFIG, "--samples", "37").returncode == 1
+
+
+def write_sample_runs(folder, logs):
+    """spec/trim/CORNER_sample_N/post.log for each (corner, n): text, None for a run with no post.log"""
+    for (corner, number), text in logs.items():
+        run_folder = folder / "spec" / "trim" / f"{corner}_sample_{number}"
+        run_folder.mkdir(parents=True)
+        if text is not None:
+            (run_folder / "post.log").write_text(text)
+
+
+def test_failed_run_values_read_from_post_logs(tmp_path):
+    # sign-off leaves values.csv without the row once a run fails
+    folder = write_values(tmp_path, {})
+    write_sample_runs(folder, {
+        ("ss_cold", 1): "offset_mv = 0.5\noffset_raw_mv = -1.2\n",
+        ("ss_cold", 2): "offset_mv = 3.5\n",
+        ("ss_cold", 3): None,
+    })
+    result = run(str(folder), "--config", CONFIG, "--samples", "3")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert "offset ss_cold: 1 of 3 samples met (at most 3 mV, 1 gave no value), yield at least 1.7 %" in lines
+    assert any(line.startswith("note: offset: values.csv holds no value") for line in lines)
+
+
+def test_values_csv_wins_over_post_logs(tmp_path):
+    folder = write_values(tmp_path, {"tt": [0.5, 1.0]})
+    write_sample_runs(folder, {("tt", 1): "offset_mv = 9.0\n", ("tt", 2): "offset_mv = 9.0\n"})
+    result = run(str(folder), "--config", CONFIG)
+    assert result.returncode == 0, result.stderr
+    assert "offset tt: 2 of 2 samples met (at most 3 mV), yield at least 22.4 %" in result.stdout.splitlines()
+    assert "note: offset:" not in result.stdout
+
+
+def test_garbled_post_log_fails(tmp_path):
+    folder = write_values(tmp_path, {})
+    write_sample_runs(folder, {("ss_cold", 1): "offset_mv = fast\n"})
+    result = run(str(folder), "--config", CONFIG, "--samples", "1")
+    assert result.returncode == 1
+    assert "post.log" in result.stderr

@@ -19,22 +19,22 @@ rf_p/rf_n --> | core: 2 pF + 50 ohm a side -> Gm, sources at vss |
 
 ## Results
 
-Figures from one run of .ci/run (`make test`, then `signoff run` on each configuration in signoff/) on a clean clone of revision 53a3b88. The core is drawn by layout/core.py and simulated from Magic's extraction of it, so every figure below that depends on the core is an extracted-core figure. The other blocks are first-cut schematics. Every binding row that has a bench is met at all three corners, and the same run's figures at ss_cold and ff_hot, the crossings kept as rows, the review figures and the records outside CI are in doc/results.rst. `signoff run signoff/core.toml` ended SIGNOFF PASS (zero DRC errors with the PDK's main and maximal decks, LVS match, core gain row met), and `signoff run signoff/taiquad.toml` ended SIGNOFF OPEN with only the model, logic and flow rows not measured.
+Figures from one run of .ci/run (`make test`, then `signoff run` on each configuration in signoff/) on a clean clone of revision f6db1df. The core is drawn by layout/core.py and simulated from Magic's extraction of it, so every figure below that depends on the core is an extracted-core figure. The other blocks are first-cut schematics. Every binding row that has a bench is met at all three corners, and the same run's figures at ss_cold and ff_hot, the crossings kept as rows, the review figures and the records outside CI are in doc/results.rst. `signoff run signoff/core.toml` ended SIGNOFF PASS (zero DRC errors with the PDK's main and maximal decks, LVS match, core gain row met), and `signoff run signoff/taiquad.toml` ended SIGNOFF OPEN with only the model, logic and flow rows not measured. The run took 108.1 CPU minutes (doc/bench_times.rst).
 
 | Figure | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| Conversion gain, rf pins to the 5 MHz beat | at least 8 dB at tt, 6 dB at every corner | 9.65 dB | 7.80 dB, ff_hot | mixer |
-| Conversion gain at ff, 85 C, 1.08 V, rppd bcs | at least 6 dB | | 6.92 dB | mixer |
-| Gain change from -40 to -14 dBm | at most 1 dB | 0.27 dB | 0.47 dB, ss_cold | mixer |
-| Supply current | at most 16 mA at tt | 12.64 mA | | mixer |
-| Trim step at the output | at most 1.5 mV | 0.91 mV | 1.09 mV, ff, 85 C, 1.32 V, rppd wcs | dac |
-| Offset after the search, 40 samples, largest | at most 3 mV | 0.72 mV | 0.82 mV, ff_hot | trim |
+| Conversion gain, rf pins to the 5 MHz beat | at least 8 dB at tt, 6 dB at every corner | 9.84 dB | 7.86 dB, ff_hot | mixer |
+| Conversion gain at ff, 85 C, 1.08 V, rppd bcs | at least 6 dB | | 6.91 dB | mixer |
+| Gain change from -40 to -14 dBm | at most 1 dB | 0.30 dB | 0.44 dB, ss_cold; 0.59 dB at ff, 85 C, 1.08 V, rppd wcs | mixer |
+| Supply current | at most 16 mA at tt | 12.79 mA | | mixer |
+| Trim step at the output | at most 1.5 mV | 0.90 mV | 1.09 mV, ff, 85 C, 1.32 V, rppd wcs | dac |
+| Offset after the search, 40 samples, largest | at most 3 mV | 0.94 mV | 1.17 mV, ss_cold | trim |
 | Offset yield, 40 of 40 at each corner | lower 95 % bound | 92.8 % | 92.8 % | trim |
-| Offset before trim, sigma of 40 samples | stretch | 1.77 mV | 1.86 mV, ss_cold | trim |
-| Held output common mode, sigma of 40 samples | at most 15 mV | 12.8 mV | | trim |
-| Offset after the transient search, 2 samples | at most 3 mV | 0.56 mV | 0.57 mV, ss_cold | search |
-| LO tail current at cal_done against 60 ns later | at most 2 % | 0.04 % | 0.17 %, ss_cold | recovery |
-| LO power at the RF port, 5 mismatch samples | at most -35 dB | -70.5 dB | -69.9 dB, ss_cold | feedthrough |
+| Offset before trim, sigma of 40 samples | stretch | 2.11 mV | 2.19 mV, ss_cold | trim |
+| Held output common mode, sigma of 40 samples | at most 15 mV | 12.2 mV | | trim |
+| Offset after the transient search, 2 samples | at most 3 mV | 0.05 mV | 0.14 mV, ss_cold | search |
+| LO tail current at cal_done against 60 ns later | at most 2 % | 0.01 % | 0.18 %, ss_cold | recovery |
+| LO power at the RF port, 5 mismatch samples | at most -35 dB | -73.0 dB | -72.3 dB, ss_cold | feedthrough |
 | DSB noise figure, an estimate from .noise with the LO frozen | stretch, 12 dB | not measured on the extracted core | | noise |
 
 The yield bounds of the other rows with samples, the quad-current records at ss_cold, the crossing table and the CPU time of the run are in doc/results.rst, doc/crossings.rst, doc/yield.rst and doc/bench_times.rst.
