@@ -1,7 +1,7 @@
 Bench times
 ===========
 
-The whole run of .ci/run on a clean clone of revision f6db1df with an empty HOME (tests, then ``signoff run`` on signoff/core.toml, signoff/crossings.toml and signoff/taiquad.toml, faults included), with nothing else running on the eight-core development machine, took 108.1 CPU minutes (6,435 s user and 51 s system) and 20.2 minutes of wall time, measured once with ``/usr/bin/time -v``. It exited 0, with SIGNOFF PASS for the core and the crossings and SIGNOFF OPEN for the macro. That is within the 150 CPU minutes that the whole CI run must stay within. The run before it, on revision 65eb446 (the same but for the node X replica), took 107.5 CPU minutes. A run on revision 935b20f, the same circuits, benches and configurations with the records of this page and the yield script's change on top, also with nothing else running, took 119.2 CPU minutes (7,098 s user and 55 s system) and 21.2 minutes of wall time, and gave the same values in every row. A third run, on revision 7245484 (one line of this page on top of 935b20f), took 131.8 CPU minutes (7,842 s user and 64 s system) and 23.3 minutes of wall time, again with the same values in every row; its simulations alone took 130.0 minutes against 106.5 in the first. The three runs made the same simulations, so the 108 to 132 CPU minutes between them are the machine's own spread, and the budget is read at the slowest: 131.8 of 150 minutes, which leaves about 18 minutes for the model, the logic bench and the flow unless more is saved.
+The whole run of .ci/run on a clean clone of revision f6db1df with an empty HOME (tests, then ``signoff run`` on signoff/core.toml, signoff/crossings.toml and signoff/taiquad.toml, faults included), with nothing else running on the eight-core development machine, took 108.1 CPU minutes (6,435 s user and 51 s system) and 20.2 minutes of wall time, measured with ``/usr/bin/time -v``. It exited 0, with SIGNOFF PASS for the core and the crossings and SIGNOFF OPEN for the macro. That is within the 150 CPU minutes that the whole CI run must stay within. The run before it, on revision 65eb446 (the same but for the node X replica), took 107.5 CPU minutes. A run on revision 935b20f, the same circuits, benches and configurations with the records of this page and the yield script's change on top, also with nothing else running, took 119.2 CPU minutes (7,098 s user and 55 s system) and 21.2 minutes of wall time, and gave the same values in every row. A third run, on revision 7245484 (one line of this page on top of 935b20f), took 131.8 CPU minutes (7,842 s user and 64 s system) and 23.3 minutes of wall time, again with the same values in every row; its simulations alone took 130.0 minutes against 106.5 in the first. The three runs made the same simulations, so the 108 to 132 CPU minutes between them are the machine's own spread, and the budget is read at the slowest: 131.8 of 150 minutes, which leaves about 18 minutes for the model, the logic bench and the flow unless more is saved.
 
 The CPU of each bench below is the time from the writing of each run's deck to the last line of its log, summed over the bench's runs in that CI run. Each run is one ngspice process on one thread and eight ran at once on eight cores, so these times are close to CPU time; they add up to 106.5 of the 108.1 minutes, and the tests, the layout script, the extraction, DRC and LVS take the rest.
 

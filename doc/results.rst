@@ -1,7 +1,7 @@
 Results
 =======
 
-Every figure on this page, unless its paragraph names another run, comes from one run of .ci/run (``make test``, then ``signoff run`` on signoff/core.toml, signoff/crossings.toml and signoff/taiquad.toml) on a clean clone of revision f6db1df with an empty HOME, on the eight-core development machine. The run took 108.1 CPU minutes (doc/bench_times.rst). The core is drawn by layout/core.py and simulated from Magic's extraction of it (one device a finger, every extracted capacitor), so every figure that depends on the core is an extracted-core figure. The bias tree, LO buffer, DAC, comparator and interface cells are first-cut schematics with the PDK's default junction areas. The sign-off command labels a row "met on the schematic" while any block of the run is a schematic, which is why its tables say so for rows on the extracted core. The run ended SIGNOFF PASS for the core and the crossings, and SIGNOFF OPEN for the macro with the rows of the model, the logic bench and the flow not measured, because their benches are not built.
+Every figure on this page, unless its paragraph names another run, comes from one run of .ci/run (``make test``, then ``signoff run`` on signoff/core.toml, signoff/crossings.toml and signoff/taiquad.toml) on a clean clone of revision f6db1df with an empty HOME, on the eight-core development machine. The run took 108.1 CPU minutes; two later runs of the same simulations took 119.2 and 131.8 (doc/bench_times.rst). The core is drawn by layout/core.py and simulated from Magic's extraction of it (one device a finger, every extracted capacitor), so every figure that depends on the core is an extracted-core figure. The bias tree, LO buffer, DAC, comparator and interface cells are first-cut schematics with the PDK's default junction areas. The sign-off command labels a row "met on the schematic" while any block of the run is a schematic, which is why its tables say so for rows on the extracted core. The run ended SIGNOFF PASS for the core and the crossings, and SIGNOFF OPEN for the macro with the rows of the model, the logic bench and the flow not measured, because their benches are not built.
 
 Specification rows
 ------------------

@@ -19,7 +19,7 @@ rf_p/rf_n --> | core: 2 pF + 50 ohm a side -> Gm, sources at vss |
 
 ## Results
 
-Figures from one run of .ci/run (`make test`, then `signoff run` on each configuration in signoff/) on a clean clone of revision f6db1df. The core is drawn by layout/core.py and simulated from Magic's extraction of it, so every figure below that depends on the core is an extracted-core figure. The other blocks are first-cut schematics. Every binding row that has a bench is met at all three corners, and the same run's figures at ss_cold and ff_hot, the crossings kept as rows, the review figures and the records outside CI are in doc/results.rst. `signoff run signoff/core.toml` ended SIGNOFF PASS (zero DRC errors with the PDK's main and maximal decks, LVS match, core gain row met), and `signoff run signoff/taiquad.toml` ended SIGNOFF OPEN with only the model, logic and flow rows not measured. The run took 108.1 CPU minutes (doc/bench_times.rst).
+Figures from one run of .ci/run (`make test`, then `signoff run` on each configuration in signoff/) on a clean clone of revision f6db1df. The core is drawn by layout/core.py and simulated from Magic's extraction of it, so every figure below that depends on the core is an extracted-core figure. The other blocks are first-cut schematics. Every binding row that has a bench is met at all three corners, and the same run's figures at ss_cold and ff_hot, the crossings kept as rows, the review figures and the records outside CI are in doc/results.rst. `signoff run signoff/core.toml` ended SIGNOFF PASS (zero DRC errors with the PDK's main and maximal decks, LVS match, core gain row met), and `signoff run signoff/taiquad.toml` ended SIGNOFF OPEN with only the model, logic and flow rows not measured. The run took 108.1 CPU minutes; two later runs of the same simulations took 119.2 and 131.8 (doc/bench_times.rst).
 
 | Figure | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
