@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP := build/rtl/trim_search.vvp
 
-.PHONY: all rtl sim pytest test clean layout crossings yield
+.PHONY: all rtl sim pytest test clean layout crossings yield tester
 
 all: rtl
 
@@ -58,6 +58,10 @@ yield: rtl layout
 	$(SIGNOFF) sim signoff/taiquad.toml trim --corner $(YIELD_CORNER) --samples $(YIELD_SAMPLES) -j $(JOBS) --out build/yield || status=1; \
 	$(PYTHON) -m taiquad.yield_bound --config signoff/taiquad.toml --samples $(YIELD_SAMPLES) build/yield || status=1; \
 	exit $$status
+
+# the production test procedure against the netlist at typical, outside CI
+tester: rtl
+	$(PYTHON) -m taiquad.tester_netlist --out build/tester
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@ taiquad mixer: conversion gain and compression, 5.3 GHz rf against a 5.295 GHz l
 
 .param arf=4.472m
 .param alo=0.4472
+.param flo=5.295g
 
 * rf source, 50 ohm a side
 vrf_p src_rf_p 0 sin(0 {arf} 5.3g)
@@ -11,8 +12,8 @@ rs_rf_p src_rf_p rf_p 50
 rs_rf_n src_rf_n rf_n 50
 
 * lo source, 0 dBm available, 50 ohm a side
-vlo_p src_lo_p 0 sin(0 {alo} 5.295g)
-vlo_n src_lo_n 0 sin(0 {-alo} 5.295g)
+vlo_p src_lo_p 0 sin(0 {alo} {flo})
+vlo_n src_lo_n 0 sin(0 {-alo} {flo})
 rs_lo_p src_lo_p lo_p 50
 rs_lo_n src_lo_n lo_n 50
 
@@ -63,13 +64,21 @@ echo "out_cm_v = $&out_cm_v"
 echo "node_x_v = $&node_x_v"
 wrdata mixer_m40.txt v(rf_p) v(rf_n) v(out_p) v(out_n)
 
+* The gain change is taken at a 50 MHz beat, a 5.25 GHz lo, where 20 ns hold whole periods of the
+* rf, the lo and the beat. The baseband stage is linear, so the ratio of the two levels' gains is
+* that of the 5 MHz beat, for 30 ns of run instead of 210 ns.
+alterparam flo=5.25g
+reset
+tran 2p 30n 0 6p
+wrdata mixer_c40.txt v(rf_p) v(rf_n) v(out_p) v(out_n)
+
 alterparam arf=89.2m
 reset
-tran 2p 210n 0 6p
+tran 2p 30n 0 6p
 let vds_quad = min(v(out_p), v(out_n)) - max(v(xdut.xcore.x_p), v(xdut.xcore.x_n))
-meas tran vds_min_b min vds_quad from=10n to=210n
+meas tran vds_min_b min vds_quad from=10n to=30n
 let quad_vds_min_m14_v = vds_min_b
 echo "quad_vds_min_m14_v = $&quad_vds_min_m14_v"
-wrdata mixer_m14.txt v(rf_p) v(rf_n) v(out_p) v(out_n)
+wrdata mixer_c14.txt v(rf_p) v(rf_n) v(out_p) v(out_n)
 .endc
 .end

@@ -31,13 +31,17 @@ Figures of a Taiquad bench from the files its deck wrote into the run folder
 ($SIGNOFF_DIR, or --dir). Each figure is printed as a line 'name = number'.
 Any failure prints an error on stderr, prints no figure and exits non-zero.
 
-  mixer --t-start S [--f-rf HZ] [--f-if HZ]
-      reads mixer_m40.txt and mixer_m14.txt (columns time v(rf_p) v(rf_n)
-      v(out_p) v(out_n)), the runs at -40 and -14 dBm available RF.
-      gain_db, gain_m14_db   f_if amplitude of v(out_p) - v(out_n) over the f_rf
+  mixer --t-start S [--f-rf HZ] [--f-if HZ] [--f-compression HZ]
+      reads mixer_m40.txt, the run at -40 dBm available RF with the beat at
+      f_if, and mixer_c40.txt and mixer_c14.txt, the runs at -40 and -14 dBm
+      with the beat at f-compression (columns time v(rf_p) v(rf_n) v(out_p)
+      v(out_n) in each).
+      gain_db                f_if amplitude of v(out_p) - v(out_n) over the f_rf
                              amplitude of v(rf_p) - v(rf_n), one f_if period
                              from t-start, dB
-      gain_change_db         magnitude of gain_m14_db - gain_db, dB
+      gain_c40_db,           the same at f-compression, one period from
+      gain_m14_db            t-start, at -40 and -14 dBm, dB
+      gain_change_db         magnitude of gain_m14_db - gain_c40_db, dB
 
   core --t-start S [--f-rf HZ] [--f-if HZ]
       reads core.txt (columns time v(rf_p) v(rf_n) v(out_p) v(out_n)), the core
@@ -103,20 +107,23 @@ def _source(path):
         raise MeasureError(f"{path}: {error}") from None
 
 
-def _gain_db(path, options):
+def _gain_db(path, options, f_if=None):
     table = measure.read_table(path, WAVEFORMS, scale="time")
     with _source(path):
         return measure.conversion_gain_db(
             table["time"],
             table["v(rf_p)"] - table["v(rf_n)"],
             table["v(out_p)"] - table["v(out_n)"],
-            options.f_rf, options.f_if, options.t_start)
+            options.f_rf, options.f_if if f_if is None else f_if, options.t_start)
 
 
 def mixer(folder, options):
-    small, large = (_gain_db(folder / name, options) for name in ("mixer_m40.txt", "mixer_m14.txt"))
+    gain = _gain_db(folder / "mixer_m40.txt", options)
+    small, large = (_gain_db(folder / name, options, options.f_compression)
+                    for name in ("mixer_c40.txt", "mixer_c14.txt"))
     return {
-        "gain_db": small,
+        "gain_db": gain,
+        "gain_c40_db": small,
         "gain_m14_db": large,
         "gain_change_db": measure.gain_change_db(small, large),
     }
@@ -308,6 +315,9 @@ def parser():
                            help=f"beat frequency, Hz (default {f_if})")
         bench.add_argument("--t-start", type=float, required=True, metavar="S",
                            help="start of the beat period, s")
+        if name == "mixer":
+            bench.add_argument("--f-compression", type=float, default=50e6, metavar="HZ",
+                               help="beat frequency of the gain change runs, Hz (default 50e6)")
         bench.set_defaults(measure=measure_)
 
     bench = benches.add_parser("feedthrough", parents=[common], help="LO power at the RF pins")

@@ -13,6 +13,7 @@ CASES = ROOT / "tests" / "cases"
 F_RF = 5.3e9
 F_LO = 5.295e9
 F_IF = 5e6
+F_COMPRESSION = 50e6
 T_START = 20e-9
 
 
@@ -45,12 +46,13 @@ def uneven_time(t_stop, step_min, step_max, seed):
     return t[t <= t_stop]
 
 
-def mixer_columns(gain, rf_amplitude, seed):
-    t = uneven_time(T_START + 1 / F_IF + 1e-9, 1e-12, 3e-12, seed)
+def mixer_columns(gain, rf_amplitude, seed, f_if=F_IF):
+    f_lo = F_RF - f_if
+    t = uneven_time(T_START + 1 / f_if + 1e-9, 1e-12, 3e-12, seed)
     settling = np.where(t < T_START, 2.0, 1.0)
-    rf_diff = rf_amplitude * np.sin(2 * np.pi * F_RF * t) + 1.5e-3 * np.cos(2 * np.pi * F_LO * t)
-    out_diff = (settling * gain * rf_amplitude * np.cos(2 * np.pi * F_IF * t + 2.0)
-                + 3e-3 + 0.04 * np.cos(2 * np.pi * 2 * F_LO * t))
+    rf_diff = rf_amplitude * np.sin(2 * np.pi * F_RF * t) + 1.5e-3 * np.cos(2 * np.pi * f_lo * t)
+    out_diff = (settling * gain * rf_amplitude * np.cos(2 * np.pi * f_if * t + 2.0)
+                + 3e-3 + 0.04 * np.cos(2 * np.pi * 2 * f_lo * t))
     return {
         "time": t,
         "v(rf_p)": 0.45 + rf_diff / 2,
@@ -64,13 +66,16 @@ def mixer_columns(gain, rf_amplitude, seed):
 def mixer_runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("mixer")
     write_table(folder / "gain3.txt", mixer_columns(3.0, 4.5e-3, seed=11))
-    write_table(folder / "gain2p7.txt", mixer_columns(2.7, 89e-3, seed=12))
+    write_table(folder / "short3.txt", mixer_columns(3.0, 4.5e-3, seed=13, f_if=F_COMPRESSION))
+    write_table(folder / "short2p7.txt", mixer_columns(2.7, 89e-3, seed=14, f_if=F_COMPRESSION))
+    write_table(folder / "short2p4.txt", mixer_columns(2.4, 4.5e-3, seed=15, f_if=F_COMPRESSION))
     return folder
 
 
-def mixer_folder(tmp_path, mixer_runs, m40, m14):
+def mixer_folder(tmp_path, mixer_runs, m40, c40, c14):
     shutil.copy(mixer_runs / m40, tmp_path / "mixer_m40.txt")
-    shutil.copy(mixer_runs / m14, tmp_path / "mixer_m14.txt")
+    shutil.copy(mixer_runs / c40, tmp_path / "mixer_c40.txt")
+    shutil.copy(mixer_runs / c14, tmp_path / "mixer_c14.txt")
     return tmp_path
 
 
@@ -84,31 +89,42 @@ def assert_fails(result, figures, *fragments):
 # mixer
 
 def test_mixer_gain_and_change(tmp_path, mixer_runs):
-    folder = mixer_folder(tmp_path, mixer_runs, "gain3.txt", "gain2p7.txt")
+    folder = mixer_folder(tmp_path, mixer_runs, "gain3.txt", "short3.txt", "short2p7.txt")
     result, figures = run("mixer", folder, "--t-start", str(T_START))
     assert result.returncode == 0, result.stderr
-    assert list(figures) == ["gain_db", "gain_m14_db", "gain_change_db"]
+    assert list(figures) == ["gain_db", "gain_c40_db", "gain_m14_db", "gain_change_db"]
     assert figures["gain_db"] == pytest.approx(9.5424, abs=0.02)
+    assert figures["gain_c40_db"] == pytest.approx(9.5424, abs=0.02)
     assert figures["gain_m14_db"] == pytest.approx(8.6273, abs=0.02)
     assert figures["gain_change_db"] == pytest.approx(0.9151, abs=0.01)
 
 
 def test_mixer_gain_rising_with_level(tmp_path, mixer_runs):
-    folder = mixer_folder(tmp_path, mixer_runs, "gain2p7.txt", "gain3.txt")
+    folder = mixer_folder(tmp_path, mixer_runs, "gain3.txt", "short2p7.txt", "short3.txt")
     result, figures = run("mixer", folder, "--t-start", str(T_START))
     assert result.returncode == 0, result.stderr
-    assert figures["gain_db"] == pytest.approx(8.6273, abs=0.02)
+    assert figures["gain_db"] == pytest.approx(9.5424, abs=0.02)
     assert figures["gain_change_db"] == pytest.approx(0.9151, abs=0.01)
+
+
+def test_mixer_change_against_its_own_beat(tmp_path, mixer_runs):
+    # the gain change is taken between the two short-beat runs, not against the 5 MHz gain
+    folder = mixer_folder(tmp_path, mixer_runs, "gain3.txt", "short2p4.txt", "short2p7.txt")
+    result, figures = run("mixer", folder, "--t-start", str(T_START))
+    assert result.returncode == 0, result.stderr
+    assert figures["gain_db"] == pytest.approx(9.5424, abs=0.02)
+    assert figures["gain_change_db"] == pytest.approx(1.0231, abs=0.01)
 
 
 def test_mixer_missing_file(tmp_path, mixer_runs):
     shutil.copy(mixer_runs / "gain3.txt", tmp_path / "mixer_m40.txt")
+    shutil.copy(mixer_runs / "short3.txt", tmp_path / "mixer_c40.txt")
     result, figures = run("mixer", tmp_path, "--t-start", str(T_START))
-    assert_fails(result, figures, "mixer_m14.txt", "no such file")
+    assert_fails(result, figures, "mixer_c14.txt", "no such file")
 
 
 def test_mixer_window_past_data(tmp_path, mixer_runs):
-    folder = mixer_folder(tmp_path, mixer_runs, "gain3.txt", "gain2p7.txt")
+    folder = mixer_folder(tmp_path, mixer_runs, "gain3.txt", "short3.txt", "short2p7.txt")
     result, figures = run("mixer", folder, "--t-start", "30e-9")
     assert_fails(result, figures, "mixer_m40.txt", "outside the data")
 
@@ -129,14 +145,15 @@ def garble(path, line, text):
 
 
 @pytest.mark.parametrize("line, text, fragment", [
-    (2, "Warning: timestep too small", "mixer_m14.txt:3"),
+    (2, "Warning: timestep too small", "mixer_c14.txt:3"),
     (2, " 1.0e-12 4.6e-01 nan 8.2e-01 8.2e-01", "non-finite"),
     (3, " 0.5e-12 4.6e-01 4.4e-01 8.2e-01 8.2e-01", "time does not increase"),
     (0, " time v(rf_p) v(rf_n) v(out_p) v(out)", "no column v(out_n)"),
 ])
 def test_mixer_garbled(tmp_path, mixer_runs, line, text, fragment):
     shutil.copy(mixer_runs / "gain3.txt", tmp_path / "mixer_m40.txt")
-    path = tmp_path / "mixer_m14.txt"
+    shutil.copy(mixer_runs / "short3.txt", tmp_path / "mixer_c40.txt")
+    path = tmp_path / "mixer_c14.txt"
     write_table(path, SHORT)
     garble(path, line, text)
     result, figures = run("mixer", tmp_path, "--t-start", str(T_START))
@@ -145,9 +162,10 @@ def test_mixer_garbled(tmp_path, mixer_runs, line, text, fragment):
 
 def test_mixer_empty_table(tmp_path, mixer_runs):
     shutil.copy(mixer_runs / "gain3.txt", tmp_path / "mixer_m40.txt")
-    (tmp_path / "mixer_m14.txt").write_text(" time v(rf_p) v(rf_n) v(out_p) v(out_n)\n")
+    shutil.copy(mixer_runs / "short3.txt", tmp_path / "mixer_c40.txt")
+    (tmp_path / "mixer_c14.txt").write_text(" time v(rf_p) v(rf_n) v(out_p) v(out_n)\n")
     result, figures = run("mixer", tmp_path, "--t-start", str(T_START))
-    assert_fails(result, figures, "mixer_m14.txt", "no data rows")
+    assert_fails(result, figures, "mixer_c14.txt", "no data rows")
 
 
 def test_mixer_without_run_folder(mixer_runs):
@@ -156,7 +174,7 @@ def test_mixer_without_run_folder(mixer_runs):
 
 
 def test_mixer_without_t_start(tmp_path, mixer_runs):
-    folder = mixer_folder(tmp_path, mixer_runs, "gain3.txt", "gain2p7.txt")
+    folder = mixer_folder(tmp_path, mixer_runs, "gain3.txt", "short3.txt", "short2p7.txt")
     result, figures = run("mixer", folder)
     assert_fails(result, figures, "--t-start")
 
