@@ -3,9 +3,6 @@ from pathlib import Path
 
 import numpy as np
 
-BOLTZMANN = 1.380649e-23
-T0 = 290.0
-
 
 class MeasureError(Exception):
     pass
@@ -206,30 +203,44 @@ def average_current_ma(t, i, t_start, t_stop):
     return 1e3 * abs(charge / (t_stop - t_start))
 
 
-def nf_dsb_db(densities, termination, gain, r_source=100.0, r_termination=100.0, temperature=T0):
-    """Double-sideband noise figure estimate from a .noise run with the LO frozen.
+def nf_dsb_db(rf_densities, source, baseband_densities, conversion):
+    """Double-sideband noise figure estimate, each noise taken where it reaches the baseband.
 
-    densities maps each element to its output noise density at the baseband
-    frequency (V^2/Hz), termination names the termination resistors among them,
-    gain is the linear conversion gain from the rf pins to the output, and the
-    resistances are differential.
+    rf_densities maps each element of the rf side to its noise current density
+    into node x at the rf (A^2/Hz), source names the source's elements among
+    them, baseband_densities maps the other elements to their output density at
+    the baseband (V^2/Hz), and conversion is the output beat voltage per unit of
+    node x current at the rf (V/A). The rf side reaches the output from both
+    sidebands.
     """
-    missing = [name for name in termination if name not in densities]
+    for table in (rf_densities, baseband_densities):
+        for name, density in table.items():
+            if not (math.isfinite(density) and density >= 0):
+                raise MeasureError(f"noise density of {name} is {density:g}")
+    missing = [name for name in source if name not in rf_densities]
     if missing:
-        raise MeasureError(f"no noise density for termination {', '.join(missing)}")
-    for name, density in densities.items():
-        if not (math.isfinite(density) and density >= 0):
-            raise MeasureError(f"noise density of {name} is {density:g} V^2/Hz")
-    if not gain > 0:
-        raise MeasureError(f"conversion gain {gain:g} is not positive")
+        raise MeasureError(f"no noise density for source {', '.join(missing)}")
+    if not (math.isfinite(conversion) and conversion > 0):
+        raise MeasureError(f"conversion {conversion:g} V/A is not positive")
 
-    s_term = sum(densities[name] for name in termination)
-    s_other = sum(density for name, density in densities.items() if name not in termination)
+    s_source = 2 * conversion**2 * sum(rf_densities[name] for name in source)
+    if not s_source > 0:
+        raise MeasureError("the source makes no noise")
+    s_rf = 2 * conversion**2 * sum(rf_densities.values())
+    s_baseband = sum(baseband_densities.values())
+    return 10 * math.log10((s_rf + s_baseband) / s_source)
 
-    # at baseband the rf coupling caps block the source, so the termination noise
-    # seen by .noise is scaled down to its share with the source connected
-    s_term_scaled = s_term * (r_source / (r_source + r_termination)) ** 2
-    s_src = 2 * gain**2 * 4 * BOLTZMANN * temperature * r_source \
-        * (r_termination / (r_source + r_termination)) ** 2
 
-    return 10 * math.log10((s_src + s_term_scaled + s_other) / s_src)
+def balanced_share(overdrive, lo_amplitude):
+    """Share of the lo period in which both devices of a quad pair conduct.
+
+    A square-law pair is fully steered once its differential gate voltage passes
+    sqrt(2) times the overdrive at balance, and the lo crosses that window twice a
+    period as a sine of the given amplitude.
+    """
+    if not (math.isfinite(overdrive) and overdrive > 0):
+        raise MeasureError(f"quad overdrive {overdrive:g} V is not positive")
+    if not (math.isfinite(lo_amplitude) and lo_amplitude > 0):
+        raise MeasureError(f"lo amplitude {lo_amplitude:g} V at the quad gates is not positive")
+    window = math.sqrt(2) * overdrive
+    return 2 / math.pi * math.asin(min(1.0, window / lo_amplitude))

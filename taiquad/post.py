@@ -17,14 +17,16 @@ from taiquad.measure import MeasureError
 WAVEFORMS = ["time", "v(rf_p)", "v(rf_n)", "v(out_p)", "v(out_n)"]
 HELD = ["va_p", "va_n", "vb_p", "vb_n"]
 MIDSCALE = ["ra_p", "ra_n", "rb_p", "rb_n"]
-NOISE_STATES = ["noise_a.txt", "noise_b.txt"]
-PORTS = ["r_source", "r_termination"]
-TERMINATION = ["xdut.xcore.xrt_p", "xdut.xcore.xrt_n"]
+NOISE_STATES = {"balanced": "noise_balanced.txt", "a": "noise_a.txt", "b": "noise_b.txt"}
+QUAD = ["copy_ids", "copy_gm", "gm_x", "lo_gate_v"]
+SOURCE = ["rs_rf_p", "rs_rf_n"]
 FLICKER = ("flicker", "1/f", "1overf")
-CONTRIBUTORS = 5
 
-# the kit's poly resistors are subcircuits around one r3_cmc device named nr1
-POLY_RESISTOR = "nr1"
+# classes of noise, and those taken at the rf as current into node x
+RF_CLASSES = ("source", "termination", "gm", "bleed", "bias")
+BLOCKS = {"xdut.xbias.": "bias", "xdut.xlo.": "lo buffer", "xdut.xdac.": "dac",
+          "xdut.xcmp.": "comparator"}
+FIXTURES = ("xquad_copy",)
 
 DESCRIPTION = """\
 Figures of a Taiquad bench from the files its deck wrote into the run folder
@@ -76,21 +78,31 @@ Any failure prints an error on stderr, prints no figure and exits non-zero.
       picked code, the lo source running.
       offset_mv              magnitude of H at the picked code, mV
 
-  noise [--termination NAME ...] [--f-noise HZ] [--f-rf HZ] [--f-if HZ] [--t-start S]
-      reads noise_a.txt and noise_b.txt ('print all' of the .noise plot of
-      v(out_p,out_n) at f-noise, LO held in state a and in state b),
-      noise_ports.txt (lines 'key value' with r_source and r_termination,
-      differential, ohm) and noise_gain.txt (columns as for mixer, reception).
+  noise [--f-noise HZ] [--f-rf HZ] [--f-if HZ] [--t-start S]
+      reads noise_rf.txt ('print all' of the .noise plot of the node x
+      current at f-rf, node x shorted, reception), noise_balanced.txt,
+      noise_a.txt and noise_b.txt (the same of v(out_p,out_n) at f-noise with
+      the quad balanced by a still lo and held in state a and b), noise_quad.txt
+      (lines 'key value': copy_ids and copy_gm of one quad finger at balance,
+      gm_x, node x current per volt at the rf pins, and lo_gate_v, the lo
+      amplitude at the quad gates), noise_gain.txt (columns as for mixer,
+      reception) and cells.spice (the core subcircuit, whose devices are
+      classed by the nets they join).
       gain_db                G, the f_if amplitude of v(out_p) - v(out_n) over
                              the f_rf amplitude of v(rf_p) - v(rf_n), one f_if
                              period from t-start, dB
-      nf_dsb_db              10 log10((S_s + S_t (R_s / (R_s + R_t))^2 + S_o) / S_s),
-                             where S_t and S_o are the output densities of the
-                             termination and of every other device, each the
-                             mean of the two states, and
-                             S_s = 2 G^2 4 k 290 K R_s (R_t / (R_s + R_t))^2, dB
-      Lines starting 'noise:' label the figure an estimate and give the
-      largest contributors.
+      balanced_share         w, the share of the lo period in which both devices
+                             of a quad pair conduct, from an overdrive of
+                             2 copy_ids / copy_gm and lo_gate_v
+      nf_dsb_db              10 log10((2 K^2 S_rf + S_bb) / (2 K^2 S_src)), where
+                             K = G / gm_x, S_rf is the node x current density
+                             of the source, termination, gm, bleed and bias,
+                             S_src that of the source, and S_bb the output
+                             density of every other device, (1 - w) times the
+                             mean of the held states plus w times the balanced
+                             state, dB
+      Lines starting 'noise:' label the figure an estimate and give the shares
+      of each class.
 
 H is the held-state average ((va_p - va_n) + (vb_p - vb_n)) / 2. Values in the
 files are in volts and seconds.
@@ -182,9 +194,9 @@ def _instance(device):
 def read_noise(path):
     """Frequency and per-device output noise of a .noise plot written by 'print all'.
 
-    Returns the densities and their flicker parts in V^2/Hz. A device's
-    sub-contributions carry its name followed by '_' or a space, and only the
-    device totals are counted, which must add up to onoise_spectrum.
+    Returns the densities and their flicker parts (squared units per Hz). A
+    device's sub-contributions carry its name followed by '_' or a space, and
+    only the device totals are counted, which must add up to onoise_spectrum.
     """
     text = measure.read_text(path)
 
@@ -224,46 +236,139 @@ def read_noise(path):
 
     total = sum(densities.values())
     if not math.isclose(total, spectrum**2, rel_tol=1e-4):
-        raise MeasureError(f"{path}: the devices add up to {math.sqrt(total):.6g} V/sqrt(Hz), "
-                           f"onoise_spectrum is {spectrum:.6g} V/sqrt(Hz)")
-
-    for device, density in densities.items():
-        fields = device.split(".")
-        if len(fields) > 2 and fields[-1] == POLY_RESISTOR and density == 0:
-            raise MeasureError(f"{path}: poly resistor {_instance(device)} makes no noise")
+        raise MeasureError(f"{path}: the devices add up to {math.sqrt(total):.6g}, "
+                           f"onoise_spectrum is {spectrum:.6g}")
     return frequency, densities, flicker
 
 
-def noise(folder, options):
-    termination = options.termination or TERMINATION
-    states = []
-    for name in NOISE_STATES:
-        path = folder / name
-        frequency, devices, parts = read_noise(path)
-        if not math.isclose(frequency, options.f_noise, rel_tol=1e-9):
-            raise MeasureError(f"{path}: noise at {frequency:g} Hz, expected {options.f_noise:g} Hz")
-        states.append((devices, parts))
+def _netlist_lines(text):
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    return lines
 
-    (devices_a, _), (devices_b, _) = states
-    if devices_a.keys() != devices_b.keys():
-        odd = sorted(devices_a.keys() ^ devices_b.keys())
-        raise MeasureError(f"{' and '.join(NOISE_STATES)} list different devices ({', '.join(odd[:3])})")
 
-    # the running lo spends half its time in each state
+def _role(model, nets):
+    if model.endswith("nmos") and len(nets) == 4:
+        gate = nets[1]
+        if gate in ("g_p", "g_n"):
+            return "gm"
+        if gate in ("gate_p", "gate_n"):
+            return "quad"
+    elif model.endswith("pmos") and len(nets) == 4:
+        if nets[1] == "vb_bleed":
+            return "bleed"
+    elif model == "rppd" and len(nets) == 3:
+        ends = set(nets[:2])
+        if ends & {"g_p", "g_n"}:
+            return "termination"
+        if ends & {"out_p", "out_n"}:
+            return "load"
+    return "other"
+
+
+def core_roles(path):
+    """Role of each device of the core subcircuit, from the nets that it joins."""
+    roles = {}
+    inside = False
+    for line in _netlist_lines(measure.read_text(path)):
+        fields = line.lower().split()
+        if fields[0] == ".subckt":
+            inside = len(fields) > 1 and fields[1] == "core"
+            continue
+        if fields[0] == ".ends":
+            if inside:
+                break
+            continue
+        if inside and fields[0].startswith("x"):
+            nets = [field for field in fields[1:] if "=" not in field]
+            if len(nets) < 2:
+                raise MeasureError(f"{path}: device {fields[0]} of the core has no model")
+            roles[fields[0]] = _role(nets[-1], nets[:-1])
+    if not roles:
+        raise MeasureError(f"{path}: no core subcircuit with devices")
+    return roles
+
+
+def noise_class(instance, roles):
+    if instance in SOURCE:
+        return "source"
+    if instance.startswith("xdut.xcore."):
+        name = instance[len("xdut.xcore."):]
+        if name not in roles:
+            raise MeasureError(f"device {instance} is not in the core netlist")
+        return roles[name]
+    for prefix, name in BLOCKS.items():
+        if instance.startswith(prefix):
+            return name
+    if instance.startswith("xdut."):
+        return "logic cells"
+    if instance in FIXTURES:
+        return "fixture"
+    return "baseband stage"
+
+
+def _instances(path, expected_frequency):
+    frequency, devices, _ = read_noise(path)
+    if not math.isclose(frequency, expected_frequency, rel_tol=1e-9):
+        raise MeasureError(f"{path}: noise at {frequency:g} Hz, expected {expected_frequency:g} Hz")
     densities = {}
-    flicker = {}
-    for devices, parts in states:
-        for device, density in devices.items():
-            instance = _instance(device)
-            densities[instance] = densities.get(instance, 0.0) + density / 2
-            flicker[instance] = flicker.get(instance, 0.0) + parts.get(device, 0.0) / 2
+    for device, density in devices.items():
+        instance = _instance(device)
+        densities[instance] = densities.get(instance, 0.0) + density
+    return densities
 
-    path = folder / "noise_ports.txt"
-    ports = measure.read_keys(path, PORTS)
-    for key, value in ports.items():
+
+def _must_make_noise(densities, classes, role, path):
+    if not any(density > 0 for name, density in densities.items() if classes[name] == role):
+        raise MeasureError(f"{path}: no {role} makes noise")
+
+
+def noise(folder, options):
+    roles = core_roles(folder / "cells.spice")
+
+    path = folder / "noise_rf.txt"
+    rf_all = _instances(path, options.f_rf)
+    classes = {name: noise_class(name, roles) for name in rf_all}
+    missing = [name for name in SOURCE if name not in rf_all]
+    if missing:
+        raise MeasureError(f"{path}: no noise of the source {', '.join(missing)}")
+    for role in ("source", "termination"):
+        _must_make_noise(rf_all, classes, role, path)
+    rf = {name: density for name, density in rf_all.items() if classes[name] in RF_CLASSES}
+
+    states = {}
+    for state, name in NOISE_STATES.items():
+        path = folder / name
+        states[state] = _instances(path, options.f_noise)
+        classes.update({device: noise_class(device, roles) for device in states[state]})
+        _must_make_noise(states[state], classes, "load", path)
+    names = set(states["balanced"])
+    for state, densities in states.items():
+        if set(densities) != names:
+            odd = sorted(set(densities) ^ names)
+            raise MeasureError(f"{NOISE_STATES[state]} and {NOISE_STATES['balanced']} list different "
+                               f"devices ({', '.join(odd[:3])})")
+
+    path = folder / "noise_quad.txt"
+    quad = measure.read_keys(path, QUAD)
+    for key, value in quad.items():
         if not value > 0:
-            raise MeasureError(f"{path}: {key} is {value:g} ohm")
-    r_source, r_termination = ports["r_source"], ports["r_termination"]
+            raise MeasureError(f"{path}: {key} is {value:g}")
+    overdrive = 2 * quad["copy_ids"] / quad["copy_gm"]
+    with _source(path):
+        share = measure.balanced_share(overdrive, quad["lo_gate_v"])
+
+    baseband = {}
+    for name in names:
+        if classes[name] in RF_CLASSES or classes[name] == "fixture":
+            continue
+        held = (states["a"][name] + states["b"][name]) / 2
+        baseband[name] = (1 - share) * held + share * states["balanced"][name]
 
     path = folder / "noise_gain.txt"
     table = measure.read_table(path, WAVEFORMS, scale="time")
@@ -273,27 +378,27 @@ def noise(folder, options):
             table["v(rf_p)"] - table["v(rf_n)"],
             table["v(out_p)"] - table["v(out_n)"],
             options.f_rf, options.f_if, options.t_start)
+    conversion = 10 ** (gain_db / 20) / quad["gm_x"]
+    nf_db = measure.nf_dsb_db(rf, SOURCE, baseband, conversion)
 
-    nf_db = measure.nf_dsb_db(densities, termination, 10 ** (gain_db / 20), r_source, r_termination)
+    # output density of each class, both sidebands for the rf side
+    output = {}
+    for name, density in rf.items():
+        output[classes[name]] = output.get(classes[name], 0.0) + 2 * conversion**2 * density
+    for name, density in baseband.items():
+        output[classes[name]] = output.get(classes[name], 0.0) + density
+    total = sum(output.values())
 
-    # shares of the output noise, the source's being 1 / F
-    weight = {name: (r_source / (r_source + r_termination)) ** 2 if name in termination else 1.0
-              for name in densities}
-    noisy = sum(weight[name] * density for name, density in densities.items())
-    factor = 10 ** (nf_db / 10)
-    total = noisy * factor / (factor - 1) if noisy > 0 else 1.0
-    ranked = sorted(densities, key=lambda name: weight[name] * densities[name], reverse=True)
-
-    print(f"noise: estimate from .noise with the lo frozen in each state, at {options.f_noise / 1e6:g} MHz")
+    print("noise: an estimate from .noise, not a periodic noise analysis")
+    print(f"noise: source, termination, gm, bleed and bias at {options.f_rf / 1e9:g} GHz into node x, "
+          f"both sidebands; every other device at {options.f_noise / 1e6:g} MHz")
+    print(f"noise: quad balanced {100 * share:.1f} % of the lo period "
+          f"(overdrive {1e3 * overdrive:.0f} mV, lo {1e3 * quad['lo_gate_v']:.0f} mV at the gates)")
     print(f"noise: conversion gain taken at a {options.f_if / 1e6:g} MHz beat")
-    print(f"noise: source {r_source:.4g} ohm, termination {r_termination:.4g} ohm, differential")
-    print(f"noise: source {100 / factor:.1f} % of the output noise")
-    for name in ranked[:CONTRIBUTORS]:
-        share = 100 * weight[name] * densities[name] / total
-        part = 100 * weight[name] * flicker[name] / total
-        print(f"noise: {name} {share:.1f} % of the output noise, 1/f {part:.1f} %")
+    for name in sorted(output, key=output.get, reverse=True):
+        print(f"noise: {name} {100 * output[name] / total:.1f} % of the output noise")
 
-    return {"gain_db": gain_db, "nf_dsb_db": nf_db}
+    return {"gain_db": gain_db, "balanced_share": share, "nf_dsb_db": nf_db}
 
 
 def parser():
@@ -345,14 +450,11 @@ def parser():
     bench.set_defaults(measure=search)
 
     bench = benches.add_parser("noise", parents=[common],
-                               help="double-sideband noise figure estimate, LO frozen")
-    bench.add_argument("--termination", action="append", metavar="NAME",
-                       help="termination instance, once for each (default "
-                            + " and ".join(TERMINATION) + ")")
+                               help="double-sideband noise figure estimate")
     bench.add_argument("--f-noise", type=float, default=5e6, metavar="HZ",
-                       help="frequency of the .noise run, Hz (default 5e6)")
+                       help="baseband frequency of the .noise runs, Hz (default 5e6)")
     bench.add_argument("--f-rf", type=float, default=5.3e9, metavar="HZ",
-                       help="RF frequency of the gain run, Hz (default 5.3e9)")
+                       help="RF frequency of the rf .noise run and the gain run, Hz (default 5.3e9)")
     bench.add_argument("--f-if", type=float, default=50e6, metavar="HZ",
                        help="beat frequency of the gain run, Hz (default 50e6)")
     bench.add_argument("--t-start", type=float, default=10e-9, metavar="S",

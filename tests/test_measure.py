@@ -12,7 +12,6 @@ CASES = Path(__file__).parent / "cases"
 F_RF = 5.3e9
 F_LO = 5.295e9
 F_IF = 5e6
-BOLTZMANN = 1.380649e-23
 
 
 def uneven_time(t_stop, step_min, step_max, seed):
@@ -266,50 +265,49 @@ def test_average_current_bad_window(t_start, t_stop, message):
 
 # noise figure estimate
 
-def termination_density(gain, r_termination, temperature=290.0):
-    # .noise with the source blocked, for a multiplier whose frozen-state gain
-    # squared is the sum over both sidebands
-    return 4 * BOLTZMANN * temperature * r_termination * 2 * gain**2
-
-
 def test_nf_matched_termination_is_3db():
-    densities = {"xr_term_p": termination_density(3.0, 100.0) / 2,
-                 "xr_term_n": termination_density(3.0, 100.0) / 2,
-                 "xm_gm_p": 0.0}
-    nf = measure.nf_dsb_db(densities, ["xr_term_p", "xr_term_n"], 3.0, 100.0, 100.0)
-    assert nf == pytest.approx(10 * math.log10(2), abs=0.01)
-    assert abs(nf - 3.0) < 0.5
+    rf = {"rs_p": 1e-22, "rs_n": 1e-22, "xr_term_p": 1e-22, "xr_term_n": 1e-22, "xm_gm_p": 0.0}
+    nf = measure.nf_dsb_db(rf, ["rs_p", "rs_n"], {}, 100.0)
+    assert nf == pytest.approx(10 * math.log10(2), abs=1e-9)
 
 
-def test_nf_square_wave_switch_folds_all_harmonics():
-    # hard switching: frozen gain is pi/2 times the conversion gain, F = 1 + pi^2 / 8
-    gain = 3.0
-    density = 4 * BOLTZMANN * 290.0 * 100.0 * (math.pi / 2 * gain) ** 2
-    nf = measure.nf_dsb_db({"xr_term": density}, ["xr_term"], gain, 100.0, 100.0)
-    assert nf == pytest.approx(10 * math.log10(1 + math.pi**2 / 8), abs=1e-6)
+def test_nf_baseband_against_both_sidebands():
+    # the source reaches the output from two sidebands, 2 K^2 S, a baseband element once
+    conversion = 80.0
+    source = 2 * conversion**2 * 2e-22
+    nf = measure.nf_dsb_db({"rs": 2e-22}, ["rs"], {"xm_quad": source, "xr_load": source}, conversion)
+    assert nf == pytest.approx(10 * math.log10(3), abs=1e-9)
+    nf_half = measure.nf_dsb_db({"rs": 2e-22}, ["rs"], {"xm_quad": source}, conversion / 2)
+    assert nf_half == pytest.approx(10 * math.log10(5), abs=1e-9)
 
 
-def test_nf_unequal_termination():
-    # shunt termination of twice the source resistance: F = 1 + R_s / R_t
-    density = termination_density(2.0, 200.0)
-    nf = measure.nf_dsb_db({"xr_term": density}, ["xr_term"], 2.0, 100.0, 200.0)
-    assert nf == pytest.approx(10 * math.log10(1.5), abs=1e-6)
-
-
-def test_nf_other_elements_add():
-    gain = 3.0
-    source = 2 * gain**2 * 4 * BOLTZMANN * 290.0 * 100.0 * 0.25
-    densities = {"xr_term": termination_density(gain, 100.0), "xm_quad": source}
-    nf = measure.nf_dsb_db(densities, ["xr_term"], gain, 100.0, 100.0)
-    assert nf == pytest.approx(10 * math.log10(3), abs=1e-6)
-
-
-@pytest.mark.parametrize("densities, termination, gain, message", [
-    ({"xr_term": 1e-16}, ["xr_term_n"], 3.0, "no noise density for termination"),
-    ({"xr_term": float("nan")}, ["xr_term"], 3.0, "noise density of xr_term"),
-    ({"xr_term": -1e-16}, ["xr_term"], 3.0, "noise density of xr_term"),
-    ({"xr_term": 1e-16}, ["xr_term"], 0.0, "not positive"),
+@pytest.mark.parametrize("rf, source, baseband, conversion, message", [
+    ({"rs": 1e-22}, ["rs_n"], {}, 80.0, "no noise density for source rs_n"),
+    ({"rs": float("nan")}, ["rs"], {}, 80.0, "noise density of rs"),
+    ({"rs": 1e-22}, ["rs"], {"xm": -1e-16}, 80.0, "noise density of xm"),
+    ({"rs": 1e-22}, ["rs"], {}, 0.0, "not positive"),
+    ({"rs": 0.0}, ["rs"], {"xm": 1e-16}, 80.0, "the source makes no noise"),
 ])
-def test_nf_bad_input(densities, termination, gain, message):
+def test_nf_bad_input(rf, source, baseband, conversion, message):
     with pytest.raises(MeasureError, match=message):
-        measure.nf_dsb_db(densities, termination, gain)
+        measure.nf_dsb_db(rf, source, baseband, conversion)
+
+
+@pytest.mark.parametrize("overdrive, amplitude, share", [
+    (0.2 / math.sqrt(2), 0.4, 1 / 3),
+    (0.4 / math.sqrt(2), 0.4, 1.0),
+    (1.0, 0.4, 1.0),
+    (1e-6, 0.4, 2 / math.pi * math.sqrt(2) * 1e-6 / 0.4),
+])
+def test_balanced_share(overdrive, amplitude, share):
+    assert measure.balanced_share(overdrive, amplitude) == pytest.approx(share, rel=1e-6)
+
+
+@pytest.mark.parametrize("overdrive, amplitude, message", [
+    (0.0, 0.4, "overdrive"),
+    (0.1, -0.4, "lo amplitude"),
+    (float("nan"), 0.4, "overdrive"),
+])
+def test_balanced_share_bad_input(overdrive, amplitude, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.balanced_share(overdrive, amplitude)
