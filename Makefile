@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP := build/rtl/trim_search.vvp
 
-.PHONY: all rtl sim pytest test clean layout crossings yield tester
+.PHONY: all rtl sim pytest test clean layout crossings yield tester records
 
 all: rtl
 
@@ -58,6 +58,11 @@ yield: rtl layout
 	$(SIGNOFF) sim signoff/taiquad.toml trim --corner $(YIELD_CORNER) --samples $(YIELD_SAMPLES) -j $(JOBS) --out build/yield || status=1; \
 	$(PYTHON) -m taiquad.yield_bound --config signoff/taiquad.toml --samples $(YIELD_SAMPLES) build/yield || status=1; \
 	exit $$status
+
+# long records on the verilog-a model, its parameters from one model bench run at typical
+records: layout
+	$(SIGNOFF) sim signoff/taiquad.toml model --corner tt --out build/records/bench
+	$(PYTHON) -m taiquad.records build/records/bench/spec/model/tt --out build/records
 
 # the production test procedure against the netlist at typical, outside CI
 tester: rtl

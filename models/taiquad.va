@@ -25,17 +25,18 @@ module taiquad(vdd, vss, rf_p, rf_n, lo_p, lo_n, out_p, out_n, lo_enable, clamp_
     parameter real c_out = 0.2p from [0:inf);
     parameter real i_out = 1.2m;
 
-    // held-state offset at mid-scale, its part that changes sign between states, and the trim step
-    parameter real offset = 0;
-    parameter real offset_steer = 0;
-    parameter real trim_step = 0.9m;
+    // held-state offset current at mid-scale, its part that changes sign between states, and the
+    // trim step, each differential; out_p - out_n falls by r_load for each of them
+    parameter real i_offset = 0;
+    parameter real i_steer = 0;
+    parameter real i_step = -3u;
 
     // rest of the supply current, logic threshold
     parameter real i_supply = 10m from [0:inf);
     parameter real v_logic = 0.6 from (0:inf);
     parameter real logic_width = 20m from (0:inf);
 
-    real enable, held, commutation, i_rf, i_signal, code, v_held, i_diff;
+    real enable, held, commutation, i_rf, i_signal, code, i_diff;
 
     analog function real level;
         input v, threshold, width;
@@ -57,17 +58,16 @@ module taiquad(vdd, vss, rf_p, rf_n, lo_p, lo_n, out_p, out_n, lo_enable, clamp_
         i_rf = gm * V(rf_p, rf_n);
         i_signal = i_limit * tanh(i_rf / i_limit);
 
-        // dac code and the held-state offset
+        // dac code
         code = level(V(code0, vss), v_logic, logic_width)
              + 2 * level(V(code1, vss), v_logic, logic_width)
              + 4 * level(V(code2, vss), v_logic, logic_width)
              + 8 * level(V(code3, vss), v_logic, logic_width)
              + 16 * level(V(code4, vss), v_logic, logic_width)
              + 32 * level(V(code5, vss), v_logic, logic_width);
-        v_held = offset + offset_steer * commutation + trim_step * (code - 32);
 
         // differential current into the loads, out_p falls as it rises
-        i_diff = switch_gain * i_signal * commutation + v_held / r_load;
+        i_diff = switch_gain * i_signal * commutation + i_offset + i_steer * commutation + i_step * (code - 32);
 
         I(vdd, out_p) <+ V(vdd, out_p) / r_load;
         I(vdd, out_n) <+ V(vdd, out_n) / r_load;

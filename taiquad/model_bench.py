@@ -112,6 +112,8 @@ iref vdd ibias 50u
         text = result.stdout
         if re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
             raise BenchError(f"ngspice reported an error on {path.name}; see {log}")
+        if "unrecognized parameter" in text + result.stderr:
+            raise BenchError(f"ngspice ignored a parameter of a model on {path.name}; see {log}")
         printed = {key: measure.parse_value(f"{log}", value) for key, value in PRINTED.findall(text)}
         missing = [key for key in expected if key not in printed]
         if missing:
