@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP := build/rtl/trim_search.vvp
 
-.PHONY: all rtl sim pytest test clean layout crossings yield tester records
+.PHONY: all rtl sim pytest test clean layout crossings yield tester records plots
 
 all: rtl
 
@@ -63,6 +63,10 @@ yield: rtl layout
 records: layout
 	$(SIGNOFF) sim signoff/taiquad.toml model --corner tt --out build/records/bench
 	$(PYTHON) -m taiquad.records build/records/bench/spec/model/tt --out build/records
+
+# the datasheet's plots, from the last sign-off run of taiquad.toml and the model's records
+plots:
+	$(PYTHON) -m taiquad.plots --spec build/signoff/taiquad/spec --records build/records --out doc
 
 # the production test procedure against the netlist at typical, outside CI
 tester: rtl
