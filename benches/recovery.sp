@@ -8,8 +8,8 @@ rs_rf_n rf_n 0 50
 
 * The lo source starts 8 ns before the search releases the buffer, to keep the static search short.
 * The tail is off through the search, so the lo reaches the held states only through the off pair.
-vlo_p src_lo_p 0 sin(0 0.4472 5.295g 935n)
-vlo_n src_lo_n 0 sin(0 -0.4472 5.295g 935n)
+vlo_p src_lo_p 0 sin(0 0.4472 5.295g 1010n)
+vlo_n src_lo_n 0 sin(0 -0.4472 5.295g 1010n)
 rs_lo_p src_lo_p lo_p 50
 rs_lo_n src_lo_n lo_n 50
 
@@ -36,12 +36,12 @@ xdut vdd 0 ibias rf_p rf_n lo_p lo_n out_p out_n
 
 .control
 set num_threads=1
-tran 20p 1086n 0 1n
+tran 20p 1161n 0 1n
 
 * the lo must run before the buffer is released
 meas tran release_at when v(lo_enable)=0.6 rise=1 td=100n
 meas tran done_at when v(cal_done)=0.6 rise=1
-if release_at lt 940e-9
+if release_at lt 1015e-9
   echo "the search released the buffer at $&release_at s, before the lo had started"
   quit 1
 end

@@ -13,8 +13,8 @@ rs_rf_n rf_n 0 50
 * and 2 at tt, within 0.07 mV. A lo running from the search's end through the held states moved the
 * held-state offset by 0.06 and 0.01 mV on the same samples and left the running offset within
 * 2 uV, at twice the cpu time.
-vlo_p src_lo_p 0 sin(0 0.4472 5.295g 1162n)
-vlo_n src_lo_n 0 sin(0 -0.4472 5.295g 1162n)
+vlo_p src_lo_p 0 sin(0 0.4472 5.295g 1237n)
+vlo_n src_lo_n 0 sin(0 -0.4472 5.295g 1237n)
 rs_lo_p src_lo_p lo_p 50
 rs_lo_n src_lo_n lo_n 50
 
@@ -32,8 +32,8 @@ vtc5 test_code5 0 0
 
 * held states at the picked code right after the search, a, then b and a read as in the trim
 * bench, then reception; the trim bench reads the offset at mid-scale, so this one starts at once
-vth0 test_hold0 0 pwl(0 0 955n 0 955.05n {vdd} 1015n {vdd} 1015.05n 0 1095n 0 1095.05n {vdd} 1175n {vdd} 1175.05n 0)
-vth1 test_hold1 0 pwl(0 0 1015n 0 1015.05n {vdd} 1095n {vdd} 1095.05n 0)
+vth0 test_hold0 0 pwl(0 0 1030n 0 1030.05n {vdd} 1090n {vdd} 1090.05n 0 1170n 0 1170.05n {vdd} 1250n {vdd} 1250.05n 0)
+vth1 test_hold1 0 pwl(0 0 1090n 0 1090.05n {vdd} 1170n {vdd} 1170.05n 0)
 
 xdut vdd 0 ibias rf_p rf_n lo_p lo_n out_p out_n
 + lo_enable clamp_p clamp_n swap sample_a sample_b share strobe
@@ -45,31 +45,31 @@ xdut vdd 0 ibias rf_p rf_n lo_p lo_n out_p out_n
 
 .control
 set num_threads=1
-tran 20p 1298n 0 1n
+tran 20p 1373n 0 1n
 
 * the search must have ended, lo_enable back high, before the held states
 meas tran release_at when v(lo_enable)=0.6 rise=1 td=100n
 let search_ns = (release_at - 20e-9) * 1e9
 echo "search_ns = $&search_ns"
-meas tran level0 find v(code0) at=954e-9
-meas tran level1 find v(code1) at=954e-9
-meas tran level2 find v(code2) at=954e-9
-meas tran level3 find v(code3) at=954e-9
-meas tran level4 find v(code4) at=954e-9
-meas tran level5 find v(code5) at=954e-9
+meas tran level0 find v(code0) at=1029e-9
+meas tran level1 find v(code1) at=1029e-9
+meas tran level2 find v(code2) at=1029e-9
+meas tran level3 find v(code3) at=1029e-9
+meas tran level4 find v(code4) at=1029e-9
+meas tran level5 find v(code5) at=1029e-9
 let picked = (level0 gt 0.6) + 2 * (level1 gt 0.6) + 4 * (level2 gt 0.6) + 8 * (level3 gt 0.6) + 16 * (level4 gt 0.6) + 32 * (level5 gt 0.6)
 echo "trim_code = $&picked"
 
-meas tran vap find v(out_p) at=1174n
-meas tran van find v(out_n) at=1174n
-meas tran vbp find v(out_p) at=1094n
-meas tran vbn find v(out_n) at=1094n
-if release_at gt 950e-9
+meas tran vap find v(out_p) at=1249n
+meas tran van find v(out_n) at=1249n
+meas tran vbp find v(out_p) at=1169n
+meas tran vbn find v(out_n) at=1169n
+if release_at gt 1025e-9
   echo "the search ended at $&release_at s, too late for the held states"
   quit 1
 end
-meas tran reception_at when v(lo_enable)=0.6 rise=1 td=1100n
-if reception_at lt 1163e-9
+meas tran reception_at when v(lo_enable)=0.6 rise=1 td=1175n
+if reception_at lt 1238e-9
   echo "the buffer was released into reception at $&reception_at s, before the lo had started"
   quit 1
 end

@@ -28,8 +28,8 @@ vtc5 test_code5 0 0
 * the samples checked, mostly by a common fraction of each level. Each state is read 80 ns after a
 * change from the other one, so most of that cancels in their average, to within 7 uV.
 vth0 test_hold0 0 pwl(0 0 20n 0 20.05n {vdd} 80n {vdd} 80.05n 0 160n 0 160.05n {vdd} 240n {vdd} 240.05n 0
-+ 1185n 0 1185.05n {vdd} 1245n {vdd} 1245.05n 0 1325n 0 1325.05n {vdd} 1405n {vdd} 1405.05n 0)
-vth1 test_hold1 0 pwl(0 0 80n 0 80.05n {vdd} 160n {vdd} 160.05n 0 1245n 0 1245.05n {vdd} 1325n {vdd} 1325.05n 0)
++ 1260n 0 1260.05n {vdd} 1320n {vdd} 1320.05n 0 1400n 0 1400.05n {vdd} 1480n {vdd} 1480.05n 0)
+vth1 test_hold1 0 pwl(0 0 80n 0 80.05n {vdd} 160n {vdd} 160.05n 0 1320n 0 1320.05n {vdd} 1400n {vdd} 1400.05n 0)
 
 xdut vdd 0 ibias rf_p rf_n lo_p lo_n out_p out_n
 + lo_enable clamp_p clamp_n swap sample_a sample_b share strobe
@@ -42,18 +42,18 @@ xdut vdd 0 ibias rf_p rf_n lo_p lo_n out_p out_n
 
 .control
 set num_threads=1
-tran 20p 1406n 0 1n
+tran 20p 1481n 0 1n
 
 * the search must have ended, lo_enable back high, before the held states
 meas tran release_at when v(lo_enable)=0.6 rise=1 td=350n
 let search_ns = (release_at - 250e-9) * 1e9
 echo "search_ns = $&search_ns"
-meas tran level0 find v(code0) at=1184e-9
-meas tran level1 find v(code1) at=1184e-9
-meas tran level2 find v(code2) at=1184e-9
-meas tran level3 find v(code3) at=1184e-9
-meas tran level4 find v(code4) at=1184e-9
-meas tran level5 find v(code5) at=1184e-9
+meas tran level0 find v(code0) at=1259e-9
+meas tran level1 find v(code1) at=1259e-9
+meas tran level2 find v(code2) at=1259e-9
+meas tran level3 find v(code3) at=1259e-9
+meas tran level4 find v(code4) at=1259e-9
+meas tran level5 find v(code5) at=1259e-9
 let picked = (level0 gt 0.6) + 2 * (level1 gt 0.6) + 4 * (level2 gt 0.6) + 8 * (level3 gt 0.6) + 16 * (level4 gt 0.6) + 32 * (level5 gt 0.6)
 echo "trim_code = $&picked"
 
@@ -61,11 +61,11 @@ meas tran rap find v(out_p) at=239n
 meas tran ran find v(out_n) at=239n
 meas tran rbp find v(out_p) at=159n
 meas tran rbn find v(out_n) at=159n
-meas tran vap find v(out_p) at=1404n
-meas tran van find v(out_n) at=1404n
-meas tran vbp find v(out_p) at=1324n
-meas tran vbn find v(out_n) at=1324n
-if release_at gt 1180e-9
+meas tran vap find v(out_p) at=1479n
+meas tran van find v(out_n) at=1479n
+meas tran vbp find v(out_p) at=1399n
+meas tran vbn find v(out_n) at=1399n
+if release_at gt 1255e-9
   echo "the search ended at $&release_at s, too late for the held states"
   quit 1
 end

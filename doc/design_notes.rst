@@ -146,3 +146,38 @@ A trim sample that ngspice could not finish
 -------------------------------------------
 
 In the 200-sample yield run at ss_cold on revision f6db1df (doc/yield.rst), sample 147 stopped with "Timestep too small" 713 ns into the search. The same deck ran to the end with reltol=1e-4, with chgtol=1e-14 or with the trapezoidal method, and picked code 31 with 0.21 mV of offset, so the cause is the simulator at the trim bench's tolerances. Tighter tolerances would cost 58 % more CPU in every trim run, so the bench keeps them and the sample stays a miss in the record. The run also showed that sign-off writes no value of a row once one of its runs fails, which left taiquad/yield_bound.py with nothing to count; it now reads each sample run's post.log for such a row and says so.
+
+Model gain below the transistors
+--------------------------------
+
+The first model bench took the Gm's transconductance into a shorted node X with the quad held in state A, and the model's gain at tt came out 0.995 dB below the transistor run at the same 50 MHz beat. In a held state node X sits lower than in reception, where all four quad devices share the current at each crossing of the LO. Taken with the quad balanced by a still LO, as in reception, the Gm gave 24.98 mS against 23.70 mS, and the model's error fell to 0.54 dB at tt, 0.68 dB at ss_cold and 0.47 dB at ff_hot (``signoff sim signoff/taiquad.toml model`` on the working tree of revision f989676). The model still reads low at every corner. The quad's switching gain is measured with an ideal current driven into node X, so anything that the Gm's own drain adds to the conversion (node X's ripple at twice the LO acting on the Gm's output conductance, for one) is missing from the model. This was not traced further.
+
+Large-signal current through a 1 F capacitor
+--------------------------------------------
+
+The first fit of the model's current limit read the output current in a held state through 1 F capacitors to 0 V sources, a short at every frequency above dc. The limit came out at 0.21 mA, and the model's gain change at 18 dB, because ngspice takes a 1 F capacitor's current from voltage changes of nanovolts at reltol=1e-4. The bench now reads the compression as the ratio of the output voltages at the RF, with the outputs open, and the quad's switching gain from the output beat over the output impedance that the AC run measures.
+
+Model parameters that ngspice ignored
+-------------------------------------
+
+When the model's offset and trim step became currents, the bench still passed the old parameter names for one run. ngspice printed "unrecognized parameter - ignored" and ran the model with its defaults, so the model's trim step read 0.90 mV without the baseband stage against 0.95 mV in the block simulation. The model bench now stops on that warning.
+
+The comparator's first decision
+-------------------------------
+
+At ss the comparator's first decision after start-up reads up to 1.5 mV off in its block bench, because its hold capacitors start from the operating point. Every search now begins with one dummy decision at mid-scale whose result is dropped, then the two passes. The search is one decision (15 clocks) longer, about 998 ns from cal_start to the release of the LO buffer, so the trim, search and recovery benches start their held states and their LO 75 ns later. At tt the trim bench's 40 samples then gave the same worst offset as before (0.94 mV) and the same sigma of the held common mode (12.2 mV).
+
+Gain change at a 50 MHz beat
+----------------------------
+
+The mixer bench ran both RF levels over one whole 5 MHz beat, 420 ns of the macro at steps of at most 6 ps. The gain change is now taken between two 30 ns runs at a 50 MHz beat (RF at 5.3 GHz against a 5.25 GHz LO, so that 20 ns hold whole periods of all three), while the gain row keeps its 5 MHz run. The baseband stage is linear and the ratio of the two gains does not depend on the beat. At tt the gain change read 0.294 dB against 0.30 dB at the 5 MHz beat in the CI run on revision f6db1df, and a mixer run covers 270 ns of the macro instead of 420 ns.
+
+Noise estimate from the frozen LO
+---------------------------------
+
+The first noise estimate froze the LO in states A and B, averaged the two, and took every device at 5 MHz. It gave 16.5 dB at tt on the first-cut schematic, against the stretch row's 12 dB, and stopped on the extracted core, whose termination resistors it read by name. The estimate now takes each device at the frequency from which it reaches the baseband in reception. The source, the termination, the Gm, the bleed and the bias tree are taken at 5.3 GHz, as current into node X with node X shorted, and counted over both sidebands through the conversion gain over the Gm's transconductance. The loads, the quad, the DAC and the rest are taken at 5 MHz: the mean of the two held states for the share of the LO period in which one device of each quad pair carries the current, and the quad balanced by a still LO for the share in which both conduct. That share comes from the quad's overdrive, read from one quad finger copied at the quad's own voltages, and the LO amplitude at its gates. The core's devices are classed by the nets that each joins, so the bench reads the extracted core as it is. At tt the estimate is 10.3 dB, with the quad balanced 43 % of the LO period (``signoff sim signoff/taiquad.toml noise --corner tt`` on revision 2bacd65). The figure is an estimate and gates nothing.
+
+Charge lost in a sum of two ddt terms
+-------------------------------------
+
+The first behavioural comparator of the logic bench (models/comparator.va) wrote each sample pair's charge injection as a second ddt() added to the pair's capacitor current in one contribution. OpenVAF compiled it without a warning, but pair B got no injection while pair A, written the same way, did. Each contribution now carries one ddt() of its own.

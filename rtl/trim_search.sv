@@ -48,6 +48,7 @@ module trim_search #(
 
     phase_t phase, phase_next;
     logic [COUNT_WIDTH-1:0] count, count_next;
+    logic dummy, dummy_next;
     logic second_pass, second_pass_next;
     logic [5:0] trial_bit, trial_bit_next;
     logic [5:0] search_code, search_code_next;
@@ -81,6 +82,7 @@ module trim_search #(
     always_comb begin
         phase_next = phase;
         count_next = count;
+        dummy_next = dummy;
         second_pass_next = second_pass;
         trial_bit_next = trial_bit;
         search_code_next = search_code;
@@ -91,6 +93,7 @@ module trim_search #(
             IDLE: begin
                 if (start_request) begin
                     phase_next = OPEN;
+                    dummy_next = 1'b1;
                     second_pass_next = 1'b0;
                     trial_bit_next = MID_SCALE;
                     search_code_next = MID_SCALE;
@@ -133,6 +136,12 @@ module trim_search #(
             STROBING: begin
                 if (count != 0) begin
                     count_next = count - 1'b1;
+                end else if (dummy) begin
+                    // The hold capacitors start from the operating point, which skews the
+                    // comparator's first decision, so that one is thrown away.
+                    phase_next = HOLD_A;
+                    count_next = SETTLE_COUNT;
+                    dummy_next = 1'b0;
                 end else if (!last_bit) begin
                     phase_next = HOLD_A;
                     count_next = SETTLE_COUNT;
@@ -205,6 +214,7 @@ module trim_search #(
             start_sync <= 3'b000;
             phase <= IDLE;
             count <= '0;
+            dummy <= 1'b0;
             second_pass <= 1'b0;
             trial_bit <= MID_SCALE;
             search_code <= MID_SCALE;
@@ -225,6 +235,7 @@ module trim_search #(
             start_sync <= {start_sync[1:0], cal_start};
             phase <= phase_next;
             count <= count_next;
+            dummy <= dummy_next;
             second_pass <= second_pass_next;
             trial_bit <= trial_bit_next;
             search_code <= search_code_next;

@@ -19,7 +19,7 @@ TIMINGS = {
     "long_recovery": {"RECOVERY_CLOCKS": 40},
 }
 
-SEARCH_CLOCK_LIMIT = 210
+SEARCH_CLOCK_LIMIT = 225
 
 SUMMARY = re.compile(r"trim_search_tb finished: (\d+) cases, (\d+) failing, (\d+) errors")
 

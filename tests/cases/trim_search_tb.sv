@@ -9,7 +9,8 @@ module trim_search_tb;
     parameter int RECOVERY_CLOCKS = 16;
 
     localparam int DECISION_CLOCKS = 2 * (SETTLE_CLOCKS + 1) + SHARE_CLOCKS + 1 + STROBE_CLOCKS;
-    localparam int SEARCH_LIMIT = 12 * DECISION_CLOCKS + RECOVERY_CLOCKS + 20;
+    localparam int DECISIONS = 13;
+    localparam int SEARCH_LIMIT = DECISIONS * DECISION_CLOCKS + RECOVERY_CLOCKS + 20;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
@@ -99,14 +100,6 @@ module trim_search_tb;
         end
     end
 
-    // The latch resolves half a nanosecond after strobe rises and holds after it falls. A strobe
-    // without a fresh share gives an unknown decision, which the logic must never meet.
-    always @(posedge strobe) begin
-        #0.5;
-        decision = shared_valid ? shared + comparator_offset > 0.0 : 1'bx;
-        shared_valid = 1'b0;
-    end
-
     // bookkeeping
     int errors = 0;
     int checked_clocks = 0;
@@ -115,6 +108,8 @@ module trim_search_tb;
     int case_errors = 0;
     int strobe_count = 0;
     int swapped_strobe_count = 0;
+    logic [5:0] first_strobe_code;
+    logic first_strobe_swap;
     int search_clocks = 0;
     int recovery_clocks = -1;
     logic monitor_enable = 1'b0;
@@ -141,6 +136,22 @@ module trim_search_tb;
     always @(posedge strobe) begin
         strobe_count++;
         if (swap) swapped_strobe_count++;
+        if (strobe_count == 1) begin
+            first_strobe_code = trim_code;
+            first_strobe_swap = swap;
+        end
+    end
+
+    // The latch resolves half a nanosecond after strobe rises and holds after it falls. A strobe
+    // without a fresh share gives an unknown decision, which the logic must never meet. The
+    // first decision of a search is discarded by the logic, so the stand-in makes it unknown too.
+    always @(posedge strobe) begin
+        #0.5;
+        if (strobe_count == 1)
+            decision = 1'bx;
+        else
+            decision = shared_valid ? shared + comparator_offset > 0.0 : 1'bx;
+        shared_valid = 1'b0;
     end
 
     // sequence rules, checked on every clock
@@ -306,8 +317,10 @@ module trim_search_tb;
         picked = trim_code;
 
         expect_reception("at cal_done");
-        if (strobe_count != 12 || swapped_strobe_count != 6)
+        if (strobe_count != DECISIONS || swapped_strobe_count != 6)
             report_error($sformatf("%0d decisions, %0d swapped", strobe_count, swapped_strobe_count));
+        if (first_strobe_swap !== 1'b0 || (!overridden && first_strobe_code !== 6'd32))
+            report_error($sformatf("dummy decision at code %0d, swap %b", first_strobe_code, first_strobe_swap));
         if (!overridden && (picked > expected + 1 || picked + 1 < expected))
             report_error($sformatf("code %0d, expected %0d within 1", picked, expected));
         if (!overridden && picked != predicted_code(offset, comparator))
@@ -417,7 +430,7 @@ module trim_search_tb;
 
         @(negedge clk);
         rst_n = 1'b1;
-        repeat (2 * 12 * DECISION_CLOCKS) begin
+        repeat (2 * DECISIONS * DECISION_CLOCKS) begin
             @(posedge clk);
             #0.1;
             if (cal_done || strobe || trim_code !== 6'd32) report_error("logic active after reset");
