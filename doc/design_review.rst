@@ -110,8 +110,8 @@ The landed macro was read and simulated again before the corner and layout work.
    * - R15
      - The frozen-LO noise estimate counts Gm and bleed 1/f noise that a running LO moves away from the baseband (read).
      - minor
-     - Open, with the noise estimate's rework.
-     - noise bench, labelled an estimate; noise_figure_estimate on signoff/pending.
+     - The estimate takes each device's noise at the frequency from which it reaches the baseband in reception: Gm, bleed, termination and source at 5.3 GHz through a .noise of the node X current, loads, quad and DAC at 5 MHz, and adds the quad's balanced state (both gates at their crossing) weighted by the share of the LO period in which both devices conduct. The method was set before its result was read.
+     - noise bench at every corner, row noise_figure (stretch, gates nothing), labelled an estimate; the old and new figures in doc/results.rst.
    * - R16
      - The plan asked for own checks of latch-up and wide-metal spacing, which the sign-off DRC already runs (read).
      - minor

@@ -72,6 +72,7 @@ def main(arguments=None):
     parser.add_argument("--out", type=Path, required=True, help="folder for the decks and records")
     parser.add_argument("--vdd", type=float, default=1.2)
     options = parser.parse_args(arguments)
+    options.run = options.run.resolve()
 
     try:
         parameters = read_parameters(options.run)
