@@ -29,7 +29,9 @@ sim: rtl
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
+# the open items are printed first, so that the last line stays signoff's verdict
 test: pytest layout
+	@echo "open items of signoff/pending:"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -90,7 +90,7 @@ The block bench of the comparator sets its own 1.2 V supply and 27 C, which ``si
 Run on the extracted core
 -------------------------
 
-``make crossings JOBS=8`` was run once from 09:20 to 09:29 UTC on 24 December 2026 on a clean clone of revision f6db1df, with nothing changed in it, and took 3,531 CPU seconds and 8.6 minutes of wall time, while two mixer runs of the mismatch records shared the machine. The mixer, LO swing and DAC benches ran on Magic's extraction of the drawn core and the schematics of the other blocks. The bias bench ran with ``--schematic``, because it reads the core's devices by name. No mismatch is drawn.
+``make crossings JOBS=7`` was run from 17:02 to 17:12 UTC on 24 December 2026 in the working tree of revision 07f9ebb, whose uncommitted changes were to documents, the plots' labels and the Makefile's test target, none of which the target reads. Its runs took 2,993 CPU seconds and 10.4 minutes of wall time, while ``make tester`` shared the machine. The circuits are those of the CI run on revision 1e14ecf; the mixer bench reads the gain change at the 50 MHz beat (doc/design_notes.rst). The mixer, LO swing and DAC benches ran on Magic's extraction of the drawn core and the schematics of the other blocks. The bias bench ran with ``--schematic``, because it reads the core's devices by name. No mismatch is drawn.
 
 Every run at every crossing ended and printed its figures, and every specification row that these benches carry is met at every crossing. The comparator made no wrong decision at any crossing.
 
@@ -105,10 +105,10 @@ Every run at every crossing ended and printed its figures, and every specificati
      - 6.91 dB
    * - Largest gain change, within the specification's 1 dB. It is a row of signoff/crossings.toml, with the gain there (9.20 dB).
      - ff_wcs_hot_low
-     - 0.59 dB
-   * - Least quad drain-source voltage at -14 dBm below the review's 50 mV floor, only at this crossing (67 mV at ss_cold_low). The floor is open on signoff/pending (quad_headroom_mismatch).
+     - 0.58 dB
+   * - Least quad drain-source voltage at -14 dBm below the review's 50 mV floor, only at this crossing (65 mV at ss_cold_low). The floor is open on signoff/pending (quad_headroom_mismatch).
      - ff_wcs_hot_low
-     - 35 mV
+     - 37 mV
    * - Trim step within the specification's 1.5 mV at every crossing. Its largest value is a row of signoff/crossings.toml. At low-resistance rppd the range is 22.5 mV either side, which covers the untrimmed spread (2.19 mV sigma at ss_cold).
      - ss_bcs_cold_low to ff_wcs_hot_high
      - 0.716 to 1.087 mV
@@ -119,14 +119,14 @@ Every run at every crossing ended and printed its figures, and every specificati
      - ss_cold_low
      - quad_replica_ua 175 uA against 185 uA at tt, lo_tail_ma 2.52 mA
 
-The run before it, from 05:04 to 05:59 UTC on revision 53a3b88 with the core drawn in 3 um Gm and 4 um quad fingers and the node X replica at 1.6 kohm, gave the lowest gain of 6.92 dB at ff_hot_low, a largest gain change of 0.72 dB at ff_wcs_hot_low and a least quad drain-source voltage of 40 mV at ss_cold_low and -2 mV at ff_wcs_hot_low.
+The run before it, from 09:20 to 09:29 UTC on a clean clone of revision f6db1df with the same circuits and the gain change read at the 5 MHz beat, gave the same gain change to within 0.01 dB and the same quad drain-source voltage to within 5 mV: 0.59 dB of gain change and 35 mV at ff_wcs_hot_low, 67 mV at ss_cold_low. The run before that, from 05:04 to 05:59 UTC on revision 53a3b88 with the core drawn in 3 um Gm and 4 um quad fingers and the node X replica at 1.6 kohm, gave the lowest gain of 6.92 dB at ff_hot_low, a largest gain change of 0.72 dB at ff_wcs_hot_low and a least quad drain-source voltage of 40 mV at ss_cold_low and -2 mV at ff_wcs_hot_low.
 
 An earlier run of the target on the schematic, from 02:22 to 02:50 UTC on revision 92a2f76 with the bias and core then being changed, gave 1.061 dB of gain change at ff_wcs_hot_low, over the specification's 1 dB. Node X was lowered after it (doc/design_notes.rst), and that crossing was kept as rows.
 
 Rows in CI
 ----------
 
-Three crossings are kept as rows in signoff/crossings.toml, a configuration of its own that CI runs whole, with the core extracted from its layout like signoff/taiquad.toml. It holds only these corners and rows. The figures are from the CI run on revision f6db1df (doc/results.rst).
+Three crossings are kept as rows in signoff/crossings.toml, a configuration of its own that CI runs whole, with the core extracted from its layout like signoff/taiquad.toml. It holds only these corners and rows. The figures are from the CI run on revision 1e14ecf (doc/results.rst).
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +146,7 @@ Three crossings are kept as rows in signoff/crossings.toml, a configuration of i
    * - compression_wcs_hot_low (mixer.gain_change_db)
      - ff_wcs_hot_low
      - at most 1 dB
-     - 0.59 dB
+     - 0.58 dB
    * - trim_lsb_crossing (dac.lsb_mv)
      - ff_wcs_hot_high
      - at most 1.5 mV
@@ -560,15 +560,24 @@ mixer
      - ss_bcs_cold_high
      - ff_wcs_hot_low
      - ff_wcs_hot_high
+   * - gain_c40_db
+     - 9.803
+     - 11.16
+     - 11.77
+     - 6.903
+     - 8.694
+     - 9.325
+     - 9.165
+     - 10.41
    * - gain_change_db
-     - 0.2954
-     - 0.4359
-     - 0.2629
-     - 0.2965
-     - 0.3601
-     - 0.3152
-     - 0.5866
-     - 0.2676
+     - 0.2943
+     - 0.4363
+     - 0.2634
+     - 0.2955
+     - 0.3512
+     - 0.315
+     - 0.5836
+     - 0.2667
    * - gain_db
      - 9.836
      - 11.18
@@ -579,14 +588,14 @@ mixer
      - 9.195
      - 10.46
    * - gain_m14_db
-     - 9.54
-     - 10.74
-     - 11.56
-     - 6.616
-     - 8.297
-     - 9.036
-     - 8.608
-     - 10.19
+     - 9.509
+     - 10.73
+     - 11.5
+     - 6.608
+     - 8.343
+     - 9.01
+     - 8.581
+     - 10.15
    * - idd_ma
      - 12.79
      - 12.08
@@ -624,14 +633,14 @@ mixer
      - 0.5865
      - 0.8324
    * - quad_vds_min_m14_v
-     - 0.2346
-     - 0.06702
-     - 0.2625
-     - 0.226
-     - 0.2732
-     - 0.4758
-     - 0.035
-     - 0.2071
+     - 0.2376
+     - 0.06535
+     - 0.2674
+     - 0.2275
+     - 0.2704
+     - 0.4782
+     - 0.03734
+     - 0.2105
 
 Judged rows
 ~~~~~~~~~~~
@@ -665,9 +674,9 @@ Judged rows
      - met on the schematic
    * - Gain change, magnitude, from -40 dBm to -14 dBm available RF input
      - at most 1
-     - 0.58659
+     - 0.58356
      - dB
      - ff_wcs_hot_low
-     - 0.2629
-     - 0.58659
+     - 0.26336
+     - 0.58356
      - met on the schematic

@@ -165,12 +165,12 @@ When the model's offset and trim step became currents, the bench still passed th
 The comparator's first decision
 -------------------------------
 
-At ss the comparator's first decision after start-up reads up to 1.5 mV off in its block bench, because its hold capacitors start from the operating point. Every search now begins with one dummy decision at mid-scale whose result is dropped, then the two passes. The search is one decision (15 clocks) longer, about 998 ns from cal_start to the release of the LO buffer, so the trim, search and recovery benches start their held states and their LO 75 ns later. At tt the trim bench's 40 samples then gave the same worst offset as before (0.94 mV) and the same sigma of the held common mode (12.2 mV).
+At ss the comparator's first decision after start-up reads up to 1.5 mV off in its block bench, because its hold capacitors start from the operating point. Every search now begins with one dummy decision at mid-scale whose result is dropped, then the two passes. The search is one decision (15 clocks) longer, about 998 ns from cal_start to the release of the LO buffer, so the trim, search and recovery benches start their held states and their LO 75 ns later. In the CI run on revision 1e14ecf the trim bench's 40 samples at tt gave the same worst offset as in the CI run on f6db1df (0.94 mV) and the same sigma of the held common mode (12.2 mV), and the worst offset over the three corners fell from 1.17 to 1.12 mV, at ss_cold.
 
 Gain change at a 50 MHz beat
 ----------------------------
 
-The mixer bench ran both RF levels over one whole 5 MHz beat, 420 ns of the macro at steps of at most 6 ps. The gain change is now taken between two 30 ns runs at a 50 MHz beat (RF at 5.3 GHz against a 5.25 GHz LO, so that 20 ns hold whole periods of all three), while the gain row keeps its 5 MHz run. The baseband stage is linear and the ratio of the two gains does not depend on the beat. At tt the gain change read 0.294 dB against 0.30 dB at the 5 MHz beat in the CI run on revision f6db1df, and a mixer run covers 270 ns of the macro instead of 420 ns.
+The mixer bench ran both RF levels over one whole 5 MHz beat, 420 ns of the macro at steps of at most 6 ps. The gain change is now taken between two 30 ns runs at a 50 MHz beat (RF at 5.3 GHz against a 5.25 GHz LO, so that 20 ns hold whole periods of all three), while the gain row keeps its 5 MHz run. The baseband stage is linear and the ratio of the two gains does not depend on the beat. In the CI run on revision 1e14ecf the gain change read 0.29, 0.44 and 0.25 dB at tt, ss_cold and ff_hot, against 0.30, 0.44 and 0.25 dB at the 5 MHz beat in the CI run on revision f6db1df. A mixer run covers 270 ns of the macro instead of 420 ns and took 230 s of CPU against 293 s.
 
 Noise estimate from the frozen LO
 ---------------------------------

@@ -1,7 +1,7 @@
 Results
 =======
 
-Every figure on this page, unless its paragraph names another run, comes from one run of .ci/run (``make test``, then ``signoff run`` on signoff/core.toml, signoff/crossings.toml and signoff/taiquad.toml) on a clean clone of revision f6db1df with an empty HOME, on the eight-core development machine. The run took 108.1 CPU minutes; two later runs of the same simulations took 119.2 and 131.8 (doc/bench_times.rst). The core is drawn by layout/core.py and simulated from Magic's extraction of it (one device a finger, every extracted capacitor), so every figure that depends on the core is an extracted-core figure. The bias tree, LO buffer, DAC, comparator and interface cells are first-cut schematics with the PDK's default junction areas. The sign-off command labels a row "met on the schematic" while any block of the run is a schematic, which is why its tables say so for rows on the extracted core. The run ended SIGNOFF PASS for the core and the crossings, and SIGNOFF OPEN for the macro with the rows of the model, the logic bench and the flow not measured, because their benches are not built.
+Every figure on this page, unless its paragraph names another run, comes from one run of .ci/run (``make test``, then ``signoff run`` on signoff/core.toml, signoff/crossings.toml and signoff/taiquad.toml) on a clean clone of revision 1e14ecf with an empty HOME, from 16:34 to 16:58 UTC on 24 December 2026 on the eight-core development machine. The run took 135.4 CPU minutes (doc/bench_times.rst). The core is drawn by layout/core.py and simulated from Magic's extraction of it (one device a finger, every extracted capacitor), so every figure that depends on the core is an extracted-core figure. The bias tree, LO buffer, DAC, comparator and interface cells are first-cut schematics with the PDK's default junction areas. The sign-off command labels a row "met on the schematic" while any block of the run is a schematic, which is why its tables say so for rows on the extracted core. The run ended SIGNOFF PASS for the core, the crossings and the macro. signoff/pending, which ``make test`` prints before the sign-off runs, holds two rows of the design review that are out of reach with the load budget (node_x_budget, quad_headroom_mismatch) and no row of the specification. The datasheet, doc/datasheet.rst, gathers these figures by corner.
 
 Specification rows
 ------------------
@@ -21,9 +21,9 @@ Specification rows
      - 11.18 dB
      - 7.86 dB
      - mixer
-   * - Gain change, -40 to -14 dBm (compression)
+   * - Gain change, -40 to -14 dBm, 50 MHz beat (compression)
      - at most 1 dB
-     - 0.30 dB
+     - 0.29 dB
      - 0.44 dB
      - 0.25 dB
      - mixer
@@ -36,7 +36,7 @@ Specification rows
    * - Offset after the search, largest of 40 samples (offset)
      - at most 3 mV
      - 0.94 mV
-     - 1.17 mV
+     - 1.12 mV
      - 0.91 mV
      - trim
    * - Offset before trim, sigma of 40 samples (offset_untrimmed, stretch)
@@ -65,12 +65,52 @@ Specification rows
      - feedthrough
    * - DSB noise figure, an estimate (noise_figure, stretch)
      - at most 12 dB
-     - not measured
-     - not measured
-     - not measured
+     - 10.3 dB
+     - 9.6 dB
+     - 11.5 dB
      - noise
+   * - Model against transistors on conversion gain, magnitude (model)
+     - at most 1 dB
+     - 0.54 dB
+     - 0.68 dB
+     - 0.47 dB
+     - model
+   * - Failed checks of the logic bench around the model (logic_bench)
+     - 0
+     - 0 of 147 in 24 cases
+     -
+     -
+     - logic
+   * - Outputs unknown after reset, Icarus (logic_reset)
+     - 0
+     - 0
+     -
+     -
+     - logic
+   * - Worst setup slack of the routed logic, slow and fast corners, 5 % derate (flow_setup)
+     - at least 0 ns
+     - 0.61 ns
+     -
+     -
+     - flow
+   * - Worst hold slack (flow_hold)
+     - at least 0 ns
+     - 0.12 ns
+     -
+     -
+     - flow
+   * - Routing and DRC violations (flow_violations)
+     - 0
+     - 0
+     -
+     -
+     - flow
 
-The noise bench did not give a figure on the extracted core. It reads the termination resistors' values and noise by their instance names in the core (xrt_p, xrt_n), which Magic's netlist renumbers, so every run stopped with an ngspice error and the stretch row printed no figure. The last figure of the estimate, on the first-cut schematic, is 16.5 dB at tt. The bench and the estimate's method are to be reworked together, and the row stays on signoff/pending.
+The gain row is read at a 5 MHz beat over 210 ns. The gain change is read at a 50 MHz beat (LO at 5.25 GHz) over 30 ns at each level, where the baseband stage's pole makes no difference to the ratio; the gain at -40 dBm there is 9.80, 11.16 and 7.84 dB (doc/design_notes.rst). The CI run on f6db1df read the gain change at the 5 MHz beat: 0.30, 0.44 and 0.25 dB.
+
+The noise figure is an estimate from .noise analyses, labelled so by the bench, and the stretch row gates nothing. The source, the termination, the Gm, the bleed and the bias tree are taken at 5.3 GHz as current into node X, the loads, quad and DAC at 5 MHz, and the quad's balanced state is weighted by the share of the LO period in which both devices of a pair conduct: 42.6 % at tt, 34.3 % at ss_cold and 51.2 % at ff_hot. At tt the output noise is 31 % quad, 26 % Gm, 15 % bleed, 10 % termination, 9 % source and 8 % load. The first estimate, with the LO frozen in each state and every device at 5 MHz, gave 16.5 dB at tt on the first-cut schematic and no figure on the extracted core, because it read the termination resistors by instance names that Magic's netlist renumbers.
+
+The model bench compares the model's gain with a transistor run at the 50 MHz beat (model) and holds the model's own gain at the 5 MHz beat to the specification's 6 dB (model_gain). The logic bench runs trim_search in Icarus around the Verilog-A model in ngspice through d_cosim; the flow bench runs the kit's OpenROAD flow on the logic at 200 MHz. Their figures are in doc/datasheet.rst.
 
 Rows of the project's own
 -------------------------
@@ -86,15 +126,15 @@ Rows of the project's own
      - Bench
    * - LO tail current at cal_done against 60 ns later (lo_recovery)
      - at most 2 %
-     - 0.013 %
-     - 0.184 %
+     - 0.006 %
+     - 0.119 %
      - 0.018 %
      - recovery
    * - LO power at the RF port, largest of 5 mismatch samples (feedthrough_mismatch)
      - at most -35 dB
      - -73.0 dB
      - -72.3 dB
-     - -73.9 dB
+     - -73.8 dB
      - feedthrough
    * - Held output common mode, sigma of 40 samples (held_cm)
      - at most 15 mV at tt
@@ -102,6 +142,12 @@ Rows of the project's own
      -
      -
      - trim
+   * - Conversion gain of the model, 5 MHz beat (model_gain)
+     - at least 6 dB
+     - 9.32 dB
+     - 10.55 dB
+     - 7.41 dB
+     - model
 
 signoff/crossings.toml keeps three crossings as rows, judged on the extracted core in the same run.
 
@@ -123,7 +169,7 @@ signoff/crossings.toml keeps three crossings as rows, judged on the extracted co
    * - compression_wcs_hot_low
      - ff, 85 C, 1.08 V, rppd wcs
      - at most 1 dB
-     - 0.59 dB
+     - 0.58 dB
    * - trim_lsb_crossing
      - ff, 85 C, 1.32 V, rppd wcs
      - at most 1.5 mV
@@ -156,7 +202,7 @@ Each row with mismatch samples is given as the samples met and the one-sided 95 
      - 5 of 5 at each
      - 54.9 % at each
 
-``make yield`` ran 200 samples of the trim bench at ss_cold once, outside CI, on a clean clone of revision f6db1df: 199 of 200 met and one run stopped in ngspice with a time step too small, counted as missed, a bound of 97.7 % (doc/yield.rst).
+``make yield`` ran 200 samples of the trim bench at ss_cold once, outside CI, on a clean clone of revision f6db1df, before the search's dummy decision: 199 of 200 met and one run stopped in ngspice with a time step too small, counted as missed, a bound of 97.7 % (doc/yield.rst).
 
 Review figures
 --------------
@@ -191,13 +237,13 @@ The mixer bench prints these figures for the review findings R3 to R6 and R13. T
      - 0.266 V
      - 0.316 V
    * - Least quad drain-source voltage, -14 dBm
-     - 0.235 V
-     - 0.067 V
-     - 0.422 V
-     - 0.226 V
-     - 0.035 V
+     - 0.238 V
+     - 0.065 V
+     - 0.423 V
+     - 0.228 V
+     - 0.037 V
 
-The least quad drain-source voltage meets the review's 50 mV floor at the three sign-off corners. It is below the floor at the fast-MOS, high-resistance crossing, where the gain change is 0.59 dB, and the floor stays open on signoff/pending (quad_headroom_mismatch).
+The least quad drain-source voltage meets the review's 50 mV floor at the three sign-off corners. It is below the floor at the fast-MOS, high-resistance crossing, where the gain change is 0.58 dB, and the floor stays open on signoff/pending (quad_headroom_mismatch).
 
 Review case S2, from the core bench of signoff/core.toml on the extracted core with the LO at the quad gates from 50 ohm through cap_cmim:
 
@@ -233,7 +279,7 @@ Review case S2, from the core bench of signoff/core.toml on the extracted core w
      - 10.86 dB
      - 7.90 dB
 
-The rule of S2 is not met at any corner, while the gain change stays within 0.44 dB at every corner and 0.59 dB at the worst crossing. Node X was cut from 313 to 251 fF at ss_cold by moving the quad's end dummies onto diffusion of their own and narrowing the node X straps, which gave 0.5 to 0.6 dB of gain, and the redrawing with 6 um fingers left it at 250 fF. Meeting the rule at ss_cold would take about 2.15 mA of quad current, a drop of 0.67 V on the 310 ohm loads against the review's 0.42 V budget (R3), so the rule is out of reach with the load budget and stays on signoff/pending (node_x_budget).
+The rule of S2 is not met at any corner, while the gain change stays within 0.44 dB at every corner and 0.58 dB at the worst crossing. Node X was cut from 313 to 251 fF at ss_cold by moving the quad's end dummies onto diffusion of their own and narrowing the node X straps, which gave 0.5 to 0.6 dB of gain, and the redrawing with 6 um fingers left it at 250 fF. Meeting the rule at ss_cold would take about 2.15 mA of quad current, a drop of 0.67 V on the 310 ohm loads against the review's 0.42 V budget (R3), so the rule is out of reach with the load budget and stays on signoff/pending (node_x_budget).
 
 Quad current under mismatch (R13)
 ---------------------------------
@@ -259,7 +305,7 @@ The held output common mode spreads 12.2 mV rms over the 40 samples at tt (row h
      - 0.54 dB
      - 23 mV
 
-Both samples hold the 1 dB gain change. The sample with the most quad current has 23 mV of quad drain-source voltage at the -14 dBm trough, below the review's 50 mV floor. On revision 53a3b88 (node X replica 1.6 kohm, the core in narrower fingers) the same two seeds gave 51 and -4 mV, with 0.40 and 0.64 dB of gain change.
+Both samples hold the 1 dB gain change, read then at the 5 MHz beat; they have not been run again at the 50 MHz beat. The sample with the most quad current has 23 mV of quad drain-source voltage at the -14 dBm trough, below the review's 50 mV floor. On revision 53a3b88 (node X replica 1.6 kohm, the core in narrower fingers) the same two seeds gave 51 and -4 mV, with 0.40 and 0.64 dB of gain change.
 
 Search bench
 ------------
@@ -296,7 +342,7 @@ Search bench
      - 0.06 mV
      - 0.39 mV
 
-The search bench runs the search and the held states with the LO source still, as the trim bench does, and starts the LO 13 ns before the held states end and the buffer is released into reception. A search takes 185 clocks to the release of the LO buffer and cal_done rises 16 clocks (80 ns) later, once the recovery count has run out. The running-LO offset is the mean of out_p - out_n over 200 LO periods from cal_done. It carries the quad threshold term that the held states cannot see, and it is reported beside the specification's figure and not trimmed.
+The search bench runs the search and the held states with the LO source still, as the trim bench does, and starts the LO 13 ns before the held states end and the buffer is released into reception. A search takes 200 clocks to the release of the LO buffer, a dummy decision and twelve decisions and cal_done rises 16 clocks (80 ns) later, once the recovery count has run out. The running-LO offset is the mean of out_p - out_n over 200 LO periods from cal_done. It carries the quad threshold term that the held states cannot see, and it is reported beside the specification's figure and not trimmed.
 
 LO buffer recovery
 ------------------

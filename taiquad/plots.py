@@ -109,7 +109,7 @@ def offset_before_after(spec, out):
     axes.axhline(3, color="red", linewidth=0.8, label="limit after trim")
     axes.set_xlabel("offset before trim, mid-scale (mV)")
     axes.set_ylabel("|offset| after the search (mV)")
-    axes.set_title("Held-state offset over the mismatch samples, transistors")
+    axes.set_title("Held-state offset over the mismatch samples, extracted core")
     axes.legend(fontsize=8)
     save(fig, out / "offset_trim.png")
 
@@ -121,7 +121,7 @@ def trim_transfer(spec, records, out):
     held = 1e3 * ((table["va_p"] - table["va_n"]) + (table["vb_p"] - table["vb_n"])) / 2
     held -= held[32]
     fig, axes = figure()
-    axes.plot(table["code"], held, marker="o", markersize=3, linestyle="none", label="transistors, tt")
+    axes.plot(table["code"], held, marker="o", markersize=3, linestyle="none", label="extracted core, tt")
     axes.plot(model["code"], model["held_mv"], color="black", linewidth=0.8, label="model, tt")
     axes.set_xlabel("trim code")
     axes.set_ylabel("held-state output, from code 32 (mV)")

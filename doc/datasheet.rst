@@ -1,0 +1,530 @@
+Taiquad datasheet
+=================
+
+Taiquad is a hard macro for the I or Q branch of a 5.3 GHz direct-conversion WiMAX receiver in IHP SG13G2. It converts a differential RF input at 5.3 GHz, against a differential LO at 5.295 GHz, to a DC-coupled differential baseband output, and trims its own output DC offset at start-up. The macro contains a MOS Gilbert cell with current bleeding, its CML LO buffer, a cascoded mirror bias tree fed from one 50 uA reference, a 6-bit current-steering trim DAC into the load nodes, a StrongARM comparator with input-swap switches and a held-state sampler, and the SystemVerilog search logic that drives them. Every device is sg13_lv MOS, rppd or cap_cmim from the PDK, and the logic reaches the analog blocks through sg13g2 standard cells.
+
+Block diagram
+-------------
+
+::
+
+                 ibias (50 uA in)
+                      |
+                  +-------+  vg_gm, vb_bleed, vb_quad, vb_lo, vb_tail, vb_dac
+                  | bias  |----------------------------------------------+
+                  +-------+                                              |
+    lo_p/lo_n --> | lo_buffer: CML, tail enable, AC out, hold clamps     |--> quad gates
+    rf_p/rf_n --> | core: 2 pF + 50 ohm a side -> Gm, sources at vss     |
+                  |       bleed PMOS -> node X -> quad -> rppd loads     |--> out_p/out_n
+                              trim_dac (6-bit, into out_p/out_n) --------+
+                              comparator: swap -> sample pairs -> share -> StrongARM -> latch
+                                    | decision           ^ strobe, swap, sample, share
+                              trim_search --> code[5:0] --> trim_code pins, cal_done
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.2 V nominal, 1.08 to 1.32 V
+   * - rf_p, rf_n
+     - input
+     - RF at 5.3 GHz, AC-coupled on chip, 50 ohm a side to the gate bias
+   * - lo_p, lo_n
+     - input
+     - LO at 5.295 GHz, 0 dBm available from 50 ohm a side, AC-coupled, high impedance
+   * - out_p, out_n
+     - output
+     - baseband, DC-coupled, common mode near vdd - 0.38 V
+   * - ibias
+     - input
+     - 50 uA reference current sourced into the macro
+   * - clk
+     - input
+     - search clock, 200 MHz
+   * - rst_n
+     - input
+     - asynchronous reset of the search logic, active low
+   * - cal_start
+     - input
+     - a rising edge starts a search; an edge during a search is ignored
+   * - cal_done
+     - output
+     - high once the code is final and the LO buffer has recovered
+   * - trim_code[5:0]
+     - output
+     - the code applied to the DAC
+   * - test_override
+     - input
+     - when high the DAC takes test_code
+   * - test_code[5:0]
+     - input
+     - code applied under test_override
+   * - test_hold[1:0]
+     - input
+     - outside a search: 0 or 3 reception, 1 state A, 2 state B
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.08 to 1.32 V, 1.2 V typical
+   * - Temperature
+     - -20 to 85 C, 27 C typical
+   * - Reference current
+     - 50 uA into ibias
+   * - RF input
+     - 5.3 GHz, -40 to -14 dBm available from 50 ohm a side
+   * - LO input
+     - 5.295 GHz, 0 dBm available from 50 ohm a side
+   * - Search clock
+     - 200 MHz
+   * - Baseband load
+     - 1 pF to vss on each output and 10 kohm across the outputs
+
+The corners of sign-off are tt (1.2 V, 27 C), ss_cold (ss MOS, 1.08 V, -20 C, high-resistance rppd and cap_cmim) and ff_hot (ff MOS, 1.32 V, 85 C, low-resistance rppd and cap_cmim).
+
+Calibration
+-----------
+
+After power-up and reset the LO buffer runs and the DAC sits at mid-scale (code 32). A rising edge on cal_start starts a search. The logic turns the LO buffer's tail off, and for each decision it clamps the quad gates to state A and samples the outputs onto one capacitor pair, then to state B onto a second pair, shares the two pairs and strobes the comparator on their average. Gm, bleed and quad mismatch steer the two states in opposite directions and cancel in the average. The search starts with one decision whose result is dropped, because the comparator's hold capacitors start from the operating point. Then it runs six decisions MSB first with swap low and six with swap high, read inverted, and applies (c1 + c2 + 1) >> 1, so the comparator's own offset cancels. The LO buffer is released 200 clocks (1.0 us at 200 MHz) after the cal_start edge, and cal_done rises 16 clocks later, once the tail current has recovered.
+
+The held-state offset is what the search cancels. With the LO running, each quad pair's threshold mismatch also shifts its switching instants, and the search bench prints that running-LO offset after calibration.
+
+Test modes
+----------
+
+Outside a search, test_hold selects reception (0 or 3), state A (1) or state B (2), with the tail and the clamps switched break-before-make. The held-state offset of a part is the mean of its differential outputs in states A and B. test_override applies test_code to the DAC at once, whatever the search does, so the trim step can be read at the output. taiquad/tester.py is the production test procedure built on these pins.
+
+Electrical characteristics
+--------------------------
+
+Every figure in this table comes from one run of .ci/run on a clean clone of revision 1e14ecf with an empty HOME, from 16:34 to 16:58 UTC on 24 December 2026 (doc/results.rst, doc/bench_times.rst), which ended SIGNOFF PASS for each configuration. The source column says what was simulated:
+
+- extracted: the Gilbert core drawn by layout/core.py and simulated from Magic's extraction of it, with the bias tree, LO buffer, DAC, comparator and interface cells as first-cut schematics, which are not drawn yet. The sign-off command labels these rows "met on the schematic", because some blocks of the run are schematics.
+- model: the Verilog-A model, models/taiquad.va, with its parameters derived at that corner from block simulations of the extracted core and the schematics.
+- RTL: rtl/trim_search.sv in Icarus around the model; routed: the logic through the kit's OpenROAD flow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row)
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source, bench
+   * - Conversion gain, rf pins at 5.3 GHz to the 5 MHz differential beat, -40 dBm (gain_typ, gain)
+     - at least 8 dB at tt, 6 dB at every corner
+     - 9.84 dB
+     - 11.18 dB
+     - 7.86 dB
+     - extracted, mixer
+   * - Gain change from -40 to -14 dBm, 50 MHz beat (compression)
+     - at most 1 dB
+     - 0.29 dB
+     - 0.44 dB
+     - 0.25 dB
+     - extracted, mixer
+   * - Supply current (supply)
+     - at most 16 mA at tt
+     - 12.79 mA
+     - 12.08 mA
+     - 13.40 mA
+     - extracted, mixer
+   * - Output DC offset after the search, held states averaged, largest of 40 mismatch samples (offset)
+     - at most 3 mV
+     - 0.94 mV
+     - 1.12 mV
+     - 0.91 mV
+     - extracted, trim
+   * - Output DC offset before trim, sigma of 40 samples (offset_untrimmed)
+     - stretch, no limit
+     - 2.11 mV
+     - 2.19 mV
+     - 2.07 mV
+     - extracted, trim
+   * - Output DC offset after the full transient search, largest of 2 samples (search)
+     - at most 3 mV
+     - 0.05 mV
+     - 0.14 mV
+     - 0.06 mV
+     - extracted, search
+   * - Trim step at the differential output (trim_lsb)
+     - at most 1.5 mV
+     - 0.90 mV
+     - 0.93 mV
+     - 0.86 mV
+     - extracted, dac
+   * - LO power at the RF port, no mismatch (feedthrough)
+     - at most -35 dB
+     - -95.0 dB
+     - -94.8 dB
+     - -95.3 dB
+     - extracted, feedthrough
+   * - DSB noise figure, an estimate (noise_figure)
+     - stretch, at most 12 dB
+     - 10.3 dB
+     - 9.6 dB
+     - 11.5 dB
+     - extracted, noise
+   * - Model against transistors on conversion gain, magnitude (model)
+     - at most 1 dB
+     - 0.54 dB
+     - 0.68 dB
+     - 0.47 dB
+     - model and extracted, model
+   * - Failed checks of the logic bench (logic_bench)
+     - 0
+     - 0 of 147
+     -
+     -
+     - RTL, logic
+   * - Outputs unknown after reset (logic_reset)
+     - 0
+     - 0
+     -
+     -
+     - RTL, logic
+   * - Worst setup slack at 200 MHz, slow and fast corners, 5 % derate (flow_setup)
+     - at least 0 ns
+     - 0.61 ns
+     -
+     -
+     - routed, flow
+   * - Worst hold slack (flow_hold)
+     - at least 0 ns
+     - 0.12 ns
+     -
+     -
+     - routed, flow
+   * - Routing and DRC violations (flow_violations)
+     - 0
+     - 0
+     -
+     -
+     - routed, flow
+
+The project's own rows, in the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row)
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source, bench
+   * - Conversion gain of the model, 5 MHz beat (model_gain)
+     - at least 6 dB
+     - 9.32 dB
+     - 10.55 dB
+     - 7.41 dB
+     - model, model
+   * - LO tail current at cal_done against 60 ns later (lo_recovery)
+     - at most 2 %
+     - 0.006 %
+     - 0.119 %
+     - 0.018 %
+     - extracted, recovery
+   * - LO power at the RF port, largest of 5 mismatch samples (feedthrough_mismatch)
+     - at most -35 dB
+     - -73.0 dB
+     - -72.3 dB
+     - -73.8 dB
+     - extracted, feedthrough
+   * - Held output common mode, sigma of 40 samples (held_cm)
+     - at most 15 mV at tt
+     - 12.2 mV
+     -
+     -
+     - extracted, trim
+
+The gain row is taken at a 5 MHz beat, 210 ns long. The gain change is taken at a 50 MHz beat (LO at 5.25 GHz), 30 ns at each level, because the baseband stage's pole makes no difference to a ratio of two gains at the same beat; the gain at -40 dBm there is 9.80, 11.16 and 7.84 dB. The noise figure is an estimate from .noise analyses, not a periodic noise analysis: the source, the termination, the Gm, the bleed and the bias tree are taken at 5.3 GHz as current into node X, every other device at 5 MHz, and the quad's balanced state is weighted by the share of the LO period in which both devices of a pair conduct (43 %, 34 % and 51 %). The first estimate, with the LO frozen in each state and every device at 5 MHz, gave 16.5 dB at tt on the first-cut schematic (doc/design_notes.rst).
+
+Other figures of the same run: the DAC spans 56.7 mV at tt (54.0 mV at ff_hot, 58.3 mV at ss_cold) with a largest DNL of 0.06 LSB; the LO buffer tail carries 3.48, 3.21 and 3.67 mA; the offset with the LO running after the transient search, which holds the quad threshold term that the held states cannot see and is not trimmed, lies between -0.76 and 0.43 mV over the six search runs; the routed logic holds 5,695 um2 of cells and its slack is 0.61 ns setup and 0.18 ns hold at the slow corner, 1.99 ns setup and 0.12 ns hold at the fast corner.
+
+Verilog-A model
+---------------
+
+models/taiquad.va is a continuous-time model under OpenVAF, with the pins of the macro's analog part: the RF port as a conductance and capacitance to vss, a transconductance into the quad limited by a tanh, an LO commutation that is the tanh of the LO voltage while lo_enable is high and the clamp state while it is low, resistive loads with the output capacitance, the held-state offset and the trim step as currents into the loads, and the rest of the supply current. Its differential load current is::
+
+    i_diff = switch_gain * i_limit * tanh(gm * v_rf / i_limit) * commutation + i_offset + i_steer * commutation + i_step * (code - 32)
+
+and out_p - out_n falls by r_load for each ampere of it. The model bench (taiquad/model_bench.py, command bench ``model``) derives the parameters at each corner from three runs of the macro's netlist: a small-signal run at 5.3 GHz in reception for the RF port's admittance and the transconductance into node X, then operating points in states A and B and at codes 31 to 33 for the offset, its steered part, the step, the output current, and the load's resistance and capacitance; a transient in state A at -40 and -14 dBm for the tanh's limit current, fitted to the same compression of the fundamental at the same drive; and a transient with the LO running and a known current injected at node X for the switching gain and the supply current. The figures below are the parameters of the CI run on revision 1e14ecf.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - g_in, each pin to vss
+     - 15.7 mS
+     - 15.2 mS
+     - 16.2 mS
+   * - c_in, each pin to vss
+     - 295 fF
+     - 272 fF
+     - 326 fF
+   * - gm, differential
+     - 25.0 mS
+     - 25.9 mS
+     - 23.2 mS
+   * - i_limit
+     - 5.54 mA
+     - 6.13 mA
+     - 5.65 mA
+   * - switch_gain
+     - 0.648
+     - 0.658
+     - 0.617
+   * - r_load
+     - 300 ohm
+     - 328 ohm
+     - 272 ohm
+   * - c_out, each output
+     - 247 fF
+     - 230 fF
+     - 264 fF
+   * - i_out, each output
+     - 1.034 mA
+     - 0.996 mA
+     - 1.090 mA
+   * - i_offset, no mismatch
+     - 47 nA
+     - 37 nA
+     - 66 nA
+   * - i_step
+     - -3.16 uA
+     - -2.98 uA
+     - -3.32 uA
+   * - i_supply
+     - 10.73 mA
+     - 10.17 mA
+     - 11.23 mA
+
+The model's gain at the 50 MHz beat lies 0.54, 0.68 and 0.47 dB below the transistors' at the same beat and level (row model); its gain change from -40 to -14 dBm is 0.38, 0.34 and 0.30 dB against the transistors' 0.29, 0.44 and 0.25 dB. The model has no noise, no LO feedthrough and no mismatch of its own: i_offset and i_steer are those of the circuit without mismatch, and a mismatch sample's offset is set by the user of the model as an i_offset.
+
+Yield
+-----
+
+Each row with mismatch samples is given as the samples met and the one-sided 95 % Clopper-Pearson lower bound on the probability that a part meets it (doc/yield.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Run
+     - Met
+     - Yield, lower 95 % bound
+   * - offset
+     - CI run on 1e14ecf, tt, ss_cold and ff_hot
+     - 40 of 40 at each corner
+     - 92.8 % at each corner
+   * - search
+     - CI run on 1e14ecf, tt, ss_cold and ff_hot
+     - 2 of 2 at each corner
+     - 22.4 % at each corner
+   * - feedthrough_mismatch
+     - CI run on 1e14ecf, tt, ss_cold and ff_hot
+     - 5 of 5 at each corner
+     - 54.9 % at each corner
+   * - offset
+     - ``make yield``, ss_cold, revision f6db1df, before the dummy decision
+     - 199 of 200, one run stopped by the simulator and counted as missed
+     - 97.7 %
+
+The 200-sample run was made before the search began with a dummy decision and has not been repeated since.
+
+Crossings
+---------
+
+The specification's ranges allow the crossings of the sign-off corners' process, supply, temperature and passives. ``make crossings`` runs each block's shortest bench at each of them, outside CI (doc/crossings.rst). The figures below are from its run from 17:02 to 17:12 UTC on 24 December 2026 on the working tree of revision 07f9ebb, whose uncommitted changes were to documents, plot labels and the Makefile's test target, with the extracted core and the schematics of the other blocks, no mismatch. wcs stands for high-resistance rppd and cap_cmim, bcs for low. The gain change is read at the 50 MHz beat. The rows are taken from that run's build/crossings/crossings.csv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain, dB
+     - Gain change, dB
+     - Supply, mA
+     - Quad VDS at -14 dBm, mV
+     - Trim step, mV
+     - LO at the quad, V peak
+     - Comparator errors
+   * - tt (tt, 1.2 V, 27 C)
+     - 9.84
+     - 0.29
+     - 12.79
+     - 238
+     - 0.900
+     - 0.378
+     - 0
+   * - ss_cold_low (ss, 1.08 V, -20 C, wcs)
+     - 11.18
+     - 0.44
+     - 12.08
+     - 65
+     - 0.925
+     - 0.411
+     - 0
+   * - ss_cold_high (ss, 1.32 V, -20 C, wcs)
+     - 11.83
+     - 0.26
+     - 12.70
+     - 267
+     - 0.946
+     - 0.417
+     - 0
+   * - ff_hot_low (ff, 1.08 V, 85 C, bcs)
+     - 6.91
+     - 0.30
+     - 12.82
+     - 228
+     - 0.831
+     - 0.338
+     - 0
+   * - ss_bcs_cold_low (ss, 1.08 V, -20 C, bcs)
+     - 8.66
+     - 0.35
+     - 11.84
+     - 270
+     - 0.716
+     - 0.344
+     - 0
+   * - ss_bcs_cold_high (ss, 1.32 V, -20 C, bcs)
+     - 9.35
+     - 0.32
+     - 12.51
+     - 478
+     - 0.738
+     - 0.351
+     - 0
+   * - ff_wcs_hot_low (ff, 1.08 V, 85 C, wcs)
+     - 9.20
+     - 0.58
+     - 12.95
+     - 37
+     - 1.060
+     - 0.400
+     - 0
+   * - ff_wcs_hot_high (ff, 1.32 V, 85 C, wcs)
+     - 10.46
+     - 0.27
+     - 13.51
+     - 210
+     - 1.087
+     - 0.426
+     - 0
+
+Every specification row that these benches carry is met at every crossing. Three crossings are rows of signoff/crossings.toml, which CI runs: gain at ff, 1.08 V, 85 C, bcs (6.91 dB) and at wcs (9.20 dB), gain change at wcs (0.58 dB), and trim step at ff, 1.32 V, 85 C, wcs (1.09 mV). The quad drain-source voltage of 37 mV at ff, 1.08 V, 85 C, wcs is below the review's 50 mV floor (open items).
+
+Plots
+-----
+
+The four plots of curves are written by taiquad/plots.py (``make plots``) from the folders of the CI run on revision 1e14ecf and from the model's records below; the layout picture by layout/plot.py. They are generated files, committed with their generators.
+
+.. image:: gain_level.png
+
+Gain against the available RF power. The points are the extracted core at the 50 MHz beat of the gain change (the mixer bench's runs at -40 and -14 dBm at each corner); the line is the model at tt over the whole range, from ``make records``.
+
+.. image:: output_beat.png
+
+The differential output at -40 dBm at tt over the 210 ns of the mixer bench's gain run, extracted core. The 5 MHz beat is 29 mV peak to peak; the width of the trace is the residue at the LO's harmonics on the 1 pF loads.
+
+.. image:: offset_trim.png
+
+The held-state offset of each of the 40 mismatch samples at each corner, extracted core: before trim at mid-scale code, against after the search at the code that the logic picked (trim bench).
+
+.. image:: trim_transfer.png
+
+The held-state output against the trim code at tt: the points are the extracted core (dac bench, every code), the line the model from ``make records``, which is linear by construction.
+
+.. image:: core_layout.png
+
+The Gilbert core as drawn by layout/core.py, 75.2 by 87.7 um, clean under the PDK's main and maximal DRC decks and matched by LVS in the CI run. The bias tree, LO buffer, DAC, comparator and logic are not drawn yet.
+
+Records from the model
+----------------------
+
+The whole compression curve and the trim transfer over every code are too long for CI and come from the model: ``make records`` runs the model bench at tt and then taiquad/records.py, which simulates the model with the parameters of that run and writes build/records/compression.csv and trim.csv. It was run at 16:34 UTC on 24 December 2026 on revision 1e14ecf, with uncommitted documents only; its records step stopped because it read the run folder by a relative path, was fixed in revision 07f9ebb and run again on the same model run. The model's parameters in that run were those of the CI run at tt to the digits printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record, model at tt
+     - Figure
+   * - Gain at -40 dBm, 50 MHz beat
+     - 9.26 dB
+   * - Gain at -14 dBm
+     - 8.89 dB, 0.38 dB below
+   * - Available input power for 1 dB of gain change
+     - about -9.6 dBm, between -10 dBm (8.36 dB) and -8 dBm (7.90 dB)
+   * - Trim step, code 0 to 63 over 63
+     - 0.894 mV
+
+The offset over many seeds comes from the transistors, not the model, which has no mismatch: ``make yield`` (doc/yield.rst).
+
+Production test
+---------------
+
+taiquad/tester.py is the production test of one part, written against an instrument interface (supply and current meter, reference current, RF and LO generators, baseband capture, digital pins). It powers the part with the reference current applied and reads the idle supply current, resets the logic, raises cal_start and waits for cal_done with a bound of 256 clocks, reads trim_code, reads the held-state offset as the mean of states A and B through test_hold, the trim step over five codes around the picked one through test_override and test_code, the return to reception, the conversion gain at 5.3 GHz and -40 dBm, the gain change at -14 dBm and the supply current in reception. Each figure is held to the specification's limit, and a capture that is missing, too short or not finite fails the part with its reason. tests/test_tester.py checks each measurement on synthetic signals with known answers.
+
+``make tester`` runs the same procedure against the ngspice netlist through taiquad/tester_netlist.py, which stands in for the bench: the steps up to reception become transients from power-up with the logic acting in d_cosim, and reception is one transient of its own. It uses the schematic core (circuits/core.sp), not the extracted one, at tt without mismatch. It was run once at 17:02 UTC on 24 December 2026 on revision 07f9ebb with uncommitted documents, and took 4.7 CPU minutes in four ngspice runs. Every figure passed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Idle supply current
+     - 12.21 mA
+     - at most 16 mA
+   * - Clocks from cal_start to cal_done
+     - 216
+     - at most 258
+   * - Held-state offset at the picked code (32)
+     - -0.013 mV
+     - within 3 mV
+   * - Trim step, codes 30 to 34
+     - 0.897 mV
+     - at most 1.5 mV
+   * - Clocks from the end of test_hold to cal_done
+     - 18
+     - at most 64
+   * - Conversion gain, -40 dBm, 5 MHz beat
+     - 10.46 dB
+     - at least 8 dB
+   * - Gain change to -14 dBm
+     - -0.29 dB
+     - within 1 dB
+   * - Supply current in reception
+     - 12.76 mA
+     - at most 16 mA
+
+The gain is that of the schematic core, 0.6 dB over the extracted core's 9.84 dB at tt. The trim step limit is a largest value only, so a DAC that does not move at all would give a step near zero and pass that line; the offset line would catch it only on a part whose untrimmed offset is over 3 mV.
+
+Open items
+----------
+
+signoff/pending, which ``make test`` prints before the sign-off runs, holds two rows of the design review, both out of reach with the load budget after recorded attempts, and no row of the specification:
+
+- node_x_budget: review case S2 asks that the quad pair current exceed 1.1 times the RF peak current at -14 dBm plus node X's C dV/dt. On the extracted core the margin is -0.85 mA at ss_cold, -0.65 mA at tt and -0.38 mA at ff_hot (core bench). Meeting it takes about 2.15 mA of quad current, a 0.67 V drop on the loads against the budget's 0.42 V. The specification's gain-change row, which the rule guards, holds at every corner and crossing.
+- quad_headroom_mismatch: the review's 50 mV floor of quad drain-source voltage at the -14 dBm trough is met at the sign-off corners (65 mV least, ss_cold) but missed at ff, 85 C, 1.08 V, rppd wcs (37 mV, gain change 0.58 dB) and in the ss_cold mismatch sample with the most quad current (23 mV, gain change 0.54 dB).
+
+Only the Gilbert core is drawn. The bias tree, LO buffer, DAC, comparator and the logic's placement in the macro are first-cut schematics and a routed block of their own; the figures above carry their default junction areas and no extracted wiring. The noise figure is an estimate from .noise, as ngspice has no periodic noise analysis.

@@ -19,25 +19,29 @@ rf_p/rf_n --> | core: 2 pF + 50 ohm a side -> Gm, sources at vss |
 
 ## Results
 
-Figures from one run of .ci/run (`make test`, then `signoff run` on each configuration in signoff/) on a clean clone of revision f6db1df. The core is drawn by layout/core.py and simulated from Magic's extraction of it, so every figure below that depends on the core is an extracted-core figure. The other blocks are first-cut schematics. Every binding row that has a bench is met at all three corners, and the same run's figures at ss_cold and ff_hot, the crossings kept as rows, the review figures and the records outside CI are in doc/results.rst. `signoff run signoff/core.toml` ended SIGNOFF PASS (zero DRC errors with the PDK's main and maximal decks, LVS match, core gain row met), and `signoff run signoff/taiquad.toml` ended SIGNOFF OPEN with only the model, logic and flow rows not measured. The run took 108.1 CPU minutes; two later runs of the same simulations took 119.2 and 131.8 (doc/bench_times.rst).
+Figures from one run of .ci/run (`make test`, then `signoff run` on each configuration in signoff/) on a clean clone of revision 1e14ecf, which took 135.4 CPU minutes and ended SIGNOFF PASS for the core, the crossings and the macro. The core is drawn by layout/core.py and simulated from Magic's extraction of it, so every figure below that depends on the core is an extracted-core figure; the other blocks are first-cut schematics, not drawn yet. Model figures come from models/taiquad.va with its parameters taken from the extracted core and the schematics at that corner. Every row of the specification is met at all three corners. signoff/pending holds two rows of the design review that are out of reach with the load budget, and `make test` prints it. The datasheet, doc/datasheet.rst, gives every row at each corner, the model's parameters, the yield bounds, the crossing table and the plots; doc/results.rst the review figures, and doc/bench_times.rst the CPU time of each bench.
 
-| Figure | Limit | tt | Worst corner | Bench |
+| Figure | Limit | tt | Worst corner | Source, bench |
 |---|---|---|---|---|
-| Conversion gain, rf pins to the 5 MHz beat | at least 8 dB at tt, 6 dB at every corner | 9.84 dB | 7.86 dB, ff_hot | mixer |
-| Conversion gain at ff, 85 C, 1.08 V, rppd bcs | at least 6 dB | | 6.91 dB | mixer |
-| Gain change from -40 to -14 dBm | at most 1 dB | 0.30 dB | 0.44 dB, ss_cold; 0.59 dB at ff, 85 C, 1.08 V, rppd wcs | mixer |
-| Supply current | at most 16 mA at tt | 12.79 mA | | mixer |
-| Trim step at the output | at most 1.5 mV | 0.90 mV | 1.09 mV, ff, 85 C, 1.32 V, rppd wcs | dac |
-| Offset after the search, 40 samples, largest | at most 3 mV | 0.94 mV | 1.17 mV, ss_cold | trim |
-| Offset yield, 40 of 40 at each corner | lower 95 % bound | 92.8 % | 92.8 % | trim |
-| Offset before trim, sigma of 40 samples | stretch | 2.11 mV | 2.19 mV, ss_cold | trim |
-| Held output common mode, sigma of 40 samples | at most 15 mV | 12.2 mV | | trim |
-| Offset after the transient search, 2 samples | at most 3 mV | 0.05 mV | 0.14 mV, ss_cold | search |
-| LO tail current at cal_done against 60 ns later | at most 2 % | 0.01 % | 0.18 %, ss_cold | recovery |
-| LO power at the RF port, 5 mismatch samples | at most -35 dB | -73.0 dB | -72.3 dB, ss_cold | feedthrough |
-| DSB noise figure, an estimate from .noise with the LO frozen | stretch, 12 dB | not measured on the extracted core | | noise |
-
-The yield bounds of the other rows with samples, the quad-current records at ss_cold, the crossing table and the CPU time of the run are in doc/results.rst, doc/crossings.rst, doc/yield.rst and doc/bench_times.rst.
+| Conversion gain, rf pins to the 5 MHz beat | at least 8 dB at tt, 6 dB at every corner | 9.84 dB | 7.86 dB, ff_hot | extracted, mixer |
+| Conversion gain at ff, 85 C, 1.08 V, rppd bcs | at least 6 dB | | 6.91 dB | extracted, mixer |
+| Gain change from -40 to -14 dBm, 50 MHz beat | at most 1 dB | 0.29 dB | 0.44 dB, ss_cold; 0.58 dB at ff, 85 C, 1.08 V, rppd wcs | extracted, mixer |
+| Supply current | at most 16 mA at tt | 12.79 mA | | extracted, mixer |
+| Trim step at the output | at most 1.5 mV | 0.90 mV | 1.09 mV, ff, 85 C, 1.32 V, rppd wcs | extracted, dac |
+| Offset after the search, 40 samples, largest | at most 3 mV | 0.94 mV | 1.12 mV, ss_cold | extracted, trim |
+| Offset yield, 40 of 40 at each corner | lower 95 % bound | 92.8 % | 92.8 % | extracted, trim |
+| Offset before trim, sigma of 40 samples | stretch | 2.11 mV | 2.19 mV, ss_cold | extracted, trim |
+| Held output common mode, sigma of 40 samples | at most 15 mV | 12.2 mV | | extracted, trim |
+| Offset after the transient search, 2 samples | at most 3 mV | 0.05 mV | 0.14 mV, ss_cold | extracted, search |
+| LO tail current at cal_done against 60 ns later | at most 2 % | 0.006 % | 0.119 %, ss_cold | extracted, recovery |
+| LO power at the RF port, 5 mismatch samples | at most -35 dB | -73.0 dB | -72.3 dB, ss_cold | extracted, feedthrough |
+| DSB noise figure, an estimate | stretch, 12 dB | 10.3 dB | 11.5 dB, ff_hot | extracted, noise |
+| Model against transistors on conversion gain | at most 1 dB | 0.54 dB | 0.68 dB, ss_cold | model, model |
+| Conversion gain of the model | at least 6 dB | 9.32 dB | 7.41 dB, ff_hot | model, model |
+| Failed checks of the logic bench | 0 | 0 of 147 | | RTL around the model, logic |
+| Outputs unknown after reset | 0 | 0 | | RTL in Icarus, logic |
+| Setup and hold slack at 200 MHz, slow and fast corners, 5 % derate | at least 0 ns | 0.61 ns, 0.12 ns | | routed logic, flow |
+| Routing and DRC violations of the logic | 0 | 0 | | routed logic, flow |
 
 ![The drawn core](doc/core_layout.png)
 
@@ -49,9 +53,12 @@ make test        # build everything, run the tests, then signoff run on each con
 make layout      # draw the core into build/gds/core.gds
 make crossings   # each block's shortest bench at every crossing of the ranges, outside CI (JOBS=2)
 make yield       # 200 mismatch samples of the trim bench at ss_cold, outside CI
+make records     # the model's long records at typical (gain against level, trim transfer), outside CI
+make plots       # the datasheet's plots from the last sign-off run and the records, outside CI
+make tester      # the production test procedure against the netlist at typical, outside CI
 ```
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, KLayout with the PDK's PCell library, Python 3.11 with numpy and pytest, the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the project's sign-off command, which runs the PDK's KLayout DRC decks, Magic and netgen on the drawn core. A run is signed off only when the last line that `signoff run` prints is SIGNOFF PASS. Until every row is built and met it ends SIGNOFF OPEN, and signoff/pending lists what is still open and why.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, OpenVAF, KLayout with the PDK's PCell library, OpenROAD-flow-scripts with OpenROAD and Yosys (in $FLOW_HOME), Python 3.11 with numpy and pytest (and matplotlib for `make plots`), the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the project's sign-off command, which runs the PDK's KLayout DRC decks, Magic and netgen on the drawn core. A run is signed off only when the last line that `signoff run` prints is SIGNOFF PASS. Until every row is built and met it ends SIGNOFF OPEN, and signoff/pending lists what is still open and why.
 
 ## Layout of the tree
 
@@ -59,28 +66,16 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, KLayout
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and the top netlist taiquad.sp with the standard-cell interface |
 | rtl/ | trim_search.sv, the search and test-mode logic |
-| benches/ | the ngspice decks that sign-off runs, and benches/blocks/ for block benches run by hand |
-| taiquad/ | the Python measurements that turn waveforms into figures, and the scripts that gather the crossing table and the yield bounds |
+| models/ | taiquad.va, the Verilog-A model of the macro, and comparator.va, the behavioural comparator of the logic bench |
+| flow/ | the OpenROAD flow script for trim_search, its configuration, constraints and timing script |
+| benches/ | the ngspice decks that sign-off runs, benches/blocks/ for block benches run by hand, and benches/logic/ for the Icarus reset test |
+| taiquad/ | the Python measurements that turn waveforms into figures, the model, logic and tester benches, and the scripts of the crossing table, yield bounds, records and plots |
 | tests/ | pytest tests on synthetic signals, the logic's Icarus bench, and their inputs in tests/cases/ |
 | layout/ | core.py, the KLayout script that draws the core from the PDK's PCells, and plot.py for its picture |
 | signoff/ | the sign-off configurations (taiquad.toml for the macro, core.toml for the drawn core, crossings.toml for two crossings), the locked limits and the pending list |
 | sweeps/ | crossings.toml, the corners of `make crossings`, which CI does not run |
-| doc/ | design review, design notes, bench times, results, crossings, yield and the layout picture |
+| doc/ | the datasheet, design review, design notes, bench times, results, crossings, yield, and the plots |
 
 ## Pins
 
-| Pin | Direction | Description |
-|---|---|---|
-| vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
-| rf_p, rf_n | input | RF at 5.3 GHz, AC-coupled on chip, 50 ohm a side to the gate bias |
-| lo_p, lo_n | input | LO at 5.295 GHz, 0 dBm available from 50 ohm a side, AC-coupled, high impedance |
-| out_p, out_n | output | baseband, DC-coupled, common mode near vdd - 0.38 V |
-| ibias | input | 50 uA reference current sourced into the macro |
-| clk | input | search clock, 200 MHz |
-| rst_n | input | asynchronous reset of the search logic, active low |
-| cal_start | input | a rising edge starts a search |
-| cal_done | output | high once the code is final and the mixer is back in reception |
-| trim_code[5:0] | output | the code applied to the DAC |
-| test_override | input | when high the DAC takes test_code |
-| test_code[5:0] | input | code applied under test_override |
-| test_hold[1:0] | input | outside a search: 0 or 3 reception, 1 state A, 2 state B |
+The pins, operating conditions, calibration sequence and test modes are in doc/datasheet.rst.
