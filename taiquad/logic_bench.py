@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from taiquad import measure
+from taiquad import decks, measure
 from taiquad.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -178,8 +178,6 @@ def deck(case, inputs, outputs):
             continue
         sources.append(f"v_{pin} {pin} 0 pwl({pwl(changes[pin], initial[pin])})")
 
-    digital_in = [f"logic_{pin}" for pin in inputs]
-    digital_out = [f"logic_{pin}" for pin in outputs]
     analog_out = [analog_pin(pin) for pin in outputs]
     macro = " ".join(f"{key}={value:.9g}" for key, value in case.analog.macro_parameters().items())
     comparator = " ".join(f"{key}={value:.9g}" for key, value in case.analog.comparator_parameters().items())
@@ -188,7 +186,8 @@ def deck(case, inputs, outputs):
 
     return f"""taiquad logic: {case.name}
 
-vdd vdd 0 {VDD:g}
+.param vdd={VDD:g}
+vdd vdd 0 {{vdd}}
 {chr(10).join(sources)}
 
 * rf idle behind 50 ohm, lo still
@@ -197,13 +196,9 @@ rrf_n rf_n 0 50
 vlo_p lo_p 0 0
 vlo_n lo_n 0 0
 
-* the logic, its pins in port order; ngspice lowercases the image path, so it is a relative one
-.model logic_sense adc_bridge in_low={VDD / 2:g} in_high={VDD / 2:g} rise_delay=10p fall_delay=10p
-.model logic_drive dac_bridge out_low=0 out_high={VDD:g} out_undef={VDD / 2:g} t_rise=50p t_fall=50p
-.model search_logic d_cosim simulation="ivlng" sim_args=["trim_search.vvp"] delay=100p
-alogic_sense [{" ".join(inputs)}] [{" ".join(digital_in)}] logic_sense
-alogic [{" ".join(digital_in)}] [{" ".join(digital_out)}] search_logic
-alogic_drive [{" ".join(digital_out)}] [{" ".join(analog_out)}] logic_drive
+* the logic as the transistor benches wire it; ngspice lowercases the image path, so it is a
+* relative one to the image linked into the run folder
+{decks.logic("trim_search.vvp")}
 
 * macro and comparator models
 nmacro vdd 0 rf_p rf_n lo_p lo_n out_p out_n lo_enable clamp_p clamp_n code0 code1 code2 code3 code4 code5 macro_model
@@ -748,7 +743,7 @@ def main(arguments=None):
         for case in selected:
             trace = simulate(case, folder, inputs, outputs)
             case.verify(report, trace)
-    except (BenchError, OSError) as error:
+    except (BenchError, MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from taiquad import measure
+from taiquad import decks, measure
+from taiquad.decks import DUT, KIT_OSDI
 from taiquad.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,7 +33,6 @@ F_BEAT_MIXER = 5e6
 
 SETTLE = 10e-9
 INJECTION = 0.2e-3
-KIT_OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 PRINTED = re.compile(r"^[ \t]*([a-z_][a-z0-9_.]*)[ \t]*=[ \t]*(\S+)[ \t]*$", re.MULTILINE)
 
 PINS = ("lo_enable clamp_p clamp_n swap sample_a sample_b share strobe "
@@ -63,14 +63,33 @@ def alter_state(state, code, vdd):
                      for pin, level in control_levels(state, code, vdd).items())
 
 
-DUT = """xdut vdd 0 ibias rf_p rf_n lo_p lo_n out_p out_n
-+ lo_enable clamp_p clamp_n swap sample_a sample_b share strobe
-+ code0 code1 code2 code3 code4 code5 decision taiquad"""
+# the parameters of the model that the bench derives, in the order it prints them
+PARAMETERS = ("g_in", "c_in", "gm", "i_limit", "switch_gain", "r_load", "c_out", "i_out",
+              "i_offset", "i_steer", "i_step", "i_supply")
 
-STAGE = """* baseband stage
-xcl_p out_p 0 cap_cmim w=25.8u l=25.8u
-xcl_n out_n 0 cap_cmim w=25.8u l=25.8u
-xrbb out_p out_n 0 rppd w=0.5u l=19.2u"""
+# a deck's control lines before its wrdata
+WRDATA = """set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15"""
+
+
+def rf_sources(amplitude):
+    """RF at 5.3 GHz behind 50 ohm a side, the amplitude a side a number or the name of a parameter."""
+    high, low = (f"{{{amplitude}}}", f"{{-{amplitude}}}") if isinstance(amplitude, str) else \
+        (f"{amplitude:g}", f"{-amplitude:g}")
+    return f"""vrf_p src_rf_p 0 sin(0 {high} {F_RF:g})
+vrf_n src_rf_n 0 sin(0 {low} {F_RF:g})
+rs_rf_p src_rf_p rf_p 50
+rs_rf_n src_rf_n rf_n 50"""
+
+
+def model_instance(parameters):
+    """The verilog-a model on the macro's analog pins, with the given parameters."""
+    values = " ".join(f"{key}={value:.9g}" for key, value in parameters.items())
+    return ("ntaiquad vdd 0 rf_p rf_n lo_p lo_n out_p out_n lo_enable clamp_p clamp_n "
+            "code0 code1 code2 code3 code4 code5 taiquad_model\n"
+            f".model taiquad_model taiquad {values}")
 
 
 class Bench:
@@ -88,12 +107,7 @@ class Bench:
 .include {self.cells}
 .include {TOP}
 
-vdd vdd 0 {{vdd}}
-iref vdd ibias 50u
-
-* the hold nodes of the comparator float in dc and its output latch has two stable states
-.option rshunt=1e11
-.nodeset v(xdut.decision_raw)=0 v(xdut.xcmp.decision_n)={{vdd}}
+{decks.macro(with_stage=False)}
 
 {body}
 .end
@@ -205,10 +219,7 @@ echo "held_a33 = $&held_a33"
     def large_signal(self):
         body = f"""* rf at 5.3 GHz behind 50 ohm, lo pins still, state a held
 .param arf={ARF_M40}
-vrf_p src_rf_p 0 sin(0 {{arf}} {F_RF:g})
-vrf_n src_rf_n 0 sin(0 {{-arf}} {F_RF:g})
-rs_rf_p src_rf_p rf_p 50
-rs_rf_n src_rf_n rf_n 50
+{rf_sources("arf")}
 rs_lo_p lo_p 0 50
 rs_lo_n lo_n 0 50
 
@@ -219,10 +230,7 @@ rs_lo_n lo_n 0 50
 .save v(rf_p) v(rf_n) v(out_p) v(out_n)
 
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
+{WRDATA}
 tran 1p 3.2n 0 4p
 wrdata large_m40.txt v(rf_p) v(rf_n) v(out_p) v(out_n)
 alterparam arf={ARF_M14}
@@ -262,10 +270,7 @@ iinj_n 0 xdut.xcore.x_n sin(0 {-INJECTION:g} {F_RF:g})
 .save v(out_p) v(out_n) i(vdd)
 
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
+{WRDATA}
 tran 2p {SETTLE + 1 / F_BEAT_SHORT:g} 0 6p
 meas tran idd_a avg i(vdd) from={SETTLE:g} to={SETTLE + 1 / F_BEAT_SHORT:g}
 let idd = -idd_a
@@ -286,16 +291,13 @@ wrdata switching.txt v(out_p) v(out_n)
 
     def mixer_body(self, instance, f_lo, duration, arf, wave):
         return f"""* rf and lo behind 50 ohm a side
-vrf_p src_rf_p 0 sin(0 {arf:g} {F_RF:g})
-vrf_n src_rf_n 0 sin(0 {-arf:g} {F_RF:g})
-rs_rf_p src_rf_p rf_p 50
-rs_rf_n src_rf_n rf_n 50
+{rf_sources(arf)}
 vlo_p src_lo_p 0 sin(0 {ALO} {f_lo:g})
 vlo_n src_lo_n 0 sin(0 {-ALO} {f_lo:g})
 rs_lo_p src_lo_p lo_p 50
 rs_lo_n src_lo_n lo_n 50
 
-{STAGE}
+{decks.stage()}
 
 {control_sources("reception", 32, self.vdd)}
 {instance}
@@ -304,10 +306,7 @@ rs_lo_n src_lo_n lo_n 50
 .save v(rf_p) v(rf_n) v(out_p) v(out_n)
 
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
+{WRDATA}
 tran 2p {duration:g} 0 6p
 wrdata {wave} v(rf_p) v(rf_n) v(out_p) v(out_n)
 .endc
@@ -327,10 +326,7 @@ wrdata {wave} v(rf_p) v(rf_n) v(out_p) v(out_n)
         return self.gain_db("transistor_m40.txt", F_LO_SHORT)
 
     def model_gain(self, parameters, f_lo, arf, name):
-        values = " ".join(f"{key}={value:.9g}" for key, value in parameters.items())
-        instance = ("ntaiquad vdd 0 rf_p rf_n lo_p lo_n out_p out_n lo_enable clamp_p clamp_n "
-                    "code0 code1 code2 code3 code4 code5 taiquad_model\n"
-                    f".model taiquad_model taiquad {values}")
+        instance = model_instance(parameters)
         duration = SETTLE + 1 / (F_RF - f_lo)
         body = self.mixer_body(instance, f_lo, duration, arf, f"{name}.txt")
         deck = f"""taiquad model: the verilog-a model, {name}
@@ -343,6 +339,11 @@ vdd vdd 0 {{vdd}}
 """
         self.run(name, deck)
         return self.gain_db(f"{name}.txt", f_lo)
+
+
+def gain_error_db(model_db, transistor_db):
+    """Magnitude of the model's gain against the transistors', dB."""
+    return abs(model_db - transistor_db)
 
 
 def tanh_fundamental(x):
@@ -446,7 +447,7 @@ def main(arguments=None):
 
     print(f"transistor_gain_db = {transistor:.4f}")
     print(f"model_short_gain_db = {short:.4f}")
-    print(f"gain_error_db = {abs(short - transistor):.4f}")
+    print(f"gain_error_db = {gain_error_db(short, transistor):.4f}")
     print(f"gain_db = {small:.4f}")
     print(f"gain_m14_db = {large_gain:.4f}")
     print(f"gain_change_db = {measure.gain_change_db(small, large_gain):.4f}")

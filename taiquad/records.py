@@ -7,13 +7,12 @@ import shutil
 import sys
 from pathlib import Path
 
-from taiquad import measure
+from taiquad import decks, measure
 from taiquad.measure import MeasureError
-from taiquad.model_bench import F_LO_SHORT, Bench, BenchError, alter_state, control_sources
+from taiquad.model_bench import (F_LO_SHORT, PARAMETERS, Bench, BenchError, alter_state, control_sources,
+                                  model_instance)
 
 PARAMETER = re.compile(r"^parameter_([a-z_]+) = (\S+)$", re.MULTILINE)
-NAMES = ["g_in", "c_in", "gm", "i_limit", "switch_gain", "r_load", "c_out", "i_out",
-         "i_offset", "i_steer", "i_step", "i_supply"]
 
 # available power of a differential source of 50 ohm a side, amplitude a a side: a^2 / 200
 LEVELS_DBM = range(-40, -3, 2)
@@ -26,14 +25,13 @@ def amplitude(level_dbm):
 def read_parameters(run):
     path = run / "command.log"
     found = dict(PARAMETER.findall(measure.read_text(path)))
-    missing = [name for name in NAMES if name not in found]
+    missing = [name for name in PARAMETERS if name not in found]
     if missing:
         raise MeasureError(f"{path}: no parameter {', '.join(missing)}")
-    return {name: measure.parse_value(f"{path}: parameter_{name}", found[name]) for name in NAMES}
+    return {name: measure.parse_value(f"{path}: parameter_{name}", found[name]) for name in PARAMETERS}
 
 
 def trim_deck(bench, parameters):
-    values = " ".join(f"{key}={value:.9g}" for key, value in parameters.items())
     lines = []
     for state in ("a", "b"):
         for code in range(64):
@@ -49,14 +47,10 @@ rs_rf_n rf_n 0 50
 rs_lo_p lo_p 0 50
 rs_lo_n lo_n 0 50
 
-* baseband stage
-xcl_p out_p 0 cap_cmim w=25.8u l=25.8u
-xcl_n out_n 0 cap_cmim w=25.8u l=25.8u
-xrbb out_p out_n 0 rppd w=0.5u l=19.2u
+{decks.stage()}
 
 {control_sources("a", 32, bench.vdd)}
-ntaiquad vdd 0 rf_p rf_n lo_p lo_n out_p out_n lo_enable clamp_p clamp_n code0 code1 code2 code3 code4 code5 taiquad_model
-.model taiquad_model taiquad {values}
+{model_instance(parameters)}
 
 .control
 set num_threads=1

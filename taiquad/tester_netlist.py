@@ -1,6 +1,5 @@
 import argparse
 import os
-import re
 import resource
 import shutil
 import subprocess
@@ -12,7 +11,8 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np
 
-from taiquad import measure, tester
+from taiquad import decks, measure, tester
+from taiquad.decks import DUT, KIT_OSDI
 from taiquad.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,7 +20,6 @@ KIT = "ihp-sg13g2"
 MODELS = f"{KIT}/libs.tech/ngspice/models"
 OSDI = f"{KIT}/libs.tech/ngspice/osdi"
 STDCELLS = f"{KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-OSDI_MODELS = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 BLOCKS = ["bias", "core", "lo_buffer", "trim_dac", "comparator"]
 IMAGE = ROOT / "build" / "rtl" / "trim_search.vvp"
 
@@ -37,10 +36,6 @@ CODE = [f"code{bit}" for bit in range(6)]
 LOGIC_OUTPUTS = ["lo_enable", "clamp_p", "clamp_n", "swap", "sample_a", "sample_b", "share",
                  "strobe"] + CODE
 ANALOG = ["v(out_p)", "v(out_n)", "v(rf_p)", "v(rf_n)", "i(vdd)"]
-
-DUT = """xdut vdd 0 ibias rf_p rf_n lo_p lo_n out_p out_n
-+ lo_enable clamp_p clamp_n swap sample_a sample_b share strobe
-+ code0 code1 code2 code3 code4 code5 decision taiquad"""
 
 DESCRIPTION = """\
 Runs the production test of taiquad.tester against the ngspice netlist of the
@@ -93,32 +88,6 @@ def _steps(changes, initial):
     return points
 
 
-def macro_body(text, reference):
-    """benches/macro.inc without its netlist include, the reference source replaced."""
-    lines = []
-    included = replaced = 0
-    for line in text.splitlines():
-        if re.match(r"^\s*\.include\s+\S*taiquad\.sp\s*$", line, re.IGNORECASE):
-            included += 1
-            continue
-        if re.match(r"^\s*iref\s+vdd\s+ibias\s", line, re.IGNORECASE):
-            line = f"iref 0 ibias {reference}"
-            replaced += 1
-        lines.append(line)
-    if included != 1 or replaced != 1:
-        raise NetlistError(f"benches/macro.inc: {included} netlist includes and {replaced} "
-                           "reference lines, expected one of each")
-    return "\n".join(lines)
-
-
-def logic_include(text):
-    image = "$ROOT/build/rtl/trim_search.vvp"
-    if text.count(image) != 1:
-        raise NetlistError(f"benches/search_logic.inc: expected the image path {image} once")
-    # ngspice lowercases the path, so the image is linked into the run folder under a lowercase name
-    return text.replace(image, "./trim_search.vvp")
-
-
 class NetlistBench(tester.Instrument):
     clock_rate = 1 / PERIOD
 
@@ -136,7 +105,7 @@ class NetlistBench(tester.Instrument):
         self.reception = None
         self.runs = []
 
-        for path in [self.pdk_root / STDCELLS, *(self.pdk_root / OSDI / name for name in OSDI_MODELS),
+        for path in [self.pdk_root / STDCELLS, *(self.pdk_root / OSDI / name for name in KIT_OSDI),
                      IMAGE]:
             if not path.is_file():
                 raise NetlistError(f"{path}: no such file")
@@ -144,7 +113,7 @@ class NetlistBench(tester.Instrument):
             raise NetlistError("ngspice is not on the path")
         self.out.mkdir(parents=True, exist_ok=True)
         init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-        init += [f"osdi {self.pdk_root / OSDI / name}" for name in OSDI_MODELS]
+        init += [f"osdi {self.pdk_root / OSDI / name}" for name in KIT_OSDI]
         (self.out / ".spiceinit").write_text("\n".join(init) + "\n")
 
     # instrument
@@ -324,9 +293,9 @@ class NetlistBench(tester.Instrument):
         return _pwl(_steps(changes, 0.0))
 
     def _logic_deck(self, name, cycle):
-        macro = macro_body(measure.read_text(ROOT / "benches" / "macro.inc"),
-                           self._reference_source())
-        logic = logic_include(measure.read_text(ROOT / "benches" / "search_logic.inc"))
+        macro = decks.macro(self._reference_source())
+        # ngspice lowercases the path, so the image is linked into the run folder under a lowercase name
+        logic = decks.logic("./trim_search.vvp")
         stop = cycle * PERIOD
 
         lines = self._header(f"taiquad tester {name}: power-up to {stop * 1e9:g} ns, logic acting")
@@ -365,8 +334,7 @@ class NetlistBench(tester.Instrument):
     def _reception_deck(self, stop_cycle, levels):
         start = self.started * PERIOD
         stop = (stop_cycle - self.started) * PERIOD
-        macro = macro_body(measure.read_text(ROOT / "benches" / "macro.inc"),
-                           self._reference_source(start))
+        macro = decks.macro(self._reference_source(start))
         lines = self._header(f"taiquad tester reception: {stop * 1e9:g} ns from the lo's start "
                              f"at {start * 1e9:g} ns")
         lines += ["", macro, ""]

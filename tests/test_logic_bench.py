@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from taiquad import logic_bench
+from taiquad import decks, logic_bench
 from taiquad.logic_bench import (Analog, BenchError, Case, Report, cases, clock_counts, deck, failures,
                                  pass_code, ports, predicted_search, read_trace, sequence_faults, summary,
                                  unknown_outputs)
@@ -153,21 +153,18 @@ def test_case_names_are_unique():
     assert len(names) == len(set(names))
 
 
-def test_deck_wires_the_logic_in_port_order():
+# the wiring's pin order is that of benches/search_logic.inc, which test_trim_search checks
+def test_deck_wires_the_logic_as_the_benches_do():
     inputs, outputs = ports(RTL_TEXT)
     case = Case("example", Analog(offset=1.4, comparator=-2.0), 30)
     case.set("cal_start", 6, 1)
     text = deck(case, inputs, outputs)
     lines = text.splitlines()
     assert lines[0] == "taiquad logic: example"
+    assert decks.logic("trim_search.vvp") in text
     assert 'sim_args=["trim_search.vvp"]' in text
+    assert ".param vdd=1.2" in lines
     assert "set num_threads=1" in lines
-    assert "t_rise=50p t_fall=50p" in text and "rise_delay=10p fall_delay=10p" in text
-    logic = next(line for line in lines if line.startswith("alogic "))
-    assert logic.split("]")[0] == "alogic [" + " ".join(f"logic_{pin}" for pin in inputs)
-    drive = next(line for line in lines if line.startswith("alogic_drive "))
-    assert drive.endswith("[cal_done code5 code4 code3 code2 code1 code0 lo_enable clamp_p clamp_n swap "
-                          "sample_a sample_b share strobe] logic_drive")
     assert "v_cal_start cal_start 0 pwl(0n 0 31n 0 31.05n 1.2)" in lines
     assert "v_rst_n rst_n 0 pwl(0n 0 11n 0 11.05n 1.2)" in lines
     with pytest.raises(BenchError, match="no logic input"):

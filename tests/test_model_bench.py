@@ -69,3 +69,27 @@ def test_printed_figures_are_read():
     text = "held_a = -1.41478E-05\nReference value :  0.00000e+00\ngm = 0.0236976\nr_load = \n"
     found = dict(model_bench.PRINTED.findall(text))
     assert found == {"held_a": "-1.41478E-05", "gm": "0.0236976"}
+
+
+def test_derive_gives_every_parameter_in_order():
+    parameters = model_bench.derive(held(), {"compression": 1.0, "v_rf_m14": 0.1},
+                                    {"switch_gain": 0.7, "idd": 12e-3}, vdd=1.2)
+    assert tuple(parameters) == model_bench.PARAMETERS
+
+
+def test_model_parameters_are_declared():
+    source = model_bench.MODEL_SOURCE.read_text()
+    for name in model_bench.PARAMETERS:
+        assert f"parameter real {name} " in source
+
+
+def test_rf_sources_by_number_and_by_parameter():
+    assert "sin(0 0.004472 5.3e+09)" in model_bench.rf_sources(4.472e-3)
+    assert "sin(0 -0.004472 5.3e+09)" in model_bench.rf_sources(4.472e-3)
+    assert "sin(0 {arf} 5.3e+09)" in model_bench.rf_sources("arf")
+    assert "sin(0 {-arf} 5.3e+09)" in model_bench.rf_sources("arf")
+
+
+@pytest.mark.parametrize("model, transistor", [(9.26, 9.80), (10.34, 9.80)])
+def test_gain_error_is_a_magnitude(model, transistor):
+    assert model_bench.gain_error_db(model, transistor) == pytest.approx(0.54)

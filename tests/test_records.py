@@ -12,7 +12,7 @@ def test_amplitude_of_available_power():
 
 def write_log(folder, skip=None, garble=None):
     lines = ["model tt: block simulations"]
-    for index, name in enumerate(records.NAMES):
+    for index, name in enumerate(records.PARAMETERS):
         if name == skip:
             continue
         value = "1.5e-3x" if name == garble else f"{index + 1}e-3"
@@ -24,7 +24,7 @@ def write_log(folder, skip=None, garble=None):
 def test_parameters_are_read(tmp_path):
     write_log(tmp_path)
     parameters = records.read_parameters(tmp_path)
-    assert list(parameters) == records.NAMES
+    assert tuple(parameters) == records.PARAMETERS
     assert parameters["gm"] == pytest.approx(3e-3)
     assert parameters["i_supply"] == pytest.approx(12e-3)
 

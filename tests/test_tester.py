@@ -466,22 +466,6 @@ def test_pin_steps_become_ramps():
     assert times == sorted(times)
 
 
-def test_macro_gets_its_reference_replaced():
-    text = (tester_netlist.ROOT / "benches" / "macro.inc").read_text()
-    body = tester_netlist.macro_body(text, "pwl(0 5e-05)")
-    assert "iref 0 ibias pwl(0 5e-05)" in body
-    assert ".include" not in body and "iref vdd" not in body
-    with pytest.raises(tester_netlist.NetlistError, match="0 netlist includes"):
-        tester_netlist.macro_body(text.replace(".include", "* include"), "50u")
-
-
-def test_logic_image_is_linked_by_a_lowercase_name():
-    text = (tester_netlist.ROOT / "benches" / "search_logic.inc").read_text()
-    assert 'sim_args=["./trim_search.vvp"]' in tester_netlist.logic_include(text)
-    with pytest.raises(tester_netlist.NetlistError, match="image path"):
-        tester_netlist.logic_include(text.replace("$ROOT", "/elsewhere"))
-
-
 def test_netlist_bench_without_the_kit_fails(tmp_path):
     with pytest.raises(tester_netlist.NetlistError, match="nokit.*no such file"):
         tester_netlist.NetlistBench(tmp_path / "out", tmp_path / "nokit")

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from taiquad.logic_bench import analog_pin, ports
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "trim_search.sv"
 BENCH = ROOT / "tests" / "cases" / "trim_search_tb.sv"
@@ -74,19 +76,6 @@ def test_bench_defaults_follow_rtl():
     assert parameters(BENCH) == parameters(RTL)
 
 
-def rtl_pins():
-    inputs, outputs = [], []
-    for direction, msb, lsb, name in re.findall(
-        r"^\s*(input|output)\s+logic\s*(?:\[(\d+):(\d+)\])?\s*(\w+)", RTL.read_text(), re.MULTILINE
-    ):
-        if msb:
-            bits = [f"{name}{index}" for index in range(int(msb), int(lsb) - 1, -1)]
-        else:
-            bits = [name]
-        (inputs if direction == "input" else outputs).extend(bits)
-    return inputs, outputs
-
-
 def include_cards():
     cards = []
     for line in INCLUDE.read_text().splitlines():
@@ -107,7 +96,7 @@ def bracket_lists(card):
 
 # d_cosim connects pins by position, so a reordered port or bridge list miswires the macro silently
 def test_cosim_pins_follow_ports():
-    inputs, outputs = rtl_pins()
+    inputs, outputs = ports(RTL.read_text())
     cards = include_cards()
     assert len(inputs) == 13 and len(outputs) == 15
 
@@ -121,7 +110,7 @@ def test_cosim_pins_follow_ports():
 
     drive_digital, drive_analog = bracket_lists(cards["asearch_drive"])
     assert drive_digital == logic_out
-    assert drive_analog == [re.sub(r"^trim_code", "code", pin) for pin in outputs]
+    assert drive_analog == [analog_pin(pin) for pin in outputs]
 
     logic_model = cards[".model search_logic"]
     assert 'simulation="ivlng"' in logic_model

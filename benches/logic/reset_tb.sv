@@ -25,25 +25,8 @@ module reset_tb;
     logic share;
     logic strobe;
 
-    trim_search dut (
-        .clk(clk),
-        .rst_n(rst_n),
-        .cal_start(cal_start),
-        .decision(decision),
-        .test_override(test_override),
-        .test_code(test_code),
-        .test_hold(test_hold),
-        .cal_done(cal_done),
-        .trim_code(trim_code),
-        .lo_enable(lo_enable),
-        .clamp_p(clamp_p),
-        .clamp_n(clamp_n),
-        .swap(swap),
-        .sample_a(sample_a),
-        .sample_b(sample_b),
-        .share(share),
-        .strobe(strobe)
-    );
+    // every port to the bench's signal of the same name
+    trim_search dut (.*);
 
     always #2.5 clk = ~clk;
 
