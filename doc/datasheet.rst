@@ -522,9 +522,11 @@ The gain is that of the schematic core, 0.6 dB over the extracted core's 9.84 dB
 Open items
 ----------
 
-signoff/pending, which ``make test`` prints before the sign-off runs, holds two rows of the design review, both out of reach with the load budget after recorded attempts, and no row of the specification:
+signoff/pending, which ``make test`` prints before the sign-off runs, holds two rows of the design review, both out of reach with the load budget after recorded attempts, one part of the specification's method not built, and no row of the specification:
 
 - node_x_budget: review case S2 asks that the quad pair current exceed 1.1 times the RF peak current at -14 dBm plus node X's C dV/dt. On the extracted core the margin is -0.85 mA at ss_cold, -0.65 mA at tt and -0.38 mA at ff_hot (core bench). Meeting it takes about 2.15 mA of quad current, a 0.67 V drop on the loads against the budget's 0.42 V. The specification's gain-change row, which the rule guards, holds at every corner and crossing.
 - quad_headroom_mismatch: the review's 50 mV floor of quad drain-source voltage at the -14 dBm trough is met at the sign-off corners (65 mV least, ss_cold) but missed at ff, 85 C, 1.08 V, rppd wcs (37 mV, gain change 0.58 dB) and in the ss_cold mismatch sample with the most quad current (23 mV, gain change 0.54 dB).
 
-Only the Gilbert core is drawn. The bias tree, LO buffer, DAC, comparator and the logic's placement in the macro are first-cut schematics and a routed block of their own; the figures above carry their default junction areas and no extracted wiring. The noise figure is an estimate from .noise, as ngspice has no periodic noise analysis.
+- schematic_wire_loads: the specification asks that schematics be simulated with junction areas and estimated wire loads. The bias tree, LO buffer, DAC, comparator and interface cells carry the junction areas that the kit's MOS subcircuits compute from each width, but no estimated wire load on any net.
+
+Only the Gilbert core is drawn. The bias tree, LO buffer, DAC and comparator are first-cut schematics, and the logic is routed as a block of its own. The noise figure is an estimate from .noise, as ngspice has no periodic noise analysis.

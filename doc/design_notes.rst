@@ -150,22 +150,22 @@ In the 200-sample yield run at ss_cold on revision f6db1df (doc/yield.rst), samp
 Model gain below the transistors
 --------------------------------
 
-The first model bench took the Gm's transconductance into a shorted node X with the quad held in state A, and the model's gain at tt came out 0.995 dB below the transistor run at the same 50 MHz beat. In a held state node X sits lower than in reception, where all four quad devices share the current at each crossing of the LO. Taken with the quad balanced by a still LO, as in reception, the Gm gave 24.98 mS against 23.70 mS, and the model's error fell to 0.54 dB at tt, 0.68 dB at ss_cold and 0.47 dB at ff_hot (``signoff sim signoff/taiquad.toml model`` on the working tree of revision f989676). The model still reads low at every corner. The quad's switching gain is measured with an ideal current driven into node X, so anything that the Gm's own drain adds to the conversion (node X's ripple at twice the LO acting on the Gm's output conductance, for one) is missing from the model. This was not traced further.
+The first model bench took the Gm's transconductance into a shorted node X with the quad held in state A, and the model's gain at tt came out 0.995 dB below the transistor run at the same 50 MHz beat (a development run of ``signoff sim signoff/taiquad.toml model --corner tt`` on the working tree before revision f989676, parameters from the extracted core and the schematics). In a held state node X sits lower than in reception, where all four quad devices share the current at each crossing of the LO. Taken with the quad balanced by a still LO, as in reception, the Gm gave 24.98 mS against 23.70 mS, and the model's error fell to 0.54 dB at tt, 0.68 dB at ss_cold and 0.47 dB at ff_hot (``signoff sim signoff/taiquad.toml model`` on the working tree of revision f989676). The model still reads low at every corner. The quad's switching gain is measured with an ideal current driven into node X, so anything that the Gm's own drain adds to the conversion (node X's ripple at twice the LO acting on the Gm's output conductance, for one) is missing from the model. This was not traced further.
 
 Large-signal current through a 1 F capacitor
 --------------------------------------------
 
-The first fit of the model's current limit read the output current in a held state through 1 F capacitors to 0 V sources, a short at every frequency above dc. The limit came out at 0.21 mA, and the model's gain change at 18 dB, because ngspice takes a 1 F capacitor's current from voltage changes of nanovolts at reltol=1e-4. The bench now reads the compression as the ratio of the output voltages at the RF, with the outputs open, and the quad's switching gain from the output beat over the output impedance that the AC run measures.
+The first fit of the model's current limit read the output current in a held state through 1 F capacitors to 0 V sources, a short at every frequency above dc. The limit came out at 0.21 mA, and the model's gain change at 18 dB (a development run of the model bench at tt on the working tree before revision f989676), because ngspice takes a 1 F capacitor's current from voltage changes of nanovolts at reltol=1e-4. The bench now reads the compression as the ratio of the output voltages at the RF, with the outputs open, and the quad's switching gain from the output beat over the output impedance that the AC run measures.
 
 Model parameters that ngspice ignored
 -------------------------------------
 
-When the model's offset and trim step became currents, the bench still passed the old parameter names for one run. ngspice printed "unrecognized parameter - ignored" and ran the model with its defaults, so the model's trim step read 0.90 mV without the baseband stage against 0.95 mV in the block simulation. The model bench now stops on that warning.
+When the model's offset and trim step became currents, the bench still passed the old parameter names for one run. ngspice printed "unrecognized parameter - ignored" and ran the model with its defaults, so the model's trim step read 0.90 mV without the baseband stage against 0.95 mV in the block simulation (a development run of the model bench at tt on the working tree before revision db2f088). The model bench now stops on that warning.
 
 The comparator's first decision
 -------------------------------
 
-At ss the comparator's first decision after start-up reads up to 1.5 mV off in its block bench, because its hold capacitors start from the operating point. Every search now begins with one dummy decision at mid-scale whose result is dropped, then the two passes. The search is one decision (15 clocks) longer, about 998 ns from cal_start to the release of the LO buffer, so the trim, search and recovery benches start their held states and their LO 75 ns later. In the CI run on revision 1e14ecf the trim bench's 40 samples at tt gave the same worst offset as in the CI run on f6db1df (0.94 mV) and the same sigma of the held common mode (12.2 mV), and the worst offset over the three corners fell from 1.17 to 1.12 mV, at ss_cold.
+At ss the comparator's first decision after start-up reads up to 1.5 mV off in its block bench, because its hold capacitors start from the operating point. That figure is the issue's, from the comparator's block bench; it was not run again for this note. Every search now begins with one dummy decision at mid-scale whose result is dropped, then the two passes. The search is one decision (15 clocks) longer, about 998 ns from cal_start to the release of the LO buffer, so the trim, search and recovery benches start their held states and their LO 75 ns later. In the CI run on revision 1e14ecf the trim bench's 40 samples at tt gave the same worst offset as in the CI run on f6db1df (0.94 mV) and the same sigma of the held common mode (12.2 mV), and the worst offset over the three corners fell from 1.17 to 1.12 mV, at ss_cold.
 
 Gain change at a 50 MHz beat
 ----------------------------
@@ -181,3 +181,13 @@ Charge lost in a sum of two ddt terms
 -------------------------------------
 
 The first behavioural comparator of the logic bench (models/comparator.va) wrote each sample pair's charge injection as a second ddt() added to the pair's capacitor current in one contribution. OpenVAF compiled it without a warning, but pair B got no injection while pair A, written the same way, did. Each contribution now carries one ddt() of its own.
+
+Records from a relative run folder
+----------------------------------
+
+The first ``make records``, at 16:34 UTC on 24 December 2026 on revision 1e14ecf, stopped in ngspice on the first model deck: "Error opening osdi lib". The Makefile hands taiquad/records.py the model run's folder as a relative path, and the script replaced that relative path inside the copied .spiceinit, whose osdi line holds the absolute one, so the line came out as two paths run together. The script now resolves the folder before it uses it (revision 07f9ebb), and the records were made again from the same model run.
+
+Parts of the decks written twice
+--------------------------------
+
+The model bench, the records script and the tester's netlist stand-in first typed out their own copies of the baseband stage, the supply and reference lines and the macro's instance, and the logic bench its own copy of the logic's bridges, beside benches/macro.inc and benches/search_logic.inc. A change to the stage would have reached the sign-off benches and not the model's comparison. The stage now stands in benches/stage.inc, which macro.inc includes, and taiquad/decks.py hands the Python benches macro.inc, stage.inc and search_logic.inc as they are. Signoff's deck of the bias bench at tt came out the same line for line, and the model bench at the three corners, the logic bench, the records and ``make tester`` printed the same figures as before (development runs on the working tree of revision 9164580).

@@ -21,7 +21,7 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - A negative offset or gain change passes a one-sided maximum.
      - serious
      - Every figure under a one-sided limit is a magnitude. offset_raw_mv alone is signed.
-     - tests/test_measure.py and tests/test_post.py, negative known answers.
+     - tests/test_measure.py and tests/test_post.py, negative known answers; tests/test_model_bench.py for the model's gain error, tests/test_tester.py for the tester's rows.
    * - R3
      - The bleed window leaves less quad current than the RF peak at -14 dBm, or breaks the load-drop budget.
      - serious
@@ -121,4 +121,4 @@ The landed macro was read and simulated again before the corner and layout work.
      - CI took 157 CPU minutes, 120 of them in the trim bench.
      - serious
      - The logic benches take their clock from a sine, which sets no breakpoints, the trim bench runs looser tolerances where the circuit is static and shorter held-state windows, the feedthrough bench reads 50 LO periods, the core is drawn with 6 um Gm and quad fingers so that its extraction holds 100 devices instead of 148, the mixer's step is capped at 6 ps, and the search bench starts its LO just before reception.
-     - doc/bench_times.rst: the CI run on revision f6db1df took 108.1 CPU minutes, measured once.
+     - doc/bench_times.rst: the CI run on revision f6db1df took 108.1 CPU minutes; with the model, the logic bench, the flow, their faults and the gain change read at a 50 MHz beat, the runs on revisions 1e14ecf and 4efc43e took 135.4 and 142.6 CPU minutes.

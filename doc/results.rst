@@ -1,7 +1,7 @@
 Results
 =======
 
-Every figure on this page, unless its paragraph names another run, comes from one run of .ci/run (``make test``, then ``signoff run`` on signoff/core.toml, signoff/crossings.toml and signoff/taiquad.toml) on a clean clone of revision 1e14ecf with an empty HOME, from 16:34 to 16:58 UTC on 24 December 2026 on the eight-core development machine. The run took 135.4 CPU minutes; a second run on a clean clone of revision 4efc43e, with only documents and the Makefile's printing of signoff/pending changed, took 142.6 and wrote the same values (doc/bench_times.rst). The core is drawn by layout/core.py and simulated from Magic's extraction of it (one device a finger, every extracted capacitor), so every figure that depends on the core is an extracted-core figure. The bias tree, LO buffer, DAC, comparator and interface cells are first-cut schematics with the PDK's default junction areas. The sign-off command labels a row "met on the schematic" while any block of the run is a schematic, which is why its tables say so for rows on the extracted core. The run ended SIGNOFF PASS for the core, the crossings and the macro. signoff/pending, which ``make test`` prints before the sign-off runs, holds two rows of the design review that are out of reach with the load budget (node_x_budget, quad_headroom_mismatch) and no row of the specification. The datasheet, doc/datasheet.rst, gathers these figures by corner.
+Every figure on this page, unless its paragraph names another run, comes from one run of .ci/run (``make test``, then ``signoff run`` on signoff/core.toml, signoff/crossings.toml and signoff/taiquad.toml) on a clean clone of revision 1e14ecf with an empty HOME, from 16:34 to 16:58 UTC on 24 December 2026 on the eight-core development machine. The run took 135.4 CPU minutes; a second run on a clean clone of revision 4efc43e, with only documents and the Makefile's printing of signoff/pending changed, took 142.6 and wrote the same values (doc/bench_times.rst). The core is drawn by layout/core.py and simulated from Magic's extraction of it (one device a finger, every extracted capacitor), so every figure that depends on the core is an extracted-core figure. The bias tree, LO buffer, DAC, comparator and interface cells are first-cut schematics with the junction areas that the kit's MOS subcircuits compute from each width, and no estimated wire loads. The sign-off command labels a row "met on the schematic" while any block of the run is a schematic, which is why its tables say so for rows on the extracted core. The run ended SIGNOFF PASS for the core, the crossings and the macro. signoff/pending, which ``make test`` prints before the sign-off runs, holds two rows of the design review that are out of reach with the load budget (node_x_budget, quad_headroom_mismatch), and one part of the specification's method not built: the schematic blocks carry no estimated wire loads (schematic_wire_loads). No row of the specification is open. The datasheet, doc/datasheet.rst, gathers these figures by corner.
 
 Specification rows
 ------------------

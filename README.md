@@ -19,7 +19,7 @@ rf_p/rf_n --> | core: 2 pF + 50 ohm a side -> Gm, sources at vss |
 
 ## Results
 
-Figures from one run of .ci/run (`make test`, then `signoff run` on each configuration in signoff/) on a clean clone of revision 1e14ecf, which took 135.4 CPU minutes and ended SIGNOFF PASS for the core, the crossings and the macro; a second run on revision 4efc43e, with only documents changed besides the Makefile's printing of signoff/pending, wrote the same values in 142.6 CPU minutes. The core is drawn by layout/core.py and simulated from Magic's extraction of it, so every figure below that depends on the core is an extracted-core figure; the other blocks are first-cut schematics, not drawn yet. Model figures come from models/taiquad.va with its parameters taken from the extracted core and the schematics at that corner. Every row of the specification is met at all three corners. signoff/pending holds two rows of the design review that are out of reach with the load budget, and `make test` prints it. The datasheet, doc/datasheet.rst, gives every row at each corner, the model's parameters, the yield bounds, the crossing table and the plots; doc/results.rst the review figures, and doc/bench_times.rst the CPU time of each bench.
+Figures from one run of .ci/run (`make test`, then `signoff run` on each configuration in signoff/) on a clean clone of revision 1e14ecf, which took 135.4 CPU minutes and ended SIGNOFF PASS for the core, the crossings and the macro; a second run on revision 4efc43e, with only documents changed besides the Makefile's printing of signoff/pending, wrote the same values in 142.6 CPU minutes. The core is drawn by layout/core.py and simulated from Magic's extraction of it, so every figure below that depends on the core is an extracted-core figure; the other blocks are first-cut schematics, not drawn yet. Model figures come from models/taiquad.va with its parameters taken from the extracted core and the schematics at that corner. Every row of the specification is met at all three corners. signoff/pending, which `make test` prints, holds two rows of the design review that are out of reach with the load budget, and one part not built: estimated wire loads on the schematic blocks. The datasheet, doc/datasheet.rst, gives every row at each corner, the model's parameters, the yield bounds, the crossing table and the plots; doc/results.rst the review figures, and doc/bench_times.rst the CPU time of each bench.
 
 | Figure | Limit | tt | Worst corner | Source, bench |
 |---|---|---|---|---|
