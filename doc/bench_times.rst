@@ -5,6 +5,8 @@ The whole run of .ci/run on a clean clone of revision 1e14ecf with an empty HOME
 
 A second run, on a clean clone of revision 4efc43e (documents, plots, the pending list and the Makefile's printing of it on top of 1e14ecf), from 17:17 to 17:42 UTC with nothing else running, took 142.6 CPU minutes (8,440 s user and 117 s system) and 25.2 minutes of wall time, exited 0 with SIGNOFF PASS for each configuration, and wrote the same values.csv for each configuration as the run on 1e14ecf. Its benches took 5 % more each (trim 64.4, mixer 20.2, search 13.5 minutes), so the two runs of the same work differ by the machine alone, and the budget is read at the slower: 142.6 of 150 minutes.
 
+A third run, on a clean clone of revision 8761049 (the Python benches given the sign-off benches' macro, stage and logic from one place, and documents), from 18:39 to 19:03 UTC, took 133.1 CPU minutes (7,875 s user and 111 s system) and 24.1 minutes of wall time, exited 0 with SIGNOFF PASS for each configuration, and wrote the same values.csv for each configuration again.
+
 The model, logic and flow benches and their two planted faults took 10.2 CPU minutes of it (table below), within the 30 minutes that they may add. The rest grew with the search's dummy decision and the 75 ns that it adds to each trim run: four trim samples at tt, run on the same machine at the same time, eight ngspice runs at once, took 127.3 CPU s on revision f6db1df and 143.9 s on 1e14ecf, 13 % more. The machine itself was slower than on the runs before: the trim bench took 22 s a run in the CI run on f6db1df and 32 s a run on that revision's decks here.
 
 The CPU of each bench below is the time from the creation of each run's first log to the last file written in its folder, summed over the bench's runs in the CI run. Each run is one ngspice process on one thread (the flow runs OpenROAD on one thread) and eight ran at once on eight cores, so these times are close to CPU time. They add up to 131.8 of the 135.4 minutes, and the tests, the layout script, the extraction, DRC and LVS take the rest.
