@@ -54,4 +54,13 @@ xnd vd_c nref vss vss sg13_lv_nmos w=10.6u l=4u ng=2           $ 16.5 uA, ten da
 xndc vb_dac ibias vd_c vss sg13_lv_nmos w=5.3u l=0.5u      $ cascode
 xpd vb_dac vb_dac vdd vdd sg13_lv_pmos w=8u l=2u           $ ten 0.8 um units
 
+* estimated wiring
+* The ports are loaded in the top netlist, where their wires leave the block.
+cw_nref nref vss 7.5f        $ 80 um of metal2 along the nmos mirror row
+cw_vp_c vp_c vss 0.35f       $ 5 um of metal1
+cw_vp vp vss 18.6f           $ 200 um of metal2 along the pmos mirror row and the gm bias array
+cw_xr xr vss 0.35f           $ 5 um of metal1
+cw_y y vss 2.8f              $ 25 um of metal2, 1 um wide
+cw_vd_c vd_c vss 0.35f       $ 5 um of metal1
+
 .ends bias

@@ -68,4 +68,24 @@ xnor_complement_p2 decision_n decision complement_stack vdd sg13_lv_pmos w=1.5u 
 xnor_complement_n1 decision_n set vss vss sg13_lv_nmos w=0.6u l=0.13u ; as nor_decision_n1
 xnor_complement_n2 decision_n decision vss vss sg13_lv_nmos w=0.6u l=0.13u ; as nor_decision_n1
 
+* estimated wiring
+* The ports are loaded in the top netlist, where their wires leave the block.
+cw_sampler_p sampler_p vss 2.8f                 ; 30 um of metal2
+cw_sampler_n sampler_n vss 2.8f                 ; 30 um of metal2
+cw_hold_ap hold_ap vss 3.7f                     ; 40 um of metal2, along the input gates
+cw_hold_an hold_an vss 3.7f                     ; 40 um of metal2, along the input gates
+cw_hold_bp hold_bp vss 3.7f                     ; 40 um of metal2, along the dummy gates
+cw_hold_bn hold_bn vss 3.7f                     ; 40 um of metal2, along the dummy gates
+cw_tail tail vss 6.5f                           ; 70 um of metal2, sources of both 33 um input rows
+cw_dummy_tail dummy_tail vss 6.5f               ; 70 um of metal2, as tail
+cw_drain_p drain_p vss 4.2f                     ; 45 um of metal2, one input row and the latch
+cw_drain_n drain_n vss 4.2f                     ; 45 um of metal2, one input row and the latch
+cw_out_p out_p vss 1.9f                         ; 20 um of metal2
+cw_out_n out_n vss 1.9f                         ; 20 um of metal2
+cw_set set vss 0.7f                             ; 10 um of metal1
+cw_reset reset vss 0.7f                         ; 10 um of metal1
+cw_decision_stack decision_stack vss 0.15f      ; 2 um of metal1
+cw_complement_stack complement_stack vss 0.15f  ; 2 um of metal1
+cw_decision_n decision_n vss 0.7f               ; 10 um of metal1
+
 .ends comparator

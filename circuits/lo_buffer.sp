@@ -35,9 +35,18 @@ xcl_n hold_n clamp_n vss vss sg13_lv_nmos w=2u l=0.13u
 xcr_n hold_n clamp_n vb_quad vdd sg13_lv_pmos w=4u l=0.13u
 
 * estimated wiring
-cw_bp buf_p vss 15f
-cw_bn buf_n vss 15f
-cw_gp gate_p vss 10f
-cw_gn gate_n vss 10f
+* The ports are loaded in the top netlist, except the gate lines, whose load here covers their
+* run to the quad as well. buf and gate keep the 15 and 10 fF of the first cut, above the wire
+* estimates given beside them.
+cw_in_p in_p vss 2.3f        $ 25 um of metal2
+cw_in_n in_n vss 2.3f        $ 25 um of metal2
+cw_buf_p buf_p vss 15f       $ 35 um of metal2, 1 um wide, 3.9 fF
+cw_buf_n buf_n vss 15f       $ 35 um of metal2, 1 um wide, 3.9 fF
+cw_tail tail vss 5.2f        $ 40 um of metal2, 2 um wide, along the tail and pair sources
+cw_tail_g tail_g vss 3.7f    $ 40 um of metal2
+cw_gate_p gate_p vss 10f     $ 10 um of metal3 here and 60 um of metal4 to the quad, 6.5 fF
+cw_gate_n gate_n vss 10f     $ 10 um of metal3 here and 60 um of metal4 to the quad, 6.5 fF
+cw_hold_p hold_p vss 0.95f   $ 10 um of metal2
+cw_hold_n hold_n vss 0.95f   $ 10 um of metal2
 
 .ends lo_buffer

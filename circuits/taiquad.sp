@@ -42,4 +42,62 @@ xi_sh share_c share vdd vss sg13g2_inv_1
 xb_st strobe_t strobe vdd vss sg13g2_buf_4
 xb_dec decision decision_raw vdd vss sg13g2_buf_1
 
+* estimated wiring
+* Every net that leaves a block is loaded here once, its branches inside the blocks included.
+* The gate lines are loaded in the lo buffer and the core's own nets by its extraction.
+cw_ibias ibias vss 6.5f               $ 70 um of metal2, 10 um from the pin and 60 um in the bias tree
+cw_rf_p rf_p vss 1.3f                 $ 10 um of topmetal1, 2 um wide, from the pin to the core
+cw_rf_n rf_n vss 1.3f                 $ 10 um of topmetal1, 2 um wide, from the pin to the core
+cw_lo_p lo_p vss 1.4f                 $ 15 um of metal3 from the pin to the lo buffer's input capacitor
+cw_lo_n lo_n vss 1.4f                 $ 15 um of metal3 from the pin to the lo buffer's input capacitor
+cw_vg_gm vg_gm vss 20.4f              $ 150 um of metal2, 1 um wide, in the bias tree and 45 um of metal4 to the core
+cw_vb_bleed vb_bleed vss 8.8f         $ 60 um of metal2 in the bias tree and 35 um of metal4 to the core
+cw_vb_quad vb_quad vss 19.5f          $ 80 um of metal2 in the bias tree, 100 um of metal4 over the core, 30 um of metal2 in the lo buffer
+cw_vb_tail vb_tail vss 15.3f          $ 40 um of metal2 in the bias tree, 100 um of metal4 over the core, 25 um of metal2 in the lo buffer
+cw_vb_lo vb_lo vss 14.4f              $ 30 um of metal2 in the bias tree, 100 um of metal4 over the core, 25 um of metal2 in the lo buffer
+cw_vb_dac vb_dac vss 16.4f            $ 20 um of metal2 in the bias tree, 30 um of metal3 to the dac, 170 um of metal1 along its eight source rows
+cw_out_p out_p vss 17.1f              $ 135 um of metal3 from the core past the dac and comparator to the pin, 30 um of metal2 in the dac, 20 um in the comparator
+cw_out_n out_n vss 17.1f              $ 135 um of metal3 from the core past the dac and comparator to the pin, 30 um of metal2 in the dac, 20 um in the comparator
+cw_lo_enable lo_enable vss 8.3f       $ 90 um of metal3 from the pin to the cells beside the lo buffer
+cw_clamp_p clamp_p vss 8.3f           $ 90 um of metal3 from the pin to the cells beside the lo buffer
+cw_clamp_n clamp_n vss 8.3f           $ 90 um of metal3 from the pin to the cells beside the lo buffer
+cw_en en vss 3.3f                     $ 35 um of metal2, 20 um from the cell and 15 um in the lo buffer
+cw_en_n en_n vss 4.2f                 $ 45 um of metal2, 20 um from the cell and 25 um in the lo buffer
+cw_hold_a hold_a vss 2.8f             $ 30 um of metal2, 20 um from the cell and 10 um in the lo buffer
+cw_hold_b hold_b vss 2.8f             $ 30 um of metal2, 20 um from the cell and 10 um in the lo buffer
+cw_code0 code0 vss 5.5f               $ 60 um of metal3 from the pin to the cells beside the dac
+cw_code1 code1 vss 5.5f               $ 60 um of metal3 from the pin to the cells beside the dac
+cw_code2 code2 vss 5.5f               $ 60 um of metal3 from the pin to the cells beside the dac
+cw_code3 code3 vss 5.5f               $ 60 um of metal3 from the pin to the cells beside the dac
+cw_code4 code4 vss 5.5f               $ 60 um of metal3 from the pin to the cells beside the dac
+cw_code5 code5 vss 5.5f               $ 60 um of metal3 from the pin to the cells beside the dac
+cw_d0 d0 vss 2.3f                     $ 25 um of metal2, 20 um from the cell and 5 um in the dac
+cw_dn0 dn0 vss 2.3f                   $ 25 um of metal2, 20 um from the cell and 5 um in the dac
+cw_d1 d1 vss 2.3f                     $ 25 um of metal2, 20 um from the cell and 5 um in the dac
+cw_dn1 dn1 vss 2.3f                   $ 25 um of metal2, 20 um from the cell and 5 um in the dac
+cw_d2 d2 vss 2.3f                     $ 25 um of metal2, 20 um from the cell and 5 um in the dac
+cw_dn2 dn2 vss 2.3f                   $ 25 um of metal2, 20 um from the cell and 5 um in the dac
+cw_d3 d3 vss 2.3f                     $ 25 um of metal2, 20 um from the cell and 5 um in the dac
+cw_dn3 dn3 vss 2.3f                   $ 25 um of metal2, 20 um from the cell and 5 um in the dac
+cw_d4 d4 vss 2.3f                     $ 25 um of metal2, 20 um from the cell and 5 um in the dac
+cw_dn4 dn4 vss 2.3f                   $ 25 um of metal2, 20 um from the cell and 5 um in the dac
+cw_d5 d5 vss 2.3f                     $ 25 um of metal2, 20 um from the cell and 5 um in the dac
+cw_dn5 dn5 vss 2.3f                   $ 25 um of metal2, 20 um from the cell and 5 um in the dac
+cw_swap_t swap_t vss 6.1f             $ 65 um of metal2, 25 um from the cell and 40 um along the comparator's eight swap gates
+cw_swap_c swap_c vss 6.1f             $ 65 um of metal2, 25 um from the cell and 40 um along the comparator's eight swap gates
+cw_sample_a_t sample_a_t vss 4.7f     $ 50 um of metal2, 25 um from the cell and 25 um in the comparator
+cw_sample_a_c sample_a_c vss 4.7f     $ 50 um of metal2, 25 um from the cell and 25 um in the comparator
+cw_sample_b_t sample_b_t vss 4.7f     $ 50 um of metal2, 25 um from the cell and 25 um in the comparator
+cw_sample_b_c sample_b_c vss 4.7f     $ 50 um of metal2, 25 um from the cell and 25 um in the comparator
+cw_share_t share_t vss 4.2f           $ 45 um of metal2, 25 um from the cell and 20 um in the comparator
+cw_share_c share_c vss 4.2f           $ 45 um of metal2, 25 um from the cell and 20 um in the comparator
+cw_strobe_t strobe_t vss 5.1f         $ 55 um of metal2, 25 um from the cell and 30 um in the comparator
+cw_decision_raw decision_raw vss 2.1f $ 10 um of metal1 in the comparator and 15 um of metal2 to the cell
+cw_swap swap vss 2.8f                 $ 30 um of metal2 from the pin to the cell beside the comparator
+cw_sample_a sample_a vss 2.8f         $ 30 um of metal2 from the pin to the cell beside the comparator
+cw_sample_b sample_b vss 2.8f         $ 30 um of metal2 from the pin to the cell beside the comparator
+cw_share share vss 2.8f               $ 30 um of metal2 from the pin to the cell beside the comparator
+cw_strobe strobe vss 2.8f             $ 30 um of metal2 from the pin to the cell beside the comparator
+cw_decision decision vss 2.8f         $ 30 um of metal2 from the pin to the cell beside the comparator
+
 .ends taiquad

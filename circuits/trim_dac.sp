@@ -25,4 +25,14 @@ xb4 out_n d4 s4 vdd sg13_lv_pmos w=2.4u l=0.13u
 xa5 out_p dn5 s5 vdd sg13_lv_pmos w=4.8u l=0.13u
 xb5 out_n d5 s5 vdd sg13_lv_pmos w=4.8u l=0.13u
 
+* estimated wiring
+* The ports are loaded in the top netlist, where their wires leave the block. Each source is
+* folded into rows of eight 0.8 um fingers beside its switch pair.
+cw_s0 s0 vss 0.95f           $ 10 um of metal2
+cw_s1 s1 vss 0.95f           $ 10 um of metal2
+cw_s2 s2 vss 1.4f            $ 15 um of metal2
+cw_s3 s3 vss 2.3f            $ 25 um of metal2, one row
+cw_s4 s4 vss 4.7f            $ 50 um of metal2, two rows
+cw_s5 s5 vss 8.9f            $ 95 um of metal2, four rows
+
 .ends trim_dac
