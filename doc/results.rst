@@ -348,3 +348,62 @@ LO buffer recovery
 ------------------
 
 The recovery bench runs a search with the LO static, starts the LO 8 ns before the release, and compares the tail current over ten LO periods at cal_done with the same 60 ns later. The tail carries 3.48 mA at tt, 3.21 mA at ss_cold and 3.67 mA at ff_hot. The planted fault lo_tail_nmos_pass, which brings back the first cut's 2 um NMOS pass gate, was caught by this row in the run.
+
+Estimated wire loads
+--------------------
+
+Every net of the bias tree, LO buffer, DAC, comparator and interface cells carries a capacitor to vss, named ``cw_`` and the net, that estimates its wiring from the kit's metal capacitance per area and per edge length in its technology LEF. Each length, layer and width is given beside its capacitor. The lengths follow the device sizes and a floorplan with the drawn core (75 by 88 um) in the middle and the RF pins below it. The bias tree (about 160 by 150 um, mostly its 10 pF and 5 pF capacitors and the 2208 um PMOS of the Gm bias) is placed to the left of the core, with the reference pin on the left edge. The LO buffer (about 70 by 55 um) is placed to the right, level with the quad gates, with the LO pins beyond it. The DAC and the comparator sit above the core outputs, under the top edge that holds the output and control pins, and each interface cell sits beside the block it drives.
+
+A net inside a block is loaded in that block's file. A net that leaves a block is loaded once, in the top netlist, with its branches inside the blocks included. The gate lines are the exception: they are loaded in the LO buffer, which keeps the 15 fF on buf_p and buf_n and the 10 fF on gate_p and gate_n of its first cut, above their wire estimates of 3.9 and 6.5 fF. The core's nets are left to its extraction, and the supply nets get no load. The largest loads are about 20 fF on vg_gm and vb_quad, which hold 5 pF and 10 pF of decoupling, and 17 fF on each output, beside the 1 pF of the baseband stage.
+
+The table compares the schematic blocks without the estimates (revision f5369f8) and with them (revision d079134). Each bench ran once at tt with ``signoff sim``: mixer and search from signoff/taiquad.toml, the latter with its two mismatch samples, and lo_swing and comparator from sweeps/crossings.toml. The comparator bench simulates the comparator alone, so it carries the comparator's own loads but not those of its control lines in the top netlist. The search bench runs the whole macro with every load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Without
+     - With
+   * - Conversion gain (gain_db)
+     - mixer
+     - 9.836 dB
+     - 9.839 dB
+   * - Gain change, -40 to -14 dBm (gain_change_db)
+     - mixer
+     - 0.294 dB
+     - 0.294 dB
+   * - Supply current (idd_ma)
+     - mixer
+     - 12.788 mA
+     - 12.787 mA
+   * - LO swing at the quad gates, differential peak (lo_peak_v)
+     - lo_swing
+     - 0.3784 V
+     - 0.3786 V
+   * - Longest strobe to decision delay (worst_delay_ps)
+     - comparator
+     - 521 ps
+     - 540 ps
+   * - Supply energy of one decision (energy_pj)
+     - comparator
+     - 0.581 pJ
+     - 0.605 pJ
+   * - Search time to the LO buffer's release, samples 1 and 2 (search_ns)
+     - search
+     - 998.03, 998.17 ns
+     - 998.25, 997.77 ns
+   * - Picked code, samples 1 and 2
+     - search
+     - 32, 30
+     - 32, 30
+   * - Offset after the search, samples 1 and 2 (offset_mv)
+     - search
+     - 0.00, 0.05 mV
+     - 0.00, 0.05 mV
+   * - Running-LO offset, samples 1 and 2 (running_offset_mv)
+     - search
+     - -0.65, 0.35 mV
+     - -0.65, 0.36 mV
+
+The comparator's delay and energy grow by 4 %, and the mixer and LO figures move by well under a percent. The search time moves by under half a nanosecond, a tenth of a clock, in either direction, and the search picks the same codes. Both search runs printed their figures, but ``signoff sim`` exited 1 on each, because it reads the 0.05 mV offset of sample 2, far under the specification's 3 mV, as a possible unit slip. The figures above are read from each sample's output. The other corners were not run with the estimates.
