@@ -40,6 +40,10 @@ vrep_n meter_n copy_n 0
 * the square of the step, so 6 ps reads about 0.03 dB below a step of zero, for 30 % less cpu than 4 ps.
 .option method=gear reltol=1e-3
 .save v(rf_p) v(rf_n) v(out_p) v(out_n) i(vdd) v(xdut.xcore.x_p) v(xdut.xcore.x_n) i(vrep_p) i(vrep_n)
+.save v(xdut.gate_p) v(xdut.gate_n) @n.xdut.xbias.xgmrep1.nsg13_lv_nmos[vdss]
+.save @n.xdut.xdac.xs0.nsg13_lv_pmos[ids] @n.xdut.xdac.xs1.nsg13_lv_pmos[ids] @n.xdut.xdac.xs2.nsg13_lv_pmos[ids]
+.save @n.xdut.xdac.xs3.nsg13_lv_pmos[ids] @n.xdut.xdac.xs4.nsg13_lv_pmos[ids] @n.xdut.xdac.xs5.nsg13_lv_pmos[ids]
+.save @n.xdut.xdac.xsh.nsg13_lv_pmos[ids]
 
 .control
 set num_threads=1
@@ -62,6 +66,32 @@ let out_cm_v = cm_a / 2
 let node_x_v = x_a
 echo "out_cm_v = $&out_cm_v"
 echo "node_x_v = $&node_x_v"
+
+* quad pair current, one load's current plus half the dac's, which enters the outputs
+let dac_a = @n.xdut.xdac.xs0.nsg13_lv_pmos[ids] + @n.xdut.xdac.xs1.nsg13_lv_pmos[ids]
+let dac_b = @n.xdut.xdac.xs2.nsg13_lv_pmos[ids] + @n.xdut.xdac.xs3.nsg13_lv_pmos[ids]
+let dac_c = @n.xdut.xdac.xs4.nsg13_lv_pmos[ids] + @n.xdut.xdac.xs5.nsg13_lv_pmos[ids]
+let dac_all = abs(dac_a + dac_b + dac_c + @n.xdut.xdac.xsh.nsg13_lv_pmos[ids])
+meas tran dac_a avg dac_all from=10n to=210n
+let quad_pair_ma = load_ma + 500 * dac_a
+echo "quad_pair_ma = $&quad_pair_ma"
+
+* gm margin over its saturation voltage at node x's lowest point, the saturation voltage read
+* from a replica finger of the bias block, which runs at the gm gate voltage and current density
+let x_low = min(v(xdut.xcore.x_p), v(xdut.xcore.x_n))
+meas tran x_min min x_low from=10n to=210n
+meas tran vdsat_a avg @n.xdut.xbias.xgmrep1.nsg13_lv_nmos[vdss] from=10n to=210n
+let gm_margin_mv = 1000 * (x_min - vdsat_a)
+let node_x_min_v = x_min
+echo "node_x_min_v = $&node_x_min_v"
+echo "gm_margin_mv = $&gm_margin_mv"
+
+* lo swing at the quad gates, differential peak
+let gate_diff = v(xdut.gate_p) - v(xdut.gate_n)
+meas tran gate_hi max gate_diff from=10n to=210n
+meas tran gate_lo min gate_diff from=10n to=210n
+let lo_peak_v = (gate_hi - gate_lo) / 2
+echo "lo_peak_v = $&lo_peak_v"
 wrdata mixer_m40.txt v(rf_p) v(rf_n) v(out_p) v(out_n)
 
 * The gain change is taken at a 50 MHz beat, a 5.25 GHz lo, where 20 ns hold whole periods of the
