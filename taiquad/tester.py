@@ -28,16 +28,23 @@ START_CYCLES = 2
 SEARCH_BOUND = 256
 HOLD_SETTLE = 16
 HELD_WINDOW = 4
-STEP_CODES = 5
+# A test code reaches the DAC one clock after the pin and its level settles within the next.
 CODE_SETTLE = 4
 CODE_WINDOW = 2
 RETURN_BOUND = 64
 RF_SETTLE = 2
 BEAT_PERIODS = 1
 
+DAC_BITS = 6
+DAC_CODES = (0, 1, 2, 4, 8, 16, 31, 32, 63)
+
 STATE_A = 1
 STATE_B = 2
 RECEPTION = 0
+
+# A bit high steers its current into out_p, so out_p - out_n rises with the code. Weights and the
+# carry are taken in this direction, so a DAC or a bit that runs backwards reads negative.
+DAC_SIGN = 1
 
 
 class CaptureError(Exception):
@@ -114,7 +121,17 @@ class Instrument(abc.ABC):
 class Limits:
     idle_ma: float = 16.0
     offset_mv: float = 3.0
-    step_mv: float = 1.5
+    step_min_mv: float = 0.7
+    step_max_mv: float = 1.5
+    # Bit 0 is one 0.8 um by 2 um source, so the kit's mismatch gives its weight 1.2 % sigma and
+    # the wider bits less (1000 draws of tester_netlist --dac-sample, seed 1). 10 % is over seven
+    # sigma of bit 0, and still fails a bit that is missing, a fifth weak or doubled.
+    weight_tolerance: float = 0.10
+    # The carry is one step plus the DNL at mid-scale, 0.98 step mean and 0.1 sigma in that
+    # sample, so half a step either way is monotonic with no wide gap where most parts trim.
+    carry_min: float = 0.5
+    carry_max: float = 1.5
+    range_mv: float = 20.0
     gain_db: float = 8.0
     gain_change_db: float = 1.0
     supply_ma: float = 16.0
@@ -144,6 +161,8 @@ class Row:
     @property
     def limit(self):
         name = f"|{self.figure}|" if self.magnitude else self.figure
+        if self.minimum is not None and self.maximum is not None:
+            return f"{self.minimum:g} <= {name} <= {self.maximum:g} {self.unit}".strip()
         if self.minimum is not None:
             return f"{name} >= {self.minimum:g} {self.unit}".strip()
         return f"{name} <= {self.maximum:g} {self.unit}".strip()
@@ -167,6 +186,9 @@ FIGURES = [
     ("search_cycles", "cycles"),
     ("offset_mv", "mV"),
     ("trim_step_mv", "mV"),
+    *((f"bit{bit}_weight", "") for bit in range(DAC_BITS)),
+    ("carry_31_32", "steps"),
+    ("trim_range_mv", "mV"),
     ("return_cycles", "cycles"),
     ("gain_db", "dB"),
     ("gain_change_db", "dB"),
@@ -257,23 +279,33 @@ def beat_gain_db(name, records, f_rf, f_if):
     return 20 * math.log10(signal / drive)
 
 
-def step_mv(codes, levels):
-    """Least-squares output step per code, signed, mV, from levels in V."""
-    codes = np.asarray(codes, dtype=float)
-    levels = np.asarray(levels, dtype=float)
-    if codes.shape != levels.shape or codes.ndim != 1:
-        raise CaptureError(f"{codes.size} codes against {levels.size} levels")
-    if np.unique(codes).size < 2:
-        raise CaptureError("a step needs at least two different codes")
-    if not np.all(np.isfinite(levels)):
-        raise CaptureError("non-finite level in the step")
-    spread = codes - codes.mean()
-    return 1e3 * float(np.sum(spread * (levels - levels.mean())) / np.sum(spread**2))
+def dac_figures(levels):
+    """Figures of the DAC from its level in mV at each of DAC_CODES.
 
+    The step is the signed slope from code 0 to 63. Bit k's weight is level(2^k) - level(0) over
+    2^k steps taken in the direction DAC_SIGN, and the carry is level(32) - level(31) in the same
+    steps. The range is the lesser half, from code 32 to either end. Weights and carry are None
+    when codes 0 and 63 give the same level.
+    """
+    try:
+        values = {int(code): float(levels[code]) for code in DAC_CODES}
+    except (KeyError, TypeError, ValueError):
+        raise CaptureError(f"dac levels: need a number at each of codes {list(DAC_CODES)}") from None
+    bad = [code for code, value in values.items() if not math.isfinite(value)]
+    if bad:
+        raise CaptureError(f"dac levels: non-finite level at code {bad[0]}")
 
-def step_codes(picked, count=STEP_CODES):
-    first = min(max(picked - count // 2, 0), 64 - count)
-    return list(range(first, first + count))
+    top = 2**DAC_BITS - 1
+    mid = 2 ** (DAC_BITS - 1)
+    step = (values[top] - values[0]) / top
+    figures = {"trim_step_mv": step}
+    unit = DAC_SIGN * abs(step)
+    for bit in range(DAC_BITS):
+        weight = values[2**bit] - values[0]
+        figures[f"bit{bit}_weight"] = weight / (2**bit * unit) if unit else None
+    figures["carry_31_32"] = (values[mid] - values[mid - 1]) / unit if unit else None
+    figures["trim_range_mv"] = min(abs(values[top] - values[mid]), abs(values[mid] - values[0]))
+    return figures
 
 
 def amplitude(power_dbm, ohms=SOURCE_OHMS):
@@ -296,7 +328,12 @@ def _limits(limits):
         "idle_supply_ma": {"maximum": limits.idle_ma},
         "search_cycles": {"maximum": START_CYCLES + SEARCH_BOUND},
         "offset_mv": {"maximum": limits.offset_mv, "magnitude": True},
-        "trim_step_mv": {"maximum": limits.step_mv, "magnitude": True},
+        "trim_step_mv": {"minimum": limits.step_min_mv, "maximum": limits.step_max_mv,
+                         "magnitude": True},
+        **{f"bit{bit}_weight": {"minimum": 1 - limits.weight_tolerance,
+                                "maximum": 1 + limits.weight_tolerance} for bit in range(DAC_BITS)},
+        "carry_31_32": {"minimum": limits.carry_min, "maximum": limits.carry_max},
+        "trim_range_mv": {"minimum": limits.range_mv, "magnitude": True},
         "return_cycles": {"maximum": RETURN_BOUND},
         "gain_db": {"minimum": limits.gain_db},
         "gain_change_db": {"maximum": limits.gain_change_db, "magnitude": True},
@@ -366,14 +403,16 @@ def _procedure(instrument, report, judge):
     instrument.clock(HOLD_SETTLE)
     instrument.capture("held_a", ["out"], HELD_WINDOW)
 
-    # trim step in state a
-    codes = step_codes(picked)
-    report.info["step_codes"] = codes
+    # dac codes, up in state a and down in state b
     instrument.drive("test_override", 1)
-    for code in codes:
-        instrument.drive("test_code", code)
-        instrument.clock(CODE_SETTLE)
-        instrument.capture(f"code_{code}", ["out"], CODE_WINDOW)
+    for state, codes in (("a", DAC_CODES), ("b", DAC_CODES[::-1])):
+        if state == "b":
+            instrument.drive("test_hold", STATE_B)
+            instrument.clock(HOLD_SETTLE)
+        for code in codes:
+            instrument.drive("test_code", code)
+            instrument.clock(CODE_SETTLE)
+            instrument.capture(f"code_{state}_{code}", ["out"], CODE_WINDOW)
     instrument.drive("test_override", 0)
     instrument.drive("test_code", 0)
 
@@ -398,8 +437,13 @@ def _procedure(instrument, report, judge):
     held_b = level("held_b", instrument.record("held_b"))
     judge("offset_mv", measure.held_offset_mv(held_a, 0.0, held_b, 0.0))
 
-    levels = [level(f"code_{code}", instrument.record(f"code_{code}")) for code in codes]
-    judge("trim_step_mv", step_mv(codes, levels))
+    levels = {}
+    for code in DAC_CODES:
+        held = [level(f"code_{state}_{code}", instrument.record(f"code_{state}_{code}"))
+                for state in ("a", "b")]
+        levels[code] = measure.held_offset_mv(held[0], 0.0, held[1], 0.0)
+    for figure, value in dac_figures(levels).items():
+        judge(figure, value, "" if value is not None else "the DAC does not move from 0 to 63")
 
     if returned is None:
         judge("return_cycles", None, f"cal_done still low {RETURN_BOUND} cycles into reception")
@@ -417,12 +461,12 @@ def _procedure(instrument, report, judge):
 
 
 def format_report(report):
-    lines = [f"{'figure':<16} {'value':>10}  {'limit':<28} result"]
+    lines = [f"{'figure':<16} {'value':>10}  {'limit':<34} result"]
     for row in report.rows:
         value = "none" if row.value is None else f"{row.value:.4g}"
         result = "pass" if row.passed else "FAIL"
         note = f"  ({row.note})" if row.note else ""
-        lines.append(f"{row.figure:<16} {value:>10}  {row.limit:<28} {result}{note}")
+        lines.append(f"{row.figure:<16} {value:>10}  {row.limit:<34} {result}{note}")
     for name, value in report.info.items():
         shown = f"{value:.4g}" if isinstance(value, float) else str(value)
         lines.append(f"{name}: {shown}")

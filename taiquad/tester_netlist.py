@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import resource
 import shutil
@@ -28,6 +29,8 @@ TEMPERATURE = 27
 PERIOD = 5e-9
 EDGE = 50e-12
 SAMPLE_RATE = 500e9
+# held output level at tt (dac bench), where the dac sample holds every draw's outputs
+DAC_OUTPUT_LEVEL = 0.89
 
 BITS = {"rst_n": ["rst_n"], "cal_start": ["cal_start"], "test_override": ["test_override"],
         "test_code": [f"test_code{bit}" for bit in range(6)],
@@ -47,6 +50,11 @@ from the moment the LO starts, with the logic's outputs held at the levels the
 logic run gave at that moment. Decks, logs and waveforms go under --out.
 Prints each run's CPU time, the figures and the overall result, and exits
 non-zero unless the part passes.
+
+With --dac-sample N it runs no test, but draws N trim DACs with the kit's
+mismatch at tt on one bias tree, in one dc sweep of the code with their outputs
+held at the output level, and prints the spread of the tester's bit weights and
+carry over the draws. It exits non-zero if any draw fails their limits.
 """
 
 
@@ -368,27 +376,139 @@ class NetlistBench(tester.Instrument):
         (folder / "trim_search.vvp").symlink_to(IMAGE)
         (folder / "run.sp").write_text(deck)
 
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.out), PDK=KIT,
-                           PDK_ROOT=str(self.pdk_root), OMP_NUM_THREADS="1")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(folder / "run.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                    stdout=log, stderr=subprocess.STDOUT)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-        text = measure.read_text(folder / "run.log")
-        errors = [line.strip() for line in text.splitlines()
-                  if line.lstrip().lower().startswith("error") or "simulation(s) aborted" in line]
-        if result.returncode != 0 or errors:
-            first = errors[0] if errors else f"exit status {result.returncode}"
-            raise NetlistError(f"run {name}: ngspice failed ({first}); see {folder / 'run.log'}")
-        try:
-            table = measure.read_table(folder / output, columns, scale="time")
-        except MeasureError as error:
-            raise NetlistError(f"run {name}: {error}") from None
+        table, cpu = _ngspice(name, folder, self.out, self.pdk_root, output, columns, "time")
         print(f"run {name}: {table['time'][-1] * 1e9:.1f} ns simulated, {cpu:.1f} s cpu", flush=True)
         return table, cpu
+
+
+def _ngspice(name, folder, init, pdk_root, output, columns, scale):
+    """Runs folder/run.sp with the .spiceinit in init; returns the output table and the CPU s."""
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(init), PDK=KIT,
+                       PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                                stdout=log, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    text = measure.read_text(folder / "run.log")
+    errors = [line.strip() for line in text.splitlines()
+              if line.lstrip().lower().startswith("error") or "simulation(s) aborted" in line]
+    if result.returncode != 0 or errors:
+        first = errors[0] if errors else f"exit status {result.returncode}"
+        raise NetlistError(f"run {name}: ngspice failed ({first}); see {folder / 'run.log'}")
+    try:
+        table = measure.read_table(folder / output, columns, scale=scale)
+    except MeasureError as error:
+        raise NetlistError(f"run {name}: {error}") from None
+    return table, cpu
+
+
+# dac mismatch sample
+
+def dac_sample_deck(pdk_root, count, seed):
+    models = Path(pdk_root) / MODELS
+    pins = " ".join([f"d{bit}" for bit in range(tester.DAC_BITS)]
+                    + [f"dn{bit}" for bit in range(tester.DAC_BITS)])
+    lines = [
+        f"taiquad tester dac sample: {count} trim_dac draws on one bias tree, tt with mismatch",
+        f".lib {models}/cornerMOSlv.lib mos_tt_mismatch",
+        f".lib {models}/cornerRES.lib res_typ",
+        f".lib {models}/cornerCAP.lib cap_typ",
+        f".option seed={seed}",
+        f".temp {TEMPERATURE}",
+        f".param vdd={VDD}",
+        f".include {ROOT / 'circuits' / 'bias.sp'}",
+        f".include {ROOT / 'circuits' / 'trim_dac.sp'}",
+        "",
+        "vdd vdd 0 {vdd}",
+        f"iref vdd ibias {tester.REFERENCE:g}",
+        "xbias vdd 0 ibias vg_gm vb_bleed vb_quad vb_lo vb_tail vb_dac bias",
+        "",
+        "* code bits from the swept code; the small offset keeps floor clear of whole numbers",
+        "vcode code 0 0",
+    ]
+    for bit in range(tester.DAC_BITS):
+        lines += [f"bd{bit} d{bit} 0 v = {VDD} * (floor(v(code) / {2**bit} + 1e-3) "
+                  f"- 2 * floor(v(code) / {2**(bit + 1)} + 1e-3))",
+                  f"bdn{bit} dn{bit} 0 v = {VDD} - v(d{bit})"]
+    lines += ["", "* the draws, each with its outputs held"]
+    for index in range(count):
+        lines += [f"xdac{index} vdd 0 p{index} n{index} vb_dac {pins} trim_dac",
+                  f"vp{index} p{index} 0 {DAC_OUTPUT_LEVEL}",
+                  f"vn{index} n{index} 0 {DAC_OUTPUT_LEVEL}"]
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "set numdgt=12", f"dc vcode 0 {2**tester.DAC_BITS - 1} 1",
+              "wrdata dac_sample.txt " + " ".join(_sample_columns(count)),
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _sample_columns(count):
+    return [f"i(v{side}{index})" for index in range(count) for side in "pn"]
+
+
+def sample_dac(out, pdk_root, count, seed):
+    """The tester's DAC figures of count mismatch draws, a mapping of figure to one value a draw.
+
+    A draw's level is the current steered into out_p less that into out_n, which the loads turn
+    into the output, so its weights and carry are those of the output.
+    """
+    pdk_root = Path(pdk_root)
+    for path in [pdk_root / MODELS / "cornerMOSlv.lib", *(pdk_root / OSDI / name for name in KIT_OSDI)]:
+        if not path.is_file():
+            raise NetlistError(f"{path}: no such file")
+    if shutil.which("ngspice") is None:
+        raise NetlistError("ngspice is not on the path")
+    folder = Path(out).resolve() / "dac_sample"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    init = ["set num_threads=1", "set ng_nomodcheck"]
+    init += [f"osdi {pdk_root / OSDI / name}" for name in KIT_OSDI]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    (folder / "run.sp").write_text(dac_sample_deck(pdk_root, count, seed))
+
+    columns = _sample_columns(count)
+    table, cpu = _ngspice("dac_sample", folder, folder, pdk_root, "dac_sample.txt", columns,
+                          "v-sweep")
+    print(f"run dac_sample: {count} draws, seed {seed}, {cpu:.1f} s cpu", flush=True)
+    return sample_figures(table, count)
+
+
+def sample_figures(table, count):
+    codes = np.rint(table["v-sweep"]).astype(int)
+    if list(codes) != list(range(2**tester.DAC_BITS)):
+        raise NetlistError("dac sample: the sweep does not hold every code once")
+    figures = {}
+    for index in range(count):
+        level = table[f"i(vp{index})"] - table[f"i(vn{index})"]
+        found = tester.dac_figures({code: level[code] for code in tester.DAC_CODES})
+        for figure, value in found.items():
+            if figure.startswith(("bit", "carry")):
+                figures.setdefault(figure, []).append(math.nan if value is None else value)
+    return {figure: np.array(values) for figure, values in figures.items()}
+
+
+def format_sample(figures, limits=tester.Limits()):
+    """The sample's table, and the count of draws that fail a row."""
+    bounds = tester._limits(limits)
+    lines = [f"{'figure':<12} {'mean':>8} {'sigma':>8} {'least':>8} {'largest':>8}  "
+             f"{'limit':<26} {'sigma to limit':>14}  failed"]
+    failing = np.zeros(len(next(iter(figures.values()))), dtype=bool)
+    for figure, values in figures.items():
+        rows = [tester.Row(figure, float(value), "", **bounds[figure]) for value in values]
+        misses = np.array([not row.passed for row in rows])
+        failing |= misses
+        mean = float(np.mean(values))
+        sigma = float(np.std(values, ddof=1))
+        low, high = bounds[figure]["minimum"], bounds[figure]["maximum"]
+        margin = min(mean - low, high - mean) / sigma if sigma > 0 else math.inf
+        lines.append(f"{figure:<12} {mean:>8.4f} {sigma:>8.4f} {np.min(values):>8.4f} "
+                     f"{np.max(values):>8.4f}  {rows[0].limit:<26} {margin:>14.1f}  "
+                     f"{int(misses.sum())}")
+    return "\n".join(lines), int(failing.sum())
 
 
 def main(argv=None):
@@ -399,7 +519,13 @@ def main(argv=None):
                         help="folder for the runs (default build/tester)")
     parser.add_argument("--gain-min", type=float, default=8.0, metavar="DB",
                         help="conversion gain limit, dB (default 8, the typical corner's)")
+    parser.add_argument("--dac-sample", type=int, metavar="N",
+                        help="run no test, but the bit weights and carry of N mismatch draws")
+    parser.add_argument("--seed", type=int, default=1, help="seed of the dac sample (default 1)")
     options = parser.parse_args(argv)
+
+    if options.dac_sample is not None:
+        return _dac_sample_main(options)
 
     pdk_root = os.environ.get("PDK_ROOT")
     print("netlist: circuits/taiquad.sp with the schematic core circuits/core.sp, "
@@ -418,6 +544,25 @@ def main(argv=None):
     print(f"ngspice: {len(bench.runs)} runs, {cpu:.1f} s cpu ({cpu / 60:.2f} min)")
     print(tester.format_report(report))
     return 0 if report.passed else 1
+
+
+def _dac_sample_main(options):
+    pdk_root = os.environ.get("PDK_ROOT")
+    print(f"dac sample: circuits/trim_dac.sp on circuits/bias.sp, tt with mismatch, {VDD} V, "
+          f"{TEMPERATURE} C, outputs held at {DAC_OUTPUT_LEVEL} V")
+    try:
+        if not pdk_root:
+            raise NetlistError("$PDK_ROOT is not set")
+        if options.dac_sample < 2:
+            raise NetlistError("the dac sample needs at least two draws")
+        figures = sample_dac(options.out, pdk_root, options.dac_sample, options.seed)
+    except (NetlistError, tester.CaptureError, MeasureError) as error:
+        print(f"tester_netlist: {error}", file=sys.stderr)
+        return 2
+    table, failed = format_sample(figures)
+    print(table)
+    print(f"draws that fail a row: {failed} of {options.dac_sample}")
+    return 0 if failed == 0 else 1
 
 
 if __name__ == "__main__":

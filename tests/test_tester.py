@@ -87,29 +87,92 @@ def test_held_offset_is_the_average_of_both_states(held_a, held_b, expected):
     assert measure.held_offset_mv(held_a, 0.0, held_b, 0.0) == pytest.approx(expected, abs=1e-12)
 
 
-@pytest.mark.parametrize("step", [0.9, -0.9, 1.4])
-def test_step_is_the_least_squares_slope(step):
-    codes = [27, 28, 29, 30, 31]
-    wobble = [2e-6, -1e-6, -2e-6, -1e-6, 2e-6]
-    levels = [0.4e-3 + 1e-3 * step * (code - 29) + error for code, error in zip(codes, wobble)]
-    assert tester.step_mv(codes, levels) == pytest.approx(step, abs=1e-6)
-    assert tester.step_mv(codes[::-1], levels[::-1]) == pytest.approx(step, abs=1e-6)
+def ideal_levels(step=0.9, offset=-27.0, scale=None, stuck=None):
+    """Levels in mV at DAC_CODES of a DAC of step mV, bit k scaled by scale[k], stuck bits held."""
+    scale = scale or {}
+    stuck = stuck or {}
+    levels = {}
+    for code in tester.DAC_CODES:
+        total = offset
+        for bit in range(6):
+            on = stuck.get(bit, (code >> bit) & 1)
+            total += on * step * 2**bit * scale.get(bit, 1.0)
+        levels[code] = total
+    return levels
 
 
-def test_step_needs_two_codes_and_numbers():
-    with pytest.raises(CaptureError, match="two different codes"):
-        tester.step_mv([5, 5], [1e-3, 2e-3])
-    with pytest.raises(CaptureError, match="non-finite"):
-        tester.step_mv([5, 6], [1e-3, math.nan])
-    with pytest.raises(CaptureError, match="3 codes against 2 levels"):
-        tester.step_mv([5, 6, 7], [1e-3, 2e-3])
+def test_dac_figures_of_an_ideal_dac():
+    found = tester.dac_figures(ideal_levels(0.9))
+    assert found["trim_step_mv"] == pytest.approx(0.9, abs=1e-9)
+    for bit in range(6):
+        assert found[f"bit{bit}_weight"] == pytest.approx(1.0, abs=1e-9)
+    assert found["carry_31_32"] == pytest.approx(1.0, abs=1e-9)
+    # 31 steps above mid code, 32 below
+    assert found["trim_range_mv"] == pytest.approx(27.9, abs=1e-9)
 
 
-@pytest.mark.parametrize("picked, codes", [
-    (29, [27, 28, 29, 30, 31]), (0, [0, 1, 2, 3, 4]), (1, [0, 1, 2, 3, 4]), (63, [59, 60, 61, 62, 63]),
+def test_dac_weights_are_over_the_full_range_step():
+    # bit 3 at 60 %: 59.8 units over 63 codes
+    found = tester.dac_figures(ideal_levels(0.9, scale={3: 0.6}))
+    step = 0.9 * 59.8 / 63
+    assert found["trim_step_mv"] == pytest.approx(step, abs=1e-9)
+    assert found["bit3_weight"] == pytest.approx(0.6 * 0.9 / step, abs=1e-9)
+    assert found["bit3_weight"] == pytest.approx(0.63211, abs=1e-5)
+    assert found["bit2_weight"] == pytest.approx(63 / 59.8, abs=1e-9)
+    # 32 - (31 - 3.2) units
+    assert found["carry_31_32"] == pytest.approx(0.9 * 4.2 / step, abs=1e-9)
+    assert found["trim_range_mv"] == pytest.approx(0.9 * 27.8, abs=1e-9)
+
+
+def test_dac_weight_of_a_doubled_bit():
+    found = tester.dac_figures(ideal_levels(1.0, scale={1: 2.0}))
+    assert found["trim_step_mv"] == pytest.approx(65 / 63, abs=1e-9)
+    assert found["bit1_weight"] == pytest.approx(2 * 63 / 65, abs=1e-9)
+    assert found["bit0_weight"] == pytest.approx(63 / 65, abs=1e-9)
+
+
+def test_backward_dac_gives_negative_weights():
+    found = tester.dac_figures(ideal_levels(-0.9))
+    assert found["trim_step_mv"] == pytest.approx(-0.9, abs=1e-9)
+    for bit in range(6):
+        assert found[f"bit{bit}_weight"] == pytest.approx(-1.0, abs=1e-9)
+    assert found["carry_31_32"] == pytest.approx(-1.0, abs=1e-9)
+    assert found["trim_range_mv"] == pytest.approx(27.9, abs=1e-9)
+
+
+def test_backward_bit_gives_a_negative_weight():
+    found = tester.dac_figures(ideal_levels(1.0, scale={2: -1.0}))
+    assert found["trim_step_mv"] == pytest.approx(55 / 63, abs=1e-9)
+    assert found["bit2_weight"] == pytest.approx(-63 / 55, abs=1e-9)
+
+
+@pytest.mark.parametrize("scale, expected", [
+    ({4: 0.25}, 19.0),        # upper half 1 + 2 + 4 + 8 + 4 = 19 units, lower 32
+    ({5: 2 / 3}, 64 / 3),     # upper half 31 units, lower 21.3
 ])
-def test_step_codes_stay_in_range(picked, codes):
-    assert tester.step_codes(picked) == codes
+@pytest.mark.parametrize("step", [1.0, -1.0])
+def test_dac_range_is_the_lesser_half(scale, expected, step):
+    found = tester.dac_figures(ideal_levels(step, scale=scale))
+    assert found["trim_range_mv"] == pytest.approx(expected, abs=1e-9)
+
+
+def test_dead_dac_has_no_weights():
+    found = tester.dac_figures(dict.fromkeys(tester.DAC_CODES, 1.3))
+    assert found["trim_step_mv"] == 0
+    assert all(found[f"bit{bit}_weight"] is None for bit in range(6))
+    assert found["carry_31_32"] is None
+    assert found["trim_range_mv"] == 0
+
+
+def test_dac_figures_need_every_code_as_a_number():
+    levels = ideal_levels()
+    del levels[31]
+    with pytest.raises(CaptureError, match="codes \\[0, 1, 2, 4, 8, 16, 31, 32, 63\\]"):
+        tester.dac_figures(levels)
+    with pytest.raises(CaptureError, match="non-finite level at code 8"):
+        tester.dac_figures({**ideal_levels(), 8: math.nan})
+    with pytest.raises(CaptureError, match="need a number"):
+        tester.dac_figures({**ideal_levels(), 4: "x"})
 
 
 # conversion gain
@@ -180,6 +243,24 @@ def test_row_minimum(value, passed):
     assert Row("gain_db", value, "dB", minimum=8.0).passed is passed
 
 
+@pytest.mark.parametrize("value, passed", [(0.7, True), (-0.7, True), (1.5, True), (-1.5, True),
+                                           (0.69, False), (-0.69, False), (1.51, False),
+                                           (-1.51, False), (0.0, False), (None, False)])
+def test_row_two_sided_magnitude_limit(value, passed):
+    row = Row("trim_step_mv", value, "mV", minimum=0.7, maximum=1.5, magnitude=True)
+    assert row.passed is passed
+    assert row.limit == "0.7 <= |trim_step_mv| <= 1.5 mV"
+
+
+@pytest.mark.parametrize("value, passed", [(1.0, True), (0.95, True), (1.05, True), (0.89, False),
+                                           (1.11, False), (-1.0, False), (0.0, False)])
+def test_bit_weight_rows_hold_the_tolerance(value, passed):
+    bounds = tester._limits(Limits())
+    row = Row("bit3_weight", value, "", **bounds["bit3_weight"])
+    assert row.passed is passed
+    assert row.limit == "0.9 <= bit3_weight <= 1.1"
+
+
 @pytest.mark.parametrize("order", [0, 1])
 def test_report_fails_on_any_row(order):
     rows = [Row("gain_db", 9.0, "dB", minimum=8.0), Row("supply_ma", 17.0, "mA", maximum=16.0)]
@@ -204,6 +285,16 @@ class Part:
     supply_ma: float = 12.8
     stuck_done: bool = False
     code_read: object = None
+    # the DAC: bit k moves the output by step_mv * 2^k * bit_scale[k]; stuck holds (bit, level)
+    # pairs; state a reads the DAC's move (1 + dac_split) times, state b (1 - dac_split) times
+    bit_scale: tuple = (1.0,) * 6
+    stuck: tuple = ()
+    dac_split: float = 0.0
+
+    def dac_mv(self, code):
+        stuck = dict(self.stuck)
+        return sum(stuck.get(bit, (code >> bit) & 1) * self.step_mv * 2**bit * self.bit_scale[bit]
+                   for bit in range(6))
 
 
 class FakeBench(tester.Instrument):
@@ -220,6 +311,12 @@ class FakeBench(tester.Instrument):
         self.records = {}
         self.log = []
         self.powered = False
+        # cycles of the last change of held state and of the code at the DAC, and for each
+        # capture the cycles since each
+        self.hold_changed = 0
+        self.code_changed = 0
+        self.ages = {}
+        self.taken_at = {}
 
     def power_up(self):
         self.powered = True
@@ -241,7 +338,12 @@ class FakeBench(tester.Instrument):
             self.started = None
         if pin == "test_hold" and value in (0, 3) and self.pins[pin] not in (0, 3):
             self.reception_since = self.cycle
+        if pin == "test_hold" and value != self.pins[pin]:
+            self.hold_changed = self.cycle
+        code = self.code()
         self.pins[pin] = value
+        if self.code() != code:
+            self.code_changed = self.cycle
 
     def clock(self, cycles):
         assert self.powered
@@ -282,8 +384,13 @@ class FakeBench(tester.Instrument):
         count = round(cycles * RATE / CLOCK) + 1
         t = self.cycle / CLOCK + np.arange(count) / RATE
         part = self.part
-        dc = part.offset_mv + part.step_mv * (self.code() - part.picked)
-        dc += {1: part.split_mv, 2: -part.split_mv}.get(self.pins["test_hold"], 0.0)
+        state = self.pins["test_hold"]
+        move = part.dac_mv(self.code()) - part.dac_mv(part.picked)
+        dc = part.offset_mv + move * {1: 1 + part.dac_split, 2: 1 - part.dac_split}.get(state, 1.0)
+        dc += {1: part.split_mv, 2: -part.split_mv}.get(state, 0.0)
+        self.ages[name] = (self.cycle - self.hold_changed, self.cycle - self.code_changed, state,
+                           self.code())
+        self.taken_at[name] = self.cycle
         out = 1e-3 * dc + 40e-6 * np.sin(2 * np.pi * CLOCK * t)
         rf = np.zeros(count)
         lo = self.sources["lo"]
@@ -328,12 +435,15 @@ def test_nominal_part_gives_its_figures():
     assert found["search_cycles"] == 190
     assert found["offset_mv"] == pytest.approx(0.8, abs=1e-6)
     assert found["trim_step_mv"] == pytest.approx(0.9, abs=1e-6)
+    for bit in range(6):
+        assert found[f"bit{bit}_weight"] == pytest.approx(1.0, abs=1e-6)
+    assert found["carry_31_32"] == pytest.approx(1.0, abs=1e-6)
+    assert found["trim_range_mv"] == pytest.approx(27.9, abs=1e-6)
     assert found["return_cycles"] == 17
     assert found["gain_db"] == pytest.approx(9.8, abs=1e-6)
     assert found["gain_change_db"] == pytest.approx(-0.3, abs=1e-6)
     assert found["supply_ma"] == pytest.approx(12.8, abs=1e-6)
     assert report.info["trim_code"] == 29
-    assert report.info["step_codes"] == [27, 28, 29, 30, 31]
     assert report.info["gain_m14_db"] == pytest.approx(9.5, abs=1e-6)
     assert failed(report) == []
     assert report.passed
@@ -343,10 +453,14 @@ def test_nominal_part_gives_its_figures():
 
 @pytest.mark.parametrize("change, figure, value", [
     ({"offset_mv": -0.8, "split_mv": -2.9}, "offset_mv", -0.8),
-    ({"step_mv": -1.2}, "trim_step_mv", -1.2),
+    ({"step_mv": 1.2}, "trim_step_mv", 1.2),
+    ({"step_mv": 0.72}, "trim_range_mv", 0.72 * 31),
+    ({"step_mv": 1.48}, "trim_step_mv", 1.48),
+    ({"bit_scale": (1.08, 0.93, 1.0, 1.0, 1.0, 1.0)}, "bit0_weight", 1.08 * 63 / 62.94),
     ({"compression_db": -0.4}, "gain_change_db", 0.4),
     ({"picked": 1}, "trim_step_mv", 0.9),
     ({"picked": 63}, "offset_mv", 0.8),
+    ({"picked": 0, "offset_mv": -2.9}, "offset_mv", -2.9),
 ])
 def test_signs_and_edges_pass(change, figure, value):
     report = tester.run(FakeBench(Part(**change)))
@@ -357,8 +471,10 @@ def test_signs_and_edges_pass(change, figure, value):
 @pytest.mark.parametrize("change, figure", [
     ({"offset_mv": 3.2}, "offset_mv"),
     ({"offset_mv": -3.2}, "offset_mv"),
-    ({"step_mv": 1.6}, "trim_step_mv"),
-    ({"step_mv": -1.6}, "trim_step_mv"),
+    ({"step_mv": 1.52}, "trim_step_mv"),
+    ({"bit_scale": (1.12, 1.0, 1.0, 1.0, 1.0, 1.0)}, "bit0_weight"),
+    ({"bit_scale": (1.0, 0.85, 1.0, 1.0, 1.0, 1.0)}, "bit1_weight"),
+    ({"bit_scale": (1.0, 1.0, 1.0, 1.0, 1.0, 1.03)}, "carry_31_32"),
     ({"gain_db": 7.9}, "gain_db"),
     ({"compression_db": 1.1}, "gain_change_db"),
     ({"compression_db": -1.1}, "gain_change_db"),
@@ -371,6 +487,156 @@ def test_one_bad_figure_fails_its_row_only(change, figure):
     assert failed(report) == [figure]
     assert not report.passed
     assert "overall: FAIL" in tester.format_report(report)
+
+
+DAC_ROWS = ["trim_step_mv", *(f"bit{bit}_weight" for bit in range(6)), "carry_31_32",
+            "trim_range_mv"]
+
+
+@pytest.mark.parametrize("picked, offset", [(63, 2.5), (0, -2.9), (29, 0.8)])
+def test_dead_dac_fails(picked, offset):
+    # the old step row passed this part whenever its raw offset was within 3 mV
+    report = tester.run(FakeBench(Part(step_mv=0.0, picked=picked, offset_mv=offset)))
+    found = figures(report)
+    assert found["trim_step_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert found["trim_range_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert failed(report) == DAC_ROWS
+    assert report.figure("offset_mv").passed
+    assert not report.passed
+
+
+@pytest.mark.parametrize("bit, stuck_at, picked", [(5, 0, 63), (5, 1, 0), (0, 0, 30), (0, 1, 29),
+                                                   (3, 1, 20)])
+def test_stuck_bit_fails(bit, stuck_at, picked):
+    # the search rails with bit 5 stuck; the offset at the picked code stays within 3 mV
+    report = tester.run(FakeBench(Part(stuck=((bit, stuck_at),), picked=picked, offset_mv=1.1)))
+    found = figures(report)
+    units = 63 - 2**bit
+    assert found["trim_step_mv"] == pytest.approx(0.9 * units / 63, abs=1e-9)
+    assert found[f"bit{bit}_weight"] == pytest.approx(0.0, abs=1e-9)
+    others = [bit_ for bit_ in range(6) if bit_ != bit]
+    for other in others:
+        assert found[f"bit{other}_weight"] == pytest.approx(63 / units, abs=1e-9)
+    assert f"bit{bit}_weight" in failed(report)
+    assert report.figure("offset_mv").passed
+    assert not report.passed
+
+
+def test_stuck_top_bit_fails_every_dac_row():
+    for stuck_at, picked in [(0, 63), (1, 0)]:
+        report = tester.run(FakeBench(Part(stuck=((5, stuck_at),), picked=picked)))
+        found = figures(report)
+        # carry: 0 - 31 units, in steps of 31 / 63 units
+        assert found["carry_31_32"] == pytest.approx(-63.0, abs=1e-9)
+        assert found["trim_range_mv"] == pytest.approx(0.0, abs=1e-9)
+        assert failed(report) == DAC_ROWS
+
+
+def test_weak_bit_fails():
+    report = tester.run(FakeBench(Part(bit_scale=(1.0, 1.0, 1.0, 0.6, 1.0, 1.0))))
+    found = figures(report)
+    # 59.8 units over 63 codes: bit 3 gives 0.6 * 63 / 59.8 of its share, the others 63 / 59.8
+    assert found["bit3_weight"] == pytest.approx(0.6 * 63 / 59.8, abs=1e-9)
+    assert found["bit2_weight"] == pytest.approx(63 / 59.8, abs=1e-9)
+    assert found["trim_step_mv"] == pytest.approx(0.9 * 59.8 / 63, abs=1e-9)
+    # a gap of 4.2 units at mid-scale
+    assert found["carry_31_32"] == pytest.approx(4.2 * 63 / 59.8, abs=1e-9)
+    assert failed(report) == ["bit3_weight", "carry_31_32"]
+
+
+def test_weak_lsb_fails_its_row_only():
+    report = tester.run(FakeBench(Part(bit_scale=(0.6, 1.0, 1.0, 1.0, 1.0, 1.0))))
+    found = figures(report)
+    assert found["bit0_weight"] == pytest.approx(0.6 * 63 / 62.6, abs=1e-9)
+    assert found["carry_31_32"] == pytest.approx(1.4 * 63 / 62.6, abs=1e-9)
+    assert failed(report) == ["bit0_weight"]
+
+
+@pytest.mark.parametrize("scale, bit", [(1.25, 0), (0.5, 1), (2.0, 2), (0.5, 4)])
+def test_bit_off_by_a_factor_fails(scale, bit):
+    bits = [1.0] * 6
+    bits[bit] = scale
+    report = tester.run(FakeBench(Part(bit_scale=tuple(bits))))
+    total = 63 + 2**bit * (scale - 1)
+    assert figures(report)[f"bit{bit}_weight"] == pytest.approx(scale * 63 / total, abs=1e-9)
+    assert f"bit{bit}_weight" in failed(report)
+
+
+def test_backward_dac_fails_the_weight_rows():
+    report = tester.run(FakeBench(Part(step_mv=-0.9)))
+    found = figures(report)
+    assert found["trim_step_mv"] == pytest.approx(-0.9, abs=1e-9)
+    for bit in range(6):
+        assert found[f"bit{bit}_weight"] == pytest.approx(-1.0, abs=1e-9)
+    assert found["carry_31_32"] == pytest.approx(-1.0, abs=1e-9)
+    assert failed(report) == [f"bit{bit}_weight" for bit in range(6)] + ["carry_31_32"]
+
+
+def test_backward_bit_fails():
+    report = tester.run(FakeBench(Part(bit_scale=(1.0, 1.0, 1.0, 1.0, -1.0, 1.0))))
+    found = figures(report)
+    assert found["bit4_weight"] == pytest.approx(-63 / 31, abs=1e-9)
+    assert "bit4_weight" in failed(report)
+
+
+def test_wide_carry_fails_its_row_only():
+    # bit 5 at 103 %: every weight within 2 %, and a gap of 1.96 units at mid-scale
+    report = tester.run(FakeBench(Part(bit_scale=(1.0, 1.0, 1.0, 1.0, 1.0, 1.03))))
+    found = figures(report)
+    assert found["bit5_weight"] == pytest.approx(1.03 * 63 / 63.96, abs=1e-9)
+    assert found["carry_31_32"] == pytest.approx(1.96 * 63 / 63.96, abs=1e-9)
+    assert failed(report) == ["carry_31_32"]
+
+
+def test_non_monotonic_carry_fails_its_row_only():
+    # bit 5 at 96.5 %: the carry 30.88 - 31 units, the weights within tolerance
+    report = tester.run(FakeBench(Part(bit_scale=(1.0, 1.0, 1.0, 1.0, 1.0, 0.965))))
+    found = figures(report)
+    assert found["carry_31_32"] == pytest.approx(-0.12 * 63 / 61.88, abs=1e-9)
+    assert failed(report) == ["carry_31_32"]
+    # bit 5 at 98 %: a carry of 0.36 units, positive but under half a step
+    report = tester.run(FakeBench(Part(bit_scale=(1.0, 1.0, 1.0, 1.0, 1.0, 0.98))))
+    assert figures(report)["carry_31_32"] == pytest.approx(0.36 * 63 / 62.36, abs=1e-9)
+    assert failed(report) == ["carry_31_32"]
+
+
+@pytest.mark.parametrize("step, passed", [(0.64, False), (0.66, True)])
+def test_short_range_fails(step, passed):
+    # 31 steps above mid code: 19.84 and 20.46 mV; the step row alone would fail below 0.7 mV
+    report = tester.run(FakeBench(Part(step_mv=step)))
+    assert figures(report)["trim_range_mv"] == pytest.approx(31 * step, abs=1e-9)
+    assert report.figure("trim_range_mv").passed is passed
+    assert not report.figure("trim_step_mv").passed
+
+
+def test_dac_levels_average_the_held_states():
+    # state a alone would give a step of 1.17 mV and state b 0.63 mV
+    report = tester.run(FakeBench(Part(dac_split=0.3)))
+    found = figures(report)
+    assert found["trim_step_mv"] == pytest.approx(0.9, abs=1e-9)
+    assert found["trim_range_mv"] == pytest.approx(27.9, abs=1e-9)
+    assert report.passed
+
+
+def test_dac_reads_are_settled_in_both_states():
+    bench = FakeBench(Part())
+    tester.run(bench)
+    reads = {name: age for name, age in bench.ages.items() if name.startswith("code_")}
+    assert sorted(reads) == sorted(f"code_{state}_{code}" for state in "ab"
+                                   for code in tester.DAC_CODES)
+    for name, (since_hold, since_code, state, code) in reads.items():
+        _, letter, number = name.split("_")
+        assert (state, code) == ({"a": 1, "b": 2}[letter], int(number))
+        # a held level settles over about 80 ns, a code over a clock or two
+        assert since_hold >= 16, name
+        assert since_code >= 4, name
+    # both states and all codes in 124 cycles, from the first code's change to the last read
+    first = bench.taken_at["code_a_0"] - tester.CODE_SETTLE
+    last = bench.taken_at["code_b_0"] + tester.CODE_WINDOW
+    assert last - first == 124
+    assert [entry for entry in bench.log if entry.startswith("capture code_")] == \
+        [f"capture code_a_{code}" for code in tester.DAC_CODES] + \
+        [f"capture code_b_{code}" for code in tester.DAC_CODES[::-1]]
 
 
 def test_gain_limit_is_a_parameter():
@@ -444,7 +710,11 @@ def _without_rf(taken):
     ("idle", _nan, "capture idle, idd: .*non-finite"),
     ("held_a", _empty, "capture held_a, out: empty"),
     ("held_b", _garbled, "capture held_b, out: garbled"),
-    ("code_30", _nan, "capture code_30, out: .*non-finite"),
+    ("code_a_31", _nan, "capture code_a_31, out: .*non-finite"),
+    ("code_b_0", _empty, "capture code_b_0, out: empty"),
+    ("code_b_63", _garbled, "capture code_b_63, out: garbled"),
+    ("code_a_1", lambda taken: None, "capture code_a_1: missing"),
+    ("code_b_32", lambda taken: {}, "capture code_b_32: no out record"),
     ("gain_m40", _short, "capture gain_m40, out: .*shorter than one 5 MHz period"),
     ("gain_m14", _without_rf, "capture gain_m14: no rf record"),
     ("gain_m14", lambda taken: None, "capture gain_m14: missing"),
