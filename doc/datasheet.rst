@@ -482,9 +482,32 @@ The offset over many seeds comes from the transistors, not the model, which has 
 Production test
 ---------------
 
-taiquad/tester.py is the production test of one part, written against an instrument interface (supply and current meter, reference current, RF and LO generators, baseband capture, digital pins). It powers the part with the reference current applied and reads the idle supply current, resets the logic, raises cal_start and waits for cal_done with a bound of 256 clocks, reads trim_code, reads the held-state offset as the mean of states A and B through test_hold, the trim step over five codes around the picked one through test_override and test_code, the return to reception, the conversion gain at 5.3 GHz and -40 dBm, the gain change at -14 dBm and the supply current in reception. Each figure is held to the specification's limit, and a capture that is missing, too short or not finite fails the part with its reason. tests/test_tester.py checks each measurement on synthetic signals with known answers.
+taiquad/tester.py is the production test of one part, written against an instrument interface (supply and current meter, reference current, RF and LO generators, baseband capture, digital pins). It powers the part with the reference current applied and reads the idle supply current, resets the logic, raises cal_start and waits for cal_done with a bound of 256 clocks, reads trim_code, and reads the held-state offset as the mean of states A and B through test_hold. It then sets test_override and steps test_code through codes 0, 1, 2, 4, 8, 16, 31, 32 and 63, up in state A and down in state B, and takes each code's level as the mean of the two states. Last come the return to reception, the conversion gain at 5.3 GHz and -40 dBm, the gain change at -14 dBm and the supply current in reception. Every figure but the DAC's is held to the specification's limit, and a capture that is missing, too short or not finite fails the part with its reason.
 
-``make tester`` runs the same procedure against the ngspice netlist through taiquad/tester_netlist.py, which stands in for the bench: the steps up to reception become transients from power-up with the logic acting in d_cosim, and reception is one transient of its own. It uses the schematic core (circuits/core.sp), not the extracted one, at tt without mismatch. It was run once at 17:02 UTC on 24 December 2026 on revision 07f9ebb with uncommitted documents, and took 4.7 CPU minutes in four ngspice runs. Every figure passed:
+The DAC is judged on four figures, L(k) being the level at code k:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Limit
+   * - trim_step_mv
+     - (L(63) - L(0)) / 63
+     - 0.7 to 1.5 mV
+   * - bit0_weight to bit5_weight
+     - (L(2^k) - L(0)) / (2^k |trim_step_mv|)
+     - 0.9 to 1.1
+   * - carry_31_32
+     - (L(32) - L(31)) / |trim_step_mv|
+     - 0.5 to 1.5
+   * - trim_range_mv
+     - the lesser of L(63) - L(32) and L(32) - L(0)
+     - at least 20 mV
+
+A bit high raises out_p - out_n, so a DAC or a bit that runs backwards gives negative weights and fails. A DAC that does not move, a bit stuck at either level and a bit at 60 % of its weight each fail the test whatever the part's offset, and tests/test_tester.py holds each of these parts. The weight tolerance and the carry limits come from the DAC's mismatch. ``python3 -m taiquad.tester_netlist --dac-sample 1000`` draws 1000 DACs at tt with the kit's mismatch on one bias tree, in a dc sweep with the outputs held at 0.89 V. Run on revision dd44fd0 with seed 1, one ngspice run of 6.4 CPU minutes, it gave bit 0's weight a sigma of 1.23 % and bit 5's 0.15 %, and the carry a mean of 0.98 step with a sigma of 0.10. No draw failed a limit, and the nearest limit, the carry's lower one, lies 4.9 sigma from the mean.
+
+``make tester`` runs the same procedure against the ngspice netlist through taiquad/tester_netlist.py, which stands in for the bench: the steps up to reception become transients from power-up with the logic acting in d_cosim, and reception is one transient of its own. It uses the schematic core (circuits/core.sp), not the extracted one, at tt without mismatch. It was run once from 23:02 to 23:08 UTC on 24 December 2026 with the code of revision dd44fd0, and took 5.13 CPU minutes in four ngspice runs. Every figure passed:
 
 .. list-table::
    :header-rows: 1
@@ -501,9 +524,18 @@ taiquad/tester.py is the production test of one part, written against an instrum
    * - Held-state offset at the picked code (32)
      - -0.013 mV
      - within 3 mV
-   * - Trim step, codes 30 to 34
-     - 0.897 mV
-     - at most 1.5 mV
+   * - Trim step, codes 0 to 63
+     - 0.899 mV
+     - 0.7 to 1.5 mV
+   * - Bit weights, bits 0 to 5
+     - 0.991, 0.993, 0.996, 0.998, 0.999, 1.000
+     - 0.9 to 1.1
+   * - Carry from code 31 to 32
+     - 0.982 step
+     - 0.5 to 1.5
+   * - Range from mid-scale, the lesser side
+     - 27.88 mV
+     - at least 20 mV
    * - Clocks from the end of test_hold to cal_done
      - 18
      - at most 64
@@ -517,7 +549,7 @@ taiquad/tester.py is the production test of one part, written against an instrum
      - 12.76 mA
      - at most 16 mA
 
-The gain is that of the schematic core, 0.6 dB over the extracted core's 9.84 dB at tt. The trim step limit is a largest value only, so a DAC that does not move at all would give a step near zero and pass that line; the offset line would catch it only on a part whose untrimmed offset is over 3 mV.
+The gain is that of the schematic core, 0.6 dB over the extracted core's 9.84 dB at tt.
 
 Open items
 ----------

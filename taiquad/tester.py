@@ -128,7 +128,8 @@ class Limits:
     # sigma of bit 0, and still fails a bit that is missing, a fifth weak or doubled.
     weight_tolerance: float = 0.10
     # The carry is one step plus the DNL at mid-scale, 0.98 step mean and 0.1 sigma in that
-    # sample, so half a step either way is monotonic with no wide gap where most parts trim.
+    # sample. Half a step either way keeps the DAC monotonic where most parts trim, with no gap
+    # there wider than one and a half steps.
     carry_min: float = 0.5
     carry_max: float = 1.5
     range_mv: float = 20.0

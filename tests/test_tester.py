@@ -739,3 +739,66 @@ def test_pin_steps_become_ramps():
 def test_netlist_bench_without_the_kit_fails(tmp_path):
     with pytest.raises(tester_netlist.NetlistError, match="nokit.*no such file"):
         tester_netlist.NetlistBench(tmp_path / "out", tmp_path / "nokit")
+
+
+def _decoded(deck, code):
+    """Each bit the deck's b-sources give at a code, from their expressions."""
+    bits = []
+    for bit in range(6):
+        line = next(line for line in deck.splitlines() if line.startswith(f"bd{bit} "))
+        expression = line.split(" v = ", 1)[1].replace("v(code)", repr(float(code)))
+        bits.append(eval(expression, {"floor": math.floor}) / tester_netlist.VDD)
+    return bits
+
+
+def test_dac_sample_deck_decodes_every_code():
+    deck = tester_netlist.dac_sample_deck("nokit", 3, 7)
+    lines = deck.splitlines()
+    assert lines[0].startswith("taiquad tester dac sample: 3 trim_dac draws")
+    assert ".option seed=7" in lines
+    assert "mos_tt_mismatch" in deck
+    assert sum(line.startswith("xdac") for line in lines) == 3
+    assert "dc vcode 0 63 1" in lines
+    for code in range(64):
+        assert _decoded(deck, code) == [(code >> bit) & 1 for bit in range(6)], code
+
+
+def sample_table(draws):
+    """A dc sweep table of draws, each a tuple of six bit currents, A."""
+    table = {"v-sweep": np.arange(64, dtype=float)}
+    for index, currents in enumerate(draws):
+        into_p = np.array([sum(current for bit, current in enumerate(currents) if code >> bit & 1)
+                           for code in range(64)])
+        table[f"i(vp{index})"] = into_p
+        table[f"i(vn{index})"] = sum(currents) + 1.6e-6 - into_p
+    return table
+
+
+def test_dac_sample_figures_and_failures():
+    unit = 1.6e-6
+    good = tuple(unit * 2**bit for bit in range(6))
+    weak = tuple(unit * 2**bit * (0.6 if bit == 3 else 1.0) for bit in range(6))
+    found = tester_netlist.sample_figures(sample_table([good, weak, good]), 3)
+    assert sorted(found) == [f"bit{bit}_weight" for bit in range(6)] + ["carry_31_32"]
+    assert found["bit3_weight"] == pytest.approx([1.0, 0.6 * 63 / 59.8, 1.0], abs=1e-9)
+    assert found["carry_31_32"] == pytest.approx([1.0, 4.2 * 63 / 59.8, 1.0], abs=1e-9)
+
+    # the weak draw fails two rows and counts once
+    text, failing = tester_netlist.format_sample(found)
+    assert failing == 1
+    assert "0.9 <= bit3_weight <= 1.1" in text
+    _, failing = tester_netlist.format_sample(
+        tester_netlist.sample_figures(sample_table([good, good]), 2))
+    assert failing == 0
+
+
+def test_dac_sample_needs_every_code():
+    table = sample_table([tuple(1.6e-6 * 2**bit for bit in range(6))])
+    table = {name: column[:-1] for name, column in table.items()}
+    with pytest.raises(tester_netlist.NetlistError, match="every code"):
+        tester_netlist.sample_figures(table, 1)
+
+
+def test_dac_sample_without_the_kit_fails(tmp_path):
+    with pytest.raises(tester_netlist.NetlistError, match="nokit.*no such file"):
+        tester_netlist.sample_dac(tmp_path / "out", tmp_path / "nokit", 4, 1)
