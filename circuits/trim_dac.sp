@@ -1,7 +1,7 @@
 .subckt trim_dac vdd vss out_p out_n vb_dac d0 d1 d2 d3 d4 d5 dn0 dn1 dn2 dn3 dn4 dn5
 
 * binary sources, one kit device per bit so each draws its own area-scaled mismatch
-xs0 s0 vb_dac vdd vdd sg13_lv_pmos w=0.8u l=2u ng=1     $ 2.05 uA unit, 1.2 mV differential at about 290 ohm
+xs0 s0 vb_dac vdd vdd sg13_lv_pmos w=0.8u l=2u ng=1     $ 1.65 uA unit, a 0.9 mV differential step at about 290 ohm
 xs1 s1 vb_dac vdd vdd sg13_lv_pmos w=1.6u l=2u ng=2
 xs2 s2 vb_dac vdd vdd sg13_lv_pmos w=3.2u l=2u ng=4
 xs3 s3 vb_dac vdd vdd sg13_lv_pmos w=6.4u l=2u ng=8

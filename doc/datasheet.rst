@@ -105,7 +105,7 @@ The held-state offset is what the search cancels. With the LO running, each quad
 Test modes
 ----------
 
-Outside a search, test_hold selects reception (0 or 3), state A (1) or state B (2), with the tail and the clamps switched break-before-make. The held-state offset of a part is the mean of its differential outputs in states A and B. test_override applies test_code to the DAC at once, whatever the search does, so the trim step can be read at the output. taiquad/tester.py is the production test procedure built on these pins.
+Outside a search, test_hold selects reception (0 or 3), state A (1) or state B (2), with the tail and the clamps switched break-before-make. The held-state offset of a part is the mean of its differential outputs in states A and B. test_override applies test_code to the DAC from the next clock edge, whatever the search does, so the trim step can be read at the output. taiquad/tester.py is the production test procedure built on these pins.
 
 Electrical characteristics
 --------------------------

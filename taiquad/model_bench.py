@@ -136,7 +136,7 @@ class Bench:
 
     # block simulations
 
-    def held_state(self):
+    def held_state(self, x_running):
         body = f"""* rf sources still behind 50 ohm, lo pins at dc
 vrf_p src_rf_p 0 dc 0 ac 0.5
 vrf_n src_rf_n 0 dc 0 ac 0.5 180
@@ -145,13 +145,11 @@ rs_rf_n src_rf_n rf_n 50
 rs_lo_p lo_p 0 50
 rs_lo_n lo_n 0 50
 
-* node x fixture, open until the gm run closes it
-rfx_p xdut.xcore.x_p fx_p 1e12
-rfx_n xdut.xcore.x_n fx_n 1e12
-cfx_p fx_p sx_p 1
-cfx_n fx_n sx_n 1
-vsx_p sx_p 0 0
-vsx_n sx_n 0 0
+* node x fixture at node x's level with the lo running, open until the gm run closes it
+rfx_p xdut.xcore.x_p sx_p 1e12
+rfx_n xdut.xcore.x_n sx_n 1e12
+vsx_p sx_p 0 {x_running:.6g}
+vsx_n sx_n 0 {x_running:.6g}
 
 * differential output probe
 iprobe out_n out_p dc 0 ac 0
@@ -162,7 +160,7 @@ iprobe out_n out_p dc 0 ac 0
 .control
 set num_threads=1
 
-* gm into node x at the rf, and the rf port admittance, with the quad balanced as in reception
+* gm into node x at the rf, with node x held at its running level, and the rf port admittance
 alter rfx_p = 1m
 alter rfx_n = 1m
 ac lin 1 {F_RF:g} {F_RF:g}
@@ -250,7 +248,7 @@ wrdata large_m14.txt v(rf_p) v(rf_n) v(out_p) v(out_n)
         (_, small), (v_large, large) = ratios
         return {"compression": large / small, "v_rf_m14": v_large}
 
-    def switching(self, r_load, c_out):
+    def switching(self):
         body = f"""* lo at 5.25 GHz, 0 dBm available behind 50 ohm a side; rf pins still
 vlo_p src_lo_p 0 sin(0 {ALO} {F_LO_SHORT:g})
 vlo_n src_lo_n 0 sin(0 {-ALO} {F_LO_SHORT:g})
@@ -267,25 +265,31 @@ iinj_n 0 xdut.xcore.x_n sin(0 {-INJECTION:g} {F_RF:g})
 {DUT}
 
 .option method=gear reltol=1e-3
-.save v(out_p) v(out_n) i(vdd)
+.save v(out_p) v(out_n) i(vdd) v(xdut.xcore.x_p)
 
 .control
 {WRDATA}
 tran 2p {SETTLE + 1 / F_BEAT_SHORT:g} 0 6p
 meas tran idd_a avg i(vdd) from={SETTLE:g} to={SETTLE + 1 / F_BEAT_SHORT:g}
+meas tran x_a avg v(xdut.xcore.x_p) from={SETTLE:g} to={SETTLE + 1 / F_BEAT_SHORT:g}
 let idd = -idd_a
+let x_running = x_a
 echo "idd = $&idd"
+echo "x_running = $&x_running"
 wrdata switching.txt v(out_p) v(out_n)
 .endc
 """
-        printed = self.run("switching", self.transistor_deck("quad switching gain, current into node x", body), ["idd"])
+        return self.run("switching", self.transistor_deck("quad switching gain, current into node x", body),
+                        ["idd", "x_running"])
+
+    def switch_gain(self, r_load, c_out):
         table = measure.read_table(self.folder / "switching.txt", ["v(out_p)", "v(out_n)"], scale="time")
         v_beat = measure.fourier_amplitude(table["time"], table["v(out_p)"] - table["v(out_n)"], F_BEAT_SHORT,
                                            SETTLE, 1, 2 * F_RF)
 
         # each side is r_load against c_out, so the differential current is the voltage over one side's impedance
         beat = v_beat * abs(1 / r_load + 2j * math.pi * F_BEAT_SHORT * c_out)
-        return {"switch_gain": beat / (2 / math.pi * 2 * INJECTION), "idd": printed["idd"]}
+        return beat / (2 / math.pi * 2 * INJECTION)
 
     # comparison
 
@@ -429,13 +433,15 @@ def main(arguments=None):
     try:
         compile_model(folder)
         bench = Bench(folder, header, netlist, vdd)
-        held = bench.held_state()
+        running = bench.switching()
+        held = bench.held_state(running["x_running"])
         large = bench.large_signal()
-        switching = bench.switching(held["r_load"], held["c_out"])
+        switching = {"switch_gain": bench.switch_gain(held["r_load"], held["c_out"]), "idd": running["idd"]}
         parameters = derive(held, large, switching, vdd)
         for key, value in parameters.items():
             print(f"parameter_{key} = {value:.6g}")
         print(f"held_compression = {large['compression']:.6g}")
+        print(f"node_x_running_v = {running['x_running']:.6g}")
 
         transistor = bench.transistor_gain()
         short = bench.model_gain(parameters, F_LO_SHORT, ARF_M40, "model_short_m40")
