@@ -1,4 +1,4 @@
-taiquad search: the whole search from reset, the held states, then reception with the lo running
+taiquad search: the whole search from reset, the held states, then reception with the lo running and the lo tail's recovery
 .include macro.inc
 .include search_logic.inc
 
@@ -42,10 +42,11 @@ xdut vdd 0 ibias rf_p rf_n lo_p lo_n out_p out_n
 * the held-state levels are dc and settle as in the trim bench, so the tolerances are the same
 .option method=gear reltol=1e-3 chgtol=1e-13
 .save v(out_p) v(out_n) v(lo_enable) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
++ @n.xdut.xlo.xtail.nsg13_lv_nmos[ids]
 
 .control
 set num_threads=1
-tran 20p 1373n 0 1n
+tran 20p 1402n 0 1n
 
 * the search must have ended, lo_enable back high, before the held states
 meas tran release_at when v(lo_enable)=0.6 rise=1 td=100n
@@ -85,5 +86,21 @@ let out_diff = v(out_p) - v(out_n)
 meas tran running_v avg out_diff from=$&done_at to=$&running_end
 let running_offset_mv = 1000 * running_v
 echo "running_offset_mv = $&running_offset_mv"
+
+* lo tail current over 10 lo periods at cal_done and 60 ns later
+let window = 10 / 5.295e9
+let done_end = done_at + window
+let late_at = done_at + 60e-9
+let late_end = late_at + window
+if late_end gt 1402e-9
+  echo "cal_done rose at $&done_at s, too late for the tail current 60 ns later"
+  quit 1
+end
+meas tran tail_done avg @n.xdut.xlo.xtail.nsg13_lv_nmos[ids] from=$&done_at to=$&done_end
+meas tran tail_late avg @n.xdut.xlo.xtail.nsg13_lv_nmos[ids] from=$&late_at to=$&late_end
+let tail_ma = 1000 * tail_late
+let tail_error_pct = 100 * abs(tail_done / tail_late - 1)
+echo "tail_ma = $&tail_ma"
+echo "tail_error_pct = $&tail_error_pct"
 .endc
 .end
