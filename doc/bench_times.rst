@@ -63,6 +63,137 @@ The CPU of each bench below is the time from the creation of each run's first lo
      - 16 s
      - 0.8 min
 
+Cuts for the I/Q pair
+---------------------
+
+The branch's three configurations may take at most 120 CPU minutes of a CI run, read at the slower of two recorded runs, so that the I/Q pair can add its 30 minutes within 150. Revision 78244fd makes two cuts, both on the LO buffer's recovery, and no CI run has been made on it yet. The times below come from single bench runs on the development machine while other work ran on it, each run's deck rerun alone as one ngspice process under ``/usr/bin/time``. Identical trim runs took from 27 to 34 s of CPU there, so each change is also given as ngspice's count of transient iterations, which is the same from run to run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Runs in a CI run
+     - CPU a run, f5369f8
+     - CPU a run, 78244fd
+     - CPU in a CI run
+   * - recovery bench taken out of the configuration
+     - 3, and 3 for the fault lo_tail_nmos_pass
+     - 166 s at tt (143 s in the CI run on 1e14ecf)
+     - none
+     - -12.2 min
+   * - lo_enable bench added
+     - 3, and 3 for the fault lo_tail_nmos_pass
+     - none
+     - 3.3 s at tt, 3.8 s at ss_cold, 3.7 s at ff_hot
+     - +0.3 min
+   * - search bench run to 1402 ns instead of 1373 ns
+     - 6 (2 samples at each corner)
+     - 146.6 s, 84,228 iterations (tt, sample 1)
+     - 166.4 s, 99,988 iterations (tt, sample 1)
+     - +2.4 min (18.7 % of 13.0 min)
+
+The lo_enable bench holds the buffer in state a for 50 ns with the LO source still, driving lo_enable and clamp_p a clock apart as the logic does, and reads the tail current 80 ns after the release, where the logic's recovery count ends and cal_done rises, against its value 400 ns after the release. Row lo_enable holds that difference within 2 % at the three corners, and the fault lo_tail_nmos_pass now fails this row instead of lo_recovery. The fault was applied with ``patch -p1`` to a copy of the tree, and the bench was run at each corner with and without it on 78244fd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tail current
+     - Difference, design
+     - Difference, under the fault
+   * - tt
+     - 3.237 mA
+     - 0.0009 %
+     - 0.0005 %
+   * - ss_cold
+     - 2.523 mA
+     - 0.032 %
+     - 18.4 %
+   * - ff_hot
+     - 3.530 mA
+     - 0.0021 %
+     - 0.0026 %
+
+The fault is caught at ss_cold only. At tt and ff_hot the NMOS alone recharges the tail gate as fast as the transmission gate does, because the recovery there is set by the charge that the tail gate draws from vb_tail.
+
+The search bench already runs the search to cal_done with the LO running. It now runs 29 ns longer and prints tail_error_pct as the recovery bench did, the tail current averaged over ten LO periods from cal_done against the same 60 ns later. Row lo_recovery reads search.tail_error_pct with the search row's two samples at each corner, so the search bench's six runs serve both rows (``signoff sim`` made two runs at tt for the two rows), and its definition and limit are unchanged. The recovery bench read the figure at nominal after a search with the tail held throughout. In the search bench the tail comes back from the test_hold states after the search, with mismatch, and the figure is larger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Recovery bench, nominal, CI run on 1e14ecf
+     - Search bench, samples 1 and 2, 78244fd
+   * - tt
+     - 0.006 %
+     - 0.108 %, 0.087 %
+   * - ss_cold
+     - 0.119 %
+     - 0.231 %, 0.244 %
+   * - ff_hot
+     - 0.018 %
+     - 0.056 %, 0.102 %
+
+The search deck on f5369f8 ended 2.5 ns before the end of its 200-period running-offset window, so running_offset_mv was averaged over 35.3 ns. It now takes the whole window, which moved it from -0.652397 to -0.652651 mV on sample 1 and from 0.352608 to 0.353897 mV on sample 2 at tt. No row reads it. search_ns, trim_code and offset_mv are unchanged on both samples.
+
+The trim bench was run with cheaper options at tt on sample 1, and on sample 2 for chgtol=1e-12, against the deck on f5369f8. The held levels in trim.txt are written to 1 uV, and every change that saves iterations moves some of them and with them a printed figure, so none was adopted and the eight-sample comparison at tt and ss_cold was not run. abstol and vntol left the levels alone but saved about 1 % and moved search_ns. The held states cannot be shortened either, because the levels still move by up to 85 uV 80 ns after a change of state. On the feedthrough bench at tt, a 6 ps step cap in place of 4 ps saved nothing (4,409 time points against 4,385) and moved lo_rf_db from -95.0008 to -94.5175 dB. On the dac bench at tt, a 1 ns cap in place of 500 ps saved 1.5 % of the iterations and moved lsb_mv from 0.899643 to 0.90054 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trim bench option
+     - Transient iterations
+     - Levels moved, of 8
+     - Printed figures moved
+   * - as on f5369f8
+     - 18,071
+     -
+     -
+   * - step cap 2 ns
+     - 17,408
+     - 8, by up to 10 uV
+     - held_cm_mv 912.83 to 912.84, search_ns 998.196 to 999.292
+   * - chgtol=3e-13
+     - 16,071
+     - 1, by 1 uV
+     - offset_mv 0.039 to 0.0395, search_ns to 997.912
+   * - chgtol=1e-12
+     - 14,323
+     - 4, by 1 uV (sample 2: 8, by up to 2 uV)
+     - held_cm_mv to 912.831, search_ns to 997.761 (sample 2: offset_mv 0.072 to 0.071, offset_raw_mv 1.8975 to 1.897)
+   * - method=trap
+     - 16,356
+     - 8, by up to 2 uV
+     - offset_mv to 0.0395, offset_raw_mv 0.0395 to 0.039, held_cm_mv to 912.828, search_ns to 998.248
+   * - abstol=1e-10
+     - 17,874
+     - none
+     - search_ns to 998.184
+   * - vntol=1e-5
+     - 17,987
+     - none
+     - search_ns to 998.205
+
+The estimate below takes the recorded runs and applies the changes of the first table, 5 % larger for 4efc43e, whose benches were 5 % slower, and scaled by the run's total for 8761049. It is not a measured run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CI run
+     - Recorded
+     - With the cuts, estimated
+   * - 1e14ecf
+     - 135.4 min
+     - 125.9 min
+   * - 4efc43e
+     - 142.6 min
+     - 132.7 min
+   * - 8761049
+     - 133.1 min
+     - 123.8 min
+
+Read at the slower run, the branch would take about 133 CPU minutes, 13 over its 120, and 100 minutes would need 33 more. Only the trim bench, 60.6 minutes in 120 runs, is that large, and every cheaper trim run tried moves its printed figures. chgtol=1e-12 alone would save about a fifth of its iterations, some 13 minutes of the slower run, if the trim figures were allowed to move by the 1 to 2 uV above.
+
 Earlier runs
 ------------
 
