@@ -191,3 +191,18 @@ Parts of the decks written twice
 --------------------------------
 
 The model bench, the records script and the tester's netlist stand-in first typed out their own copies of the baseband stage, the supply and reference lines and the macro's instance, and the logic bench its own copy of the logic's bridges, beside benches/macro.inc and benches/search_logic.inc. A change to the stage would have reached the sign-off benches and not the model's comparison. The stage now stands in benches/stage.inc, which macro.inc includes, and taiquad/decks.py hands the Python benches macro.inc, stage.inc and search_logic.inc as they are. Signoff's deck of the bias bench at tt came out the same line for line, and the model bench at the three corners, the logic bench, the records and ``make tester`` printed the same figures as before (development runs on the working tree of revision 9164580).
+
+Quad current at the static bias point
+-------------------------------------
+
+The Gm replica's drain sat at node X's level with the LO still, while node X runs about 55 mV higher with the LO switching the quad. The Gm's gm/gds is about 9, so the quad pair current, the small difference of the Gm and bleed currents, rose 12 to 16 % with the LO running (1.19 against 1.36 mA at tt on the schematic core). The replica now takes half a bleed source (xbr) and half the quad target (xpg) into its drain, so the Gm gate settles where the Gm carries the bleed plus the quad target and the bleed's own corner error no longer reaches the quad current, and its cascode runs at a quarter of the quad's density, so that its drain sits at node X's running level. In schematic operating-point runs at nine corners (the deck that became benches/operating_point.sp, on uncommitted variants of the bias tree before revision 1b4fc88) the quad pair current with the LO running spread over 1.15 to 1.26 mA, against 1.24 to 1.49 mA before.
+
+Node X replica that followed the mobility
+-----------------------------------------
+
+The first MOS reference for node X put a single Gm finger in triode under the vb_quad diode, with its gate at the Gm's gate. Its drain voltage is a triode drop, which scales with one over the mobility, while the Gm's saturation voltage barely moves with it, so the replica node spread over 0.136 to 0.266 V against the Gm's 0.203 to 0.240 V. The Gm's margin over saturation at node X's lowest point fell to 1 mV at ss, -20 C, 1.32 V, rppd bcs (schematic operating-point runs at nine corners). vb_quad is now the gate-source voltage of one quad-type diode at 120 uA/um with its source at vss, so node X is the difference of two MOS gate-source voltages at the quad's length. Diode widths of 1.0, 1.5 and 2.2 um gave least margins of 159, 83 and 14 mV, and 1.7 um was taken, about 60 mV at the least crossing.
+
+LO tail referenced to the supply
+--------------------------------
+
+The LO tail current must scale with one over the rppd resistance to hold the CML swing. A quarter of the supply over an rppd resistor held the swing within 0.386 to 0.491 V on the schematic core, but the swing then rose 20 % from 1.08 to 1.32 V and the quad pair current with it, by 8 % (1.129 to 1.311 mA over the crossings), beyond the 5 % that the quad current may move. A gate-source voltage over rppd holds the supply out. Its first sense device ran at 3 uA/um, below its zero-temperature-coefficient density, and the swing fell to 0.340 V at ff, 85 C, 1.08 V, rppd bcs. Two thirds of a gate-source voltage and a third of the supply cut the quad current's spread to 1.15 to 1.26 mA on the schematic core, but on the extracted core it read 1.128 mA at ss, -20 C, 1.08 V, rppd bcs and 1.262 mA at ff, 85 C, 1.32 V, rppd wcs, both outside the row (``signoff sim sweeps/crossings.toml mixer`` on an uncommitted working tree before revision 1b4fc88). The sense device now runs at 8 uA/um, near its zero-temperature-coefficient density, and carries the whole reference, which leaves its threshold's process spread of about 10 % in the swing.

@@ -26,17 +26,17 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - The bleed window leaves less quad current than the RF peak at -14 dBm, or breaks the load-drop budget.
      - serious
      - One rule: quad pair current above 1.1 times the RF peak plus C_X dV_X/dt, load drop at most 0.42 V at ss_cold. Bleed at 55 % of 2.7 mA.
-     - mixer bench prints quad_pair_ma, quad_pair_min_ma, out_cm_v at every corner.
+     - mixer bench prints quad_pair_ma (row quad_current, 1.14 to 1.26 mA) and out_cm_v at every corner; core bench of signoff/core.toml prints quad_pair_ma and s2_margin_ma.
    * - R4
      - Node X capacitance draws more current at twice the LO frequency than the quad carries at ss_cold.
      - serious
      - LO amplitude at the quad gates 0.35 to 0.5 V. Compression at ss_cold on the first sized schematic decides the bleed fraction.
-     - mixer bench at ss_cold and ff_hot prints quad_pair_min_m14_ma and gain_change_db.
+     - mixer bench prints lo_peak_v and gain_change_db at every corner; core bench of signoff/core.toml prints cx_dvdt_ma and s2_margin_ma.
    * - R5
      - The Gm replica sets node X at its level without LO, so the quad current rises with the LO running.
      - serious
-     - gm/gds of 30 is out of reach for sg13_lv at 0.4 V drain (13.6 in a DC sweep of one 0.13 um device at tt), so the replica stack is used. Its node sits at the static level and the running level is printed.
-     - mixer bench prints node_x_v and quad_pair_ma with the LO running.
+     - gm/gds of 30 is out of reach for sg13_lv at 0.4 V drain (13.6 in a DC sweep of one 0.13 um device at tt), so the replica stack is used. Its drain now sits at node X's running level (R18).
+     - mixer bench prints node_x_v and quad_pair_ma with the LO running; row quad_current at every corner.
    * - R6
      - At ss_cold the output trough meets the node X peak and the conducting quad device is in deep triode.
      - serious
@@ -122,3 +122,33 @@ The landed macro was read and simulated again before the corner and layout work.
      - serious
      - The logic benches take their clock from a sine, which sets no breakpoints, the trim bench runs looser tolerances where the circuit is static and shorter held-state windows, the feedthrough bench reads 50 LO periods, the core is drawn with 6 um Gm and quad fingers so that its extraction holds 100 devices instead of 148, the mixer's step is capped at 6 ps, and the search bench starts its LO just before reception.
      - doc/bench_times.rst: the CI run on revision f6db1df took 108.1 CPU minutes; with the model, the logic bench, the flow, their faults and the gain change read at a 50 MHz beat, the runs on revisions 1e14ecf and 4efc43e took 135.4 and 142.6 CPU minutes.
+
+Review of the corners, layout and model landings
+------------------------------------------------
+
+The macro with the drawn core, its crossings and the model were read and simulated again before the I/Q pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R18
+     - With the LO running the quad pair current was 12 to 16 % above its static bias point at every corner (1.19 against 1.36 mA at tt), because the Gm replica's drain sat at node X's static level and the Gm's gm/gds is about 9. The model took its gm at the static node X.
+     - serious
+     - The Gm replica carries half a bleed source (xbr) and half the quad target (xpg), so the bleed's corner error leaves the quad current, and its cascode runs at a quarter of the quad density, so its drain sits at node X's running level. The model bench takes gm with node X held at the level it reads with the LO running.
+     - mixer bench prints quad_pair_ma, row quad_current (1.14 to 1.26 mA) at every corner and the crossing table at every crossing; model bench prints gain_error_db, the figures before and after in doc/results.rst.
+   * - R19
+     - Node X was set by an rppd replica and moved 38 mV between rppd corners, which left the Gm in triode at ff, 85 C, 1.08 V, rppd bcs (6.91 dB of gain), and the CML swing followed the rppd corner (0.338 V at the quad gates there).
+     - serious
+     - vb_quad is the gate-source voltage of one quad-type diode at 120 uA/um, so node X is a difference of two MOS gate-source voltages and follows the Gm's saturation voltage. The LO tail current is a gate-source voltage near its zero-temperature-coefficient density over an rppd resistor.
+     - mixer bench prints gm_margin_mv and lo_peak_v at every corner; row gm_margin_wcs_hot_low (at least 40 mV) of signoff/crossings.toml; both in the crossing table.
+   * - R20
+     - The production test held the trim step to a maximum over five codes, so a dead DAC or a stuck top bit passed in about 84 % of parts.
+     - serious
+     - Under test_override the tester reads codes 0, 1, 2, 4, 8, 16, 31, 32 and 63 in both held states and holds the step, each bit's weight, the carry from 31 to 32 and the range.
+     - tests/test_tester.py: a dead DAC, a stuck bit, a weak bit and a non-monotonic carry fail, a good part passes; ``make tester`` on the netlist at tt.

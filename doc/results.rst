@@ -352,7 +352,7 @@ The recovery bench runs a search with the LO static, starts the LO 8 ns before t
 Estimated wire loads
 --------------------
 
-Every net of the bias tree, LO buffer, DAC, comparator and interface cells carries a capacitor to vss, named ``cw_`` and the net, that estimates its wiring from the kit's metal capacitance per area and per edge length in its technology LEF. Each length, layer and width is given beside its capacitor. The lengths follow the device sizes and a floorplan with the drawn core (75 by 88 um) in the middle and the RF pins below it. The bias tree (about 160 by 150 um, mostly its 10 pF and 5 pF capacitors and the 2208 um PMOS of the Gm bias) is placed to the left of the core, with the reference pin on the left edge. The LO buffer (about 70 by 55 um) is placed to the right, level with the quad gates, with the LO pins beyond it. The DAC and the comparator sit above the core outputs, under the top edge that holds the output and control pins, and each interface cell sits beside the block it drives.
+Every net of the bias tree, LO buffer, DAC, comparator and interface cells carries a capacitor to vss, named ``cw_`` and the net, that estimates its wiring from the kit's metal capacitance per area and per edge length in its technology LEF. Each length, layer and width is given beside its capacitor. The lengths follow the device sizes and a floorplan with the drawn core (75 by 88 um) in the middle and the RF pins below it. The bias tree (about 160 by 150 um, mostly its 10 pF and 5 pF capacitors and the Gm bias PMOS) is placed to the left of the core, with the reference pin on the left edge. The LO buffer (about 70 by 55 um) is placed to the right, level with the quad gates, with the LO pins beyond it. The DAC and the comparator sit above the core outputs, under the top edge that holds the output and control pins, and each interface cell sits beside the block it drives.
 
 A net inside a block is loaded in that block's file. A net that leaves a block is loaded once, in the top netlist, with its branches inside the blocks included. The gate lines are the exception: they are loaded in the LO buffer, which keeps the 15 fF on buf_p and buf_n and the 10 fF on gate_p and gate_n of its first cut, above their wire estimates of 3.9 and 6.5 fF. The core's nets are left to its extraction, and the supply nets get no load. The largest loads are about 20 fF on vg_gm and vb_quad, which hold 5 pF and 10 pF of decoupling, and 17 fF on each output, beside the 1 pF of the baseband stage.
 
