@@ -2,6 +2,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+# Two sign-off runs at once, as on a two-core machine. With eight at once each run took about a
+# third more CPU on the eight-core machine, because the runs share its caches and memory.
+CI_JOBS ?= 2
 VVP := build/rtl/trim_search.vvp
 
 .PHONY: all rtl sim pytest test clean layout crossings yield tester records plots
@@ -34,7 +38,7 @@ test: pytest layout
 	@echo "open items of signoff/pending:"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
+		$(SIGNOFF) run $$config -j $(CI_JOBS) || exit 1; \
 	done
 
 # sweeps outside CI
@@ -47,7 +51,7 @@ YIELD_CORNER ?= ss_cold
 # last, because it takes most of the time.
 crossings: rtl layout
 	@status=0; \
-	$(SIGNOFF) sim sweeps/crossings.toml bias --schematic --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/bias || status=1; \
+	$(SIGNOFF) sim sweeps/crossings.toml bias operating_point --schematic --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/bias || status=1; \
 	$(SIGNOFF) sim sweeps/crossings.toml lo_swing comparator dac --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/short || status=1; \
 	$(SIGNOFF) sim sweeps/crossings.toml mixer --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/mixer || status=1; \
 	$(PYTHON) -m taiquad.crossings --corners $(CROSSINGS) --out build/crossings \
