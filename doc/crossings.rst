@@ -68,6 +68,10 @@ Benches
      - benches/bias.sp
      - Whole macro in reception, RF and LO sources at 0 V behind 50 ohm (LO static), 50 ns transient. Every branch current of the bias block, the Gm, bleed, quad pair and LO tail currents, read from the devices at the last time point, and the bias nodes, node X and the output common mode.
      - 2 s
+   * - bias, core
+     - benches/operating_point.sp
+     - Whole macro in reception, LO at 0 dBm available, an operating point with the LO source at its zero crossing and then 15 ns with the LO running. Node X, the Gm replica's drain and the Gm's saturation voltage still, then node X's mean and lowest point, the quad pair, Gm and LO tail currents and the quad gate swing over the last 5 ns, and the Gm's margin over its saturation voltage.
+     - 15 s
    * - lo_buffer
      - benches/lo_swing.sp
      - Whole macro in reception, LO at 0 dBm available from 50 ohm a side, 15 ns transient. Differential peak and common mode of gate_p - gate_n over the last 5 ns, and the highest and lowest gate_p.
@@ -85,12 +89,12 @@ Benches
      - As in sign-off (gain, compression), run last.
      - 330 s
 
-The block bench of the comparator sets its own 1.2 V supply and 27 C, which ``signoff sim`` refuses at another corner, so it is not run as a plain deck. taiquad/block_bench.py replaces its model, temperature and supply lines with the corner's and prints its figures as ``name = value``. The bias bench reads the devices of the bias block and the core by instance name (one line a current), so a change of the block's instances needs the same change in the bench. The drawn core's devices are renumbered in its extracted netlist, so the target runs the bias bench with ``--schematic`` and every other bench on the extracted core.
+The block bench of the comparator sets its own 1.2 V supply and 27 C, which ``signoff sim`` refuses at another corner, so it is not run as a plain deck. taiquad/block_bench.py replaces its model, temperature and supply lines with the corner's and prints its figures as ``name = value``. The bias and operating-point benches read the devices of the bias block and the core by instance name, so a change of the block's instances needs the same change in the benches. The drawn core's devices are renumbered in its extracted netlist, so the target runs those two benches with ``--schematic`` and every other bench on the extracted core.
 
 Run on the extracted core
 -------------------------
 
-``make crossings JOBS=7`` was run from 17:02 to 17:12 UTC on 24 December 2026 in the working tree of revision 07f9ebb, whose uncommitted changes were to documents, the plots' labels and the Makefile's test target, none of which the target reads. Its runs took 2,993 CPU seconds and 10.4 minutes of wall time, while ``make tester`` shared the machine. The circuits are those of the CI run on revision 1e14ecf; the mixer bench reads the gain change at the 50 MHz beat (doc/design_notes.rst). The mixer, LO swing and DAC benches ran on Magic's extraction of the drawn core and the schematics of the other blocks. The bias bench ran with ``--schematic``, because it reads the core's devices by name. No mismatch is drawn.
+``make crossings JOBS=3`` was run from 23:34 to 23:56 UTC on 24 December 2026 on revision 0c6c787, while a trim run at ss_cold shared the machine. Its runs took about 3,550 CPU seconds. The mixer, LO swing and DAC benches ran on Magic's extraction of the drawn core and the schematics of the other blocks, with their estimated wire loads. The bias bench ran with ``--schematic``, because it reads the core's devices by name. The operating-point bench was added to the target after this run and was run alone at every crossing on revision 0d9d1d0, whose circuits are the same, with the command that the target now gives it. No mismatch is drawn.
 
 Every run at every crossing ended and printed its figures, and every specification row that these benches carry is met at every crossing. The comparator made no wrong decision at any crossing.
 
@@ -100,33 +104,34 @@ Every run at every crossing ended and printed its figures, and every specificati
    * - Finding
      - Crossing
      - Figure
-   * - Lowest conversion gain, 0.91 dB above the specification's 6 dB. It is a row of signoff/crossings.toml.
+   * - Lowest conversion gain, 1.43 dB above the specification's 6 dB (6.91 dB before the repairs of R18 and R19). It is a row of signoff/crossings.toml.
      - ff_hot_low
-     - 6.91 dB
-   * - Largest gain change, within the specification's 1 dB. It is a row of signoff/crossings.toml, with the gain there (9.20 dB).
+     - 7.43 dB
+   * - Largest gain change, within the specification's 1 dB (0.58 dB before). It is a row of signoff/crossings.toml, with the gain there (9.19 dB).
      - ff_wcs_hot_low
-     - 0.58 dB
-   * - Least quad drain-source voltage at -14 dBm below the review's 50 mV floor, only at this crossing (65 mV at ss_cold_low). The floor is open on signoff/pending (quad_headroom_mismatch).
+     - 0.38 dB
+   * - Quad pair current with the LO running, one load's current and half the DAC's, within 1.14 to 1.26 mA at every crossing (1.19 to 1.45 mA before, schematic core).
+     - ss_bcs_cold_low, ff_wcs_hot_high
+     - 1.142 mA, 1.254 mA
+   * - Least margin of node X's lowest point over the Gm's saturation voltage, a row of signoff/crossings.toml (-7 mV at ff_hot_low before, schematic core).
      - ff_wcs_hot_low
-     - 37 mV
-   * - Trim step within the specification's 1.5 mV at every crossing. Its largest value is a row of signoff/crossings.toml. At low-resistance rppd the range is 22.5 mV either side, which covers the untrimmed spread (2.19 mV sigma at ss_cold).
-     - ss_bcs_cold_low to ff_wcs_hot_high
-     - 0.716 to 1.087 mV
-   * - LO swing at the quad gates within 0.34 to 0.43 V differential peak, 12 % either side of its mean, against the budget of 0.35 to 0.5 V within 10 %.
-     - ff_hot_low, ff_wcs_hot_high
-     - 0.338 V, 0.426 V
-   * - The vb_quad stack's PMOS source leaves triode only above 1.08 V at slow and cold, so its current falls with the supply there. The LO tail carries 2.5 mA without the LO at slow and cold, against 3.2 mA with it running (recovery bench).
+     - 59 mV
+   * - LO swing at the quad gates within 0.35 to 0.5 V differential peak at every crossing (0.338 to 0.426 V before).
+     - ff_hot_low, ss_cold_high
+     - 0.372 V, 0.480 V
+   * - Least quad drain-source voltage at -14 dBm, above the review's 50 mV floor at every crossing (37 mV at ff_wcs_hot_low before). The floor stays open on signoff/pending for the mismatch sample with the most quad current (quad_headroom_mismatch).
      - ss_cold_low
-     - quad_replica_ua 175 uA against 185 uA at tt, lo_tail_ma 2.52 mA
+     - 73 mV
+   * - Trim step within the specification's 1.5 mV at every crossing. Its largest value is a row of signoff/crossings.toml. At low-resistance rppd the range is 22 mV either side, which covers the untrimmed spread.
+     - ss_bcs_cold_low to ff_wcs_hot_high
+     - 0.706 to 1.068 mV
 
-The run before it, from 09:20 to 09:29 UTC on a clean clone of revision f6db1df with the same circuits and the gain change read at the 5 MHz beat, gave the same gain change to within 0.01 dB and the same quad drain-source voltage to within 5 mV: 0.59 dB of gain change and 35 mV at ff_wcs_hot_low, 67 mV at ss_cold_low. The run before that, from 05:04 to 05:59 UTC on revision 53a3b88 with the core drawn in 3 um Gm and 4 um quad fingers and the node X replica at 1.6 kohm, gave the lowest gain of 6.92 dB at ff_hot_low, a largest gain change of 0.72 dB at ff_wcs_hot_low and a least quad drain-source voltage of 40 mV at ss_cold_low and -2 mV at ff_wcs_hot_low.
-
-An earlier run of the target on the schematic, from 02:22 to 02:50 UTC on revision 92a2f76 with the bias and core then being changed, gave 1.061 dB of gain change at ff_wcs_hot_low, over the specification's 1 dB. Node X was lowered after it (doc/design_notes.rst), and that crossing was kept as rows.
+The LO tail current is a gate-source voltage over rppd, so it moves with the MOS corner and against the rppd corner, from 2.72 mA at ss_cold_low to 4.48 mA at ss_bcs_cold_high with the LO still (bias bench), and the swing stays within 0.37 to 0.48 V. The quad pair current still rises about 6 % from 1.08 to 1.32 V, because node X follows the quad's drain voltage and the Gm replica's drain does not (doc/design_notes.rst).
 
 Rows in CI
 ----------
 
-Three crossings are kept as rows in signoff/crossings.toml, a configuration of its own that CI runs whole, with the core extracted from its layout like signoff/taiquad.toml. It holds only these corners and rows. The figures are from the CI run on revision 1e14ecf (doc/results.rst).
+Five rows at three crossings are kept in signoff/crossings.toml, a configuration of its own that CI runs whole, with the core extracted from its layout like signoff/taiquad.toml. It holds only these corners and rows. The figures are from the crossing run above.
 
 .. list-table::
    :header-rows: 1
@@ -138,24 +143,28 @@ Three crossings are kept as rows in signoff/crossings.toml, a configuration of i
    * - gain_hot_low (mixer.gain_db)
      - ff_hot_low
      - at least 6 dB
-     - 6.91 dB
+     - 7.43 dB
    * - gain_wcs_hot_low (mixer.gain_db)
      - ff_wcs_hot_low
      - at least 6 dB
-     - 9.20 dB
+     - 9.19 dB
    * - compression_wcs_hot_low (mixer.gain_change_db)
      - ff_wcs_hot_low
      - at most 1 dB
-     - 0.58 dB
+     - 0.38 dB
+   * - gm_margin_wcs_hot_low (mixer.gm_margin_mv)
+     - ff_wcs_hot_low
+     - at least 40 mV
+     - 59 mV
    * - trim_lsb_crossing (dac.lsb_mv)
      - ff_wcs_hot_high
      - at most 1.5 mV
-     - 1.09 mV
+     - 1.07 mV
 
 Figures
 -------
 
-The tables below are the build/crossings/crossings.rst of this run, written by taiquad/crossings.py and copied unchanged. Currents and voltages carry their unit in the figure's name. The mixer's figures are taken with the LO running, the bias bench's with the LO static and the core as its schematic.
+The tables below are the build/crossings/crossings.rst of this run, written by taiquad/crossings.py and copied unchanged. Currents and voltages carry their unit in the figure's name. The mixer's figures are taken with the LO running, the bias bench's with the LO static and the core as its schematic, and the operating-point bench's with the core as its schematic.
 
 bias
 ~~~~
@@ -173,14 +182,14 @@ bias
      - ff_wcs_hot_low
      - ff_wcs_hot_high
    * - bleed_ma
-     - 2.14
-     - 2.029
-     - 2.208
-     - 2.088
-     - 2.037
-     - 2.215
-     - 2.08
-     - 2.22
+     - 2.136
+     - 2.027
+     - 2.209
+     - 2.076
+     - 2.027
+     - 2.209
+     - 2.076
+     - 2.219
    * - bleed_ref_ua
      - 352.3
      - 338.9
@@ -200,32 +209,32 @@ bias
      - 14.76
      - 14.86
    * - gm_ma
-     - 3.33
-     - 3.157
-     - 3.269
-     - 3.38
-     - 3.111
-     - 3.242
-     - 3.397
-     - 3.507
+     - 3.172
+     - 3.014
+     - 3.24
+     - 3.118
+     - 2.991
+     - 3.222
+     - 3.13
+     - 3.323
    * - gm_replica_ua
-     - 1607
-     - 1548
-     - 1582
-     - 1624
-     - 1505
-     - 1547
-     - 1658
-     - 1682
+     - 592.3
+     - 570.4
+     - 582.8
+     - 599.4
+     - 554.8
+     - 570
+     - 611.6
+     - 620.3
    * - idd_ma
-     - 12.26
-     - 11.1
-     - 12.21
-     - 12.26
-     - 10.94
-     - 12.07
-     - 12.37
-     - 13.05
+     - 12.46
+     - 11.13
+     - 12.88
+     - 12.1
+     - 11.33
+     - 13.5
+     - 11.67
+     - 12.54
    * - lo_divider_ua
      - 58.27
      - 48.05
@@ -236,68 +245,68 @@ bias
      - 47.25
      - 57.75
    * - lo_tail_ma
-     - 3.237
-     - 2.523
-     - 3.309
-     - 3.131
-     - 2.488
-     - 3.247
-     - 3.173
-     - 3.581
+     - 3.628
+     - 2.724
+     - 3.84
+     - 3.406
+     - 2.965
+     - 4.485
+     - 2.964
+     - 3.326
    * - node_x_v
-     - 0.2517
-     - 0.2467
-     - 0.2743
-     - 0.2295
-     - 0.2115
-     - 0.234
-     - 0.2679
-     - 0.293
+     - 0.2739
+     - 0.2536
+     - 0.267
+     - 0.2839
+     - 0.254
+     - 0.2672
+     - 0.282
+     - 0.2963
    * - out_cm_v
-     - 0.8408
-     - 0.7085
-     - 0.9721
-     - 0.7237
-     - 0.7872
-     - 1.041
-     - 0.6407
-     - 0.8915
+     - 0.8891
+     - 0.7571
+     - 0.9823
+     - 0.7951
+     - 0.8185
+     - 1.045
+     - 0.7322
+     - 0.9551
    * - pmos_ref_ua
-     - 46.75
+     - 46.76
      - 45.75
      - 46.02
-     - 47.22
+     - 47.23
      - 44.49
      - 45
-     - 48.19
-     - 48.44
+     - 48.2
+     - 48.45
    * - quad_gate_v
-     - 0.8068
-     - 0.8824
-     - 0.8958
-     - 0.7071
-     - 0.8341
-     - 0.8444
-     - 0.7611
-     - 0.7689
+     - 0.8182
+     - 0.8778
+     - 0.8848
+     - 0.7467
+     - 0.8732
+     - 0.8808
+     - 0.7505
+     - 0.7545
    * - quad_pair_ma
-     - 1.19
-     - 1.128
-     - 1.061
-     - 1.292
-     - 1.074
-     - 1.026
-     - 1.318
-     - 1.287
+     - 1.036
+     - 0.9868
+     - 1.031
+     - 1.042
+     - 0.964
+     - 1.012
+     - 1.054
+     - 1.104
    * - quad_replica_ua
-     - 185.4
-     - 175.2
-     - 182.3
-     - 187.8
-     - 172.6
-     - 178.9
-     - 190.6
-     - 194.6
+     - 185.2
+     - 175.5
+     - 182.4
+     - 187.1
+     - 171
+     - 178.5
+     - 190.9
+     - 194.8
    * - ref_ua
      - 50
      - 50
@@ -308,14 +317,14 @@ bias
      - 50
      - 50
    * - tail_diode_ua
-     - 47.01
-     - 45.46
-     - 46.29
-     - 47.49
-     - 44.23
-     - 45.28
-     - 48.45
-     - 49.11
+     - 54.18
+     - 52.79
+     - 55.01
+     - 53.32
+     - 63.31
+     - 66.42
+     - 44.27
+     - 45.16
    * - vb_bleed_v
      - 0.3783
      - 0.2251
@@ -344,32 +353,147 @@ bias
      - 0.8069
      - 0.9862
    * - vb_quad_v
-     - 0.8068
-     - 0.8824
-     - 0.8958
-     - 0.7071
-     - 0.8341
-     - 0.8444
-     - 0.7611
-     - 0.7689
+     - 0.8182
+     - 0.8778
+     - 0.8848
+     - 0.7467
+     - 0.8732
+     - 0.8808
+     - 0.7505
+     - 0.7545
    * - vb_tail_v
-     - 0.5553
-     - 0.6048
-     - 0.6071
-     - 0.5066
-     - 0.6014
-     - 0.6043
-     - 0.5099
-     - 0.512
+     - 0.5758
+     - 0.624
+     - 0.6296
+     - 0.5257
+     - 0.6493
+     - 0.6564
+     - 0.4956
+     - 0.4987
    * - vg_gm_v
-     - 0.6524
-     - 0.7169
-     - 0.7182
-     - 0.5776
-     - 0.7191
-     - 0.7211
-     - 0.5728
-     - 0.5739
+     - 0.6443
+     - 0.7112
+     - 0.7179
+     - 0.5602
+     - 0.7103
+     - 0.7172
+     - 0.5609
+     - 0.5667
+
+operating_point
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold_low
+     - ss_cold_high
+     - ff_hot_low
+     - ss_bcs_cold_low
+     - ss_bcs_cold_high
+     - ff_wcs_hot_low
+     - ff_wcs_hot_high
+   * - gm_margin_mv
+     - 79.55
+     - 85.06
+     - 97.78
+     - 65.84
+     - 90.39
+     - 101.1
+     - 59.79
+     - 73.69
+   * - gm_running_ma
+     - 3.344
+     - 3.2
+     - 3.441
+     - 3.254
+     - 3.171
+     - 3.42
+     - 3.267
+     - 3.477
+   * - gm_still_ma
+     - 3.172
+     - 3.014
+     - 3.24
+     - 3.118
+     - 2.991
+     - 3.222
+     - 3.13
+     - 3.323
+   * - gm_vdsat_v
+     - 0.2189
+     - 0.2004
+     - 0.2042
+     - 0.2348
+     - 0.1999
+     - 0.2038
+     - 0.2352
+     - 0.2382
+   * - lo_peak_v
+     - 0.4486
+     - 0.5018
+     - 0.5084
+     - 0.3893
+     - 0.4943
+     - 0.5059
+     - 0.3936
+     - 0.4217
+   * - lo_tail_ma
+     - 3.935
+     - 3.828
+     - 4.104
+     - 3.758
+     - 4.37
+     - 4.827
+     - 3.22
+     - 3.47
+   * - node_x_running_v
+     - 0.3443
+     - 0.3357
+     - 0.3584
+     - 0.336
+     - 0.3343
+     - 0.3582
+     - 0.3336
+     - 0.3556
+   * - node_x_still_v
+     - 0.2739
+     - 0.2536
+     - 0.267
+     - 0.2839
+     - 0.254
+     - 0.2672
+     - 0.282
+     - 0.2963
+   * - quad_pair_running_ma
+     - 1.223
+     - 1.193
+     - 1.249
+     - 1.19
+     - 1.163
+     - 1.228
+     - 1.202
+     - 1.269
+   * - quad_pair_still_ma
+     - 1.036
+     - 0.9868
+     - 1.031
+     - 1.042
+     - 0.964
+     - 1.012
+     - 1.054
+     - 1.104
+   * - replica_drain_v
+     - 0.3291
+     - 0.3156
+     - 0.3212
+     - 0.3393
+     - 0.3128
+     - 0.3186
+     - 0.3415
+     - 0.3447
 
 comparator
 ~~~~~~~~~~
@@ -396,14 +520,14 @@ comparator
      - 0.7
      - 0.94
    * - energy_pj
-     - 0.5812
-     - 0.281
-     - 0.679
-     - 0.5084
-     - 0.2966
-     - 0.6596
-     - 0.5231
-     - 0.8953
+     - 0.6053
+     - 0.298
+     - 0.7077
+     - 0.5273
+     - 0.3134
+     - 0.6891
+     - 0.5416
+     - 0.9237
    * - failures
      - 0
      - 0
@@ -441,14 +565,14 @@ comparator
      - 0.004883
      - 0.004883
    * - worst_delay_ps
-     - 521
-     - 885.8
-     - 496.1
-     - 559.1
-     - 885
-     - 493.5
-     - 559
-     - 406.1
+     - 540.2
+     - 915.2
+     - 514.3
+     - 574.2
+     - 914.1
+     - 512.4
+     - 575.1
+     - 420
 
 dac
 ~~~
@@ -466,32 +590,32 @@ dac
      - ff_wcs_hot_low
      - ff_wcs_hot_high
    * - dnl_max_lsb
-     - 0.02819
-     - 0.05925
-     - 0.04837
-     - 0.03702
-     - 0.03176
-     - 0.02462
-     - 0.04463
-     - 0.04115
+     - 0.03003
+     - 0.06057
+     - 0.0508
+     - 0.0701
+     - 0.04699
+     - 0.03108
+     - 0.04072
+     - 0.04108
    * - lsb_mv
-     - 0.8996
-     - 0.9252
-     - 0.9458
-     - 0.8313
-     - 0.7157
-     - 0.7382
-     - 1.06
-     - 1.087
+     - 0.8825
+     - 0.9132
+     - 0.9421
+     - 0.7936
+     - 0.7062
+     - 0.7431
+     - 1.032
+     - 1.068
    * - range_mv
-     - 56.68
-     - 58.29
-     - 59.58
-     - 52.37
-     - 45.09
-     - 46.51
-     - 66.79
-     - 68.47
+     - 55.6
+     - 57.53
+     - 59.35
+     - 50
+     - 44.49
+     - 46.81
+     - 64.98
+     - 67.26
 
 lo_swing
 ~~~~~~~~
@@ -509,41 +633,41 @@ lo_swing
      - ff_wcs_hot_low
      - ff_wcs_hot_high
    * - gate_max_v
-     - 1.003
+     - 1.037
+     - 1.11
+     - 1.134
+     - 0.9352
      - 1.089
-     - 1.115
-     - 0.8793
-     - 1.001
-     - 1.021
-     - 0.9706
-     - 0.9953
+     - 1.119
+     - 0.9488
+     - 0.9676
    * - gate_min_v
-     - 0.5959
-     - 0.6453
-     - 0.6621
-     - 0.5208
-     - 0.6298
-     - 0.6394
-     - 0.5516
-     - 0.5462
+     - 0.5854
+     - 0.6041
+     - 0.6215
+     - 0.5452
+     - 0.5956
+     - 0.6153
+     - 0.5508
+     - 0.5407
    * - lo_cm_v
-     - 0.803
-     - 0.8773
-     - 0.8919
-     - 0.7035
-     - 0.829
-     - 0.8388
-     - 0.758
-     - 0.7659
+     - 0.8142
+     - 0.8702
+     - 0.8796
+     - 0.7438
+     - 0.8646
+     - 0.8738
+     - 0.7481
+     - 0.7517
    * - lo_peak_v
-     - 0.3784
-     - 0.4112
-     - 0.4168
-     - 0.3377
-     - 0.3437
-     - 0.3514
-     - 0.4
-     - 0.4261
+     - 0.4252
+     - 0.4748
+     - 0.4795
+     - 0.371
+     - 0.4685
+     - 0.4783
+     - 0.3745
+     - 0.3996
 
 mixer
 ~~~~~
@@ -561,86 +685,122 @@ mixer
      - ff_wcs_hot_low
      - ff_wcs_hot_high
    * - gain_c40_db
-     - 9.803
-     - 11.16
-     - 11.77
-     - 6.903
-     - 8.694
-     - 9.325
-     - 9.165
-     - 10.41
+     - 9.919
+     - 11.2
+     - 11.91
+     - 7.402
+     - 9.291
+     - 9.984
+     - 9.146
+     - 10.03
    * - gain_change_db
-     - 0.2943
-     - 0.4363
-     - 0.2634
-     - 0.2955
-     - 0.3512
-     - 0.315
-     - 0.5836
-     - 0.2667
-   * - gain_db
-     - 9.836
-     - 11.18
-     - 11.83
-     - 6.913
-     - 8.657
-     - 9.352
-     - 9.195
-     - 10.46
-   * - gain_m14_db
-     - 9.509
-     - 10.73
-     - 11.5
-     - 6.608
-     - 8.343
-     - 9.01
-     - 8.581
-     - 10.15
-   * - idd_ma
-     - 12.79
-     - 12.08
-     - 12.7
-     - 12.82
-     - 11.84
-     - 12.51
-     - 12.95
-     - 13.51
-   * - load_ma
-     - 1.294
-     - 1.235
-     - 1.175
-     - 1.383
-     - 1.166
-     - 1.12
-     - 1.417
-     - 1.401
-   * - node_x_v
-     - 0.3027
-     - 0.3048
-     - 0.3423
+     - 0.2441
+     - 0.3571
+     - 0.2356
+     - 0.2554
+     - 0.2322
+     - 0.1986
+     - 0.3848
      - 0.2655
-     - 0.2538
-     - 0.2831
-     - 0.3158
-     - 0.3508
+   * - gain_db
+     - 9.962
+     - 11.22
+     - 11.98
+     - 7.425
+     - 9.284
+     - 10.02
+     - 9.19
+     - 10.08
+   * - gain_m14_db
+     - 9.675
+     - 10.84
+     - 11.67
+     - 7.147
+     - 9.059
+     - 9.785
+     - 8.761
+     - 9.761
+   * - gm_margin_mv
+     - 78.51
+     - 83.86
+     - 96.69
+     - 64.8
+     - 88.63
+     - 100.3
+     - 59.08
+     - 72.66
+   * - idd_ma
+     - 13.08
+     - 12.39
+     - 13.48
+     - 12.7
+     - 12.9
+     - 14.18
+     - 12.17
+     - 12.95
+   * - lo_peak_v
+     - 0.426
+     - 0.4775
+     - 0.4802
+     - 0.3717
+     - 0.4702
+     - 0.4791
+     - 0.3751
+     - 0.4002
+   * - load_ma
+     - 1.156
+     - 1.12
+     - 1.183
+     - 1.125
+     - 1.095
+     - 1.165
+     - 1.134
+     - 1.198
+   * - node_x_min_v
+     - 0.2975
+     - 0.2843
+     - 0.301
+     - 0.2997
+     - 0.2886
+     - 0.3042
+     - 0.2943
+     - 0.311
+   * - node_x_v
+     - 0.3387
+     - 0.3276
+     - 0.3511
+     - 0.3319
+     - 0.3271
+     - 0.3513
+     - 0.3295
+     - 0.3502
    * - out_cm_v
-     - 0.7915
-     - 0.6552
-     - 0.916
-     - 0.682
-     - 0.7481
-     - 1.001
-     - 0.5865
-     - 0.8324
+     - 0.835
+     - 0.695
+     - 0.9131
+     - 0.7562
+     - 0.7681
+     - 0.9883
+     - 0.685
+     - 0.9029
+   * - quad_pair_ma
+     - 1.208
+     - 1.168
+     - 1.232
+     - 1.178
+     - 1.142
+     - 1.213
+     - 1.19
+     - 1.254
    * - quad_vds_min_m14_v
-     - 0.2376
-     - 0.06535
-     - 0.2674
-     - 0.2275
-     - 0.2704
-     - 0.4782
-     - 0.03734
-     - 0.2105
+     - 0.236
+     - 0.07252
+     - 0.2478
+     - 0.2185
+     - 0.1906
+     - 0.3718
+     - 0.1173
+     - 0.2907
 
 Judged rows
 ~~~~~~~~~~~
@@ -658,25 +818,25 @@ Judged rows
      - Status
    * - Trim step at the differential output
      - at most 1.5
-     - 1.0868
+     - 1.0676
      - mV
      - ff_wcs_hot_high
-     - 0.71573
-     - 1.0868
+     - 0.70618
+     - 1.0676
      - met on the schematic
    * - Conversion gain at every corner
      - at least 6
-     - 6.9125
+     - 7.4248
      - dB
      - ff_hot_low
-     - 6.9125
-     - 11.827
+     - 7.4248
+     - 11.977
      - met on the schematic
    * - Gain change, magnitude, from -40 dBm to -14 dBm available RF input
      - at most 1
-     - 0.58356
+     - 0.38481
      - dB
      - ff_wcs_hot_low
-     - 0.26336
-     - 0.58356
+     - 0.19857
+     - 0.38481
      - met on the schematic
