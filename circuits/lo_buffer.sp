@@ -15,10 +15,10 @@ xrl_n vdd buf_n vss rppd w=4u l=1.8u
 * tail with enable
 * The first cut's 2 um nmos pass gate sat near threshold at ss_cold and left the tail at 76 % of its
 * current 200 ns after a held state. A wide transmission gate brings it within 1 % in 40 ns.
-xtail tail tail_g vss vss sg13_lv_nmos w=140u l=0.5u ng=28   $ 70 times the 50 uA reference diode
+xtail tail tail_g vss vss sg13_lv_nmos w=140u l=0.5u ng=28   $ 70 times the tail diode of the bias block
 xen_pass_n tail_g en vb_tail vss sg13_lv_nmos w=20u l=0.13u  $ recharges the tail gate from vss after a held state
 xen_pass_p tail_g en_n vb_tail vdd sg13_lv_pmos w=40u l=0.13u $ pmos half, conducts best where the nmos has least gate drive
-xen_off tail_g en_n vss vss sg13_lv_nmos w=2u l=0.13u        $ tail gate at vss in a held state, tail below 0.1 uA
+xen_off tail_g en_n vss vss sg13_lv_nmos w=2u l=0.13u        $ tail gate at vss in a held state, tail at 2 uA or less
 xc_tail vb_tail vss cap_cmim w=20u l=20u                     $ 0.6 pF, a local ac ground for the tail gate whatever the bias block's own capacitor
 
 * output coupling to the quad gates

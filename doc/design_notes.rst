@@ -206,3 +206,8 @@ LO tail referenced to the supply
 --------------------------------
 
 The LO tail current must scale with one over the rppd resistance to hold the CML swing. A quarter of the supply over an rppd resistor held the swing within 0.386 to 0.491 V on the schematic core, but the swing then rose 20 % from 1.08 to 1.32 V and the quad pair current with it, by 8 % (1.129 to 1.311 mA over the crossings), beyond the 5 % that the quad current may move. A gate-source voltage over rppd holds the supply out. Its first sense device ran at 3 uA/um, below its zero-temperature-coefficient density, and the swing fell to 0.340 V at ff, 85 C, 1.08 V, rppd bcs. Two thirds of a gate-source voltage and a third of the supply cut the quad current's spread to 1.15 to 1.26 mA on the schematic core, but on the extracted core it read 1.128 mA at ss, -20 C, 1.08 V, rppd bcs and 1.262 mA at ff, 85 C, 1.32 V, rppd wcs, both outside the row (``signoff sim sweeps/crossings.toml mixer`` on an uncommitted working tree before revision 1b4fc88). The sense device now runs at 8 uA/um, near its zero-temperature-coefficient density, and carries the whole reference, which leaves its threshold's process spread of about 10 % in the swing.
+
+Sign-off runs eight at a time
+-----------------------------
+
+The CI run on revision 0d9d1d0, with the repairs of R18 and R19 and the cuts of doc/bench_times.rst, took 139.7 CPU minutes, over the 120 that the branch may take. ``signoff run`` had run eight simulations at once on the eight-core machine, and each of them took more CPU than it does alone: a trim run at tt took 35.8 s of CPU with eight at once, 32.9 s with four, 26.6 s with two and 28.3 s alone (``signoff sim`` on revision 0d9d1d0 with the machine otherwise idle, 8, 4, 2 and 2 samples), and 30.7 s alone an hour later while two other runs shared the machine, so the machine's own speed moves by about a tenth as well. The runs share the machine's caches and memory bandwidth. Cheaper tolerances in the trim bench were tried again on eight samples at tt and ss_cold: chgtol=1e-12 changed the picked code of 9 of the 16 samples, by up to two steps, and the trapezoidal method with it picked codes 20 and 42 in two samples, because the sampler's charges are a few fF times a few hundred mV and a looser charge tolerance changes what is sampled. No tolerance was changed. ``make test`` now runs the sign-off configurations with two simulations at once, as a two-core machine would (CI_JOBS in the Makefile).

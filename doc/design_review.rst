@@ -91,7 +91,7 @@ The landed macro was read and simulated again before the corner and layout work.
      - After a held state at ss_cold the LO buffer tail is back to 31 % of its current 10 ns after re-enable, because its NMOS pass gate sits near threshold, and cal_done rises at once.
      - serious
      - A transmission gate passes vb_tail to the tail with decoupling on the tail gate, and trim_search raises cal_done only after a recovery count once the tail is enabled again.
-     - recovery bench, row lo_recovery at every corner; planted fault lo_tail_nmos_pass brings the NMOS pass gate back and must fail that row; search bench reads the running-LO offset after cal_done.
+     - search bench, row lo_recovery at every corner on two samples; lo_enable bench, row lo_enable at every corner, which the planted fault lo_tail_nmos_pass (the NMOS pass gate brought back) must fail; search bench reads the running-LO offset after cal_done.
    * - R12
      - Gain fell 1.24 dB from 1.32 to 1.08 V at ff, 85 C, because the PMOS mirrors behind the Gm replica and the vb_quad stack ran out of drain voltage, and the crossing gave 6.38 dB on the schematic.
      - serious

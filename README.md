@@ -19,25 +19,28 @@ rf_p/rf_n --> | core: 2 pF + 50 ohm a side -> Gm, sources at vss |
 
 ## Results
 
-Figures from one run of .ci/run (`make test`, then `signoff run` on each configuration in signoff/) on a clean clone of revision 1e14ecf, which took 135.4 CPU minutes and ended SIGNOFF PASS for the core, the crossings and the macro; a second run on revision 4efc43e, with only documents changed besides the Makefile's printing of signoff/pending, wrote the same values in 142.6 CPU minutes. The core is drawn by layout/core.py and simulated from Magic's extraction of it, so every figure below that depends on the core is an extracted-core figure; the other blocks are first-cut schematics, not drawn yet. Model figures come from models/taiquad.va with its parameters taken from the extracted core and the schematics at that corner. Every row of the specification is met at all three corners. signoff/pending, which `make test` prints, holds two rows of the design review that are out of reach with the load budget, and one part not built: estimated wire loads on the schematic blocks. The datasheet, doc/datasheet.rst, gives every row at each corner, the model's parameters, the yield bounds, the crossing table and the plots; doc/results.rst the review figures, and doc/bench_times.rst the CPU time of each bench.
+Figures from one run of .ci/run (`make test`, then `signoff run` on each configuration in signoff/, two simulations at a time) on a clean clone of revision a367457, which ended SIGNOFF PASS for the core, the crossings and the macro; its CPU time and that of a second run, on a later revision with only documents and comments changed, are in doc/bench_times.rst. The core is drawn by layout/core.py and simulated from Magic's extraction of it, so every figure below that depends on the core is an extracted-core figure; the bias tree, LO buffer, DAC, comparator and interface cells are first-cut schematics with an estimated wire load on every net, not drawn yet. Model figures come from models/taiquad.va with its parameters taken from the extracted core and the schematics at that corner. Every row of the specification is met at all three corners. signoff/pending, which `make test` prints, holds two rows of the design review that are out of reach with the load budget and the quad current of R18. The datasheet, doc/datasheet.rst, gives every row at each corner, the model's parameters, the yield bounds, the crossing table and the plots; doc/results.rst the review figures, and doc/bench_times.rst the CPU time of each bench.
 
 | Figure | Limit | tt | Worst corner | Source, bench |
 |---|---|---|---|---|
-| Conversion gain, rf pins to the 5 MHz beat | at least 8 dB at tt, 6 dB at every corner | 9.84 dB | 7.86 dB, ff_hot | extracted, mixer |
-| Conversion gain at ff, 85 C, 1.08 V, rppd bcs | at least 6 dB | | 6.91 dB | extracted, mixer |
-| Gain change from -40 to -14 dBm, 50 MHz beat | at most 1 dB | 0.29 dB | 0.44 dB, ss_cold; 0.58 dB at ff, 85 C, 1.08 V, rppd wcs | extracted, mixer |
-| Supply current | at most 16 mA at tt | 12.79 mA | | extracted, mixer |
-| Trim step at the output | at most 1.5 mV | 0.90 mV | 1.09 mV, ff, 85 C, 1.32 V, rppd wcs | extracted, dac |
-| Offset after the search, 40 samples, largest | at most 3 mV | 0.94 mV | 1.12 mV, ss_cold | extracted, trim |
+| Conversion gain, rf pins to the 5 MHz beat | at least 8 dB at tt, 6 dB at every corner | 9.96 dB | 8.21 dB, ff_hot | extracted, mixer |
+| Conversion gain at ff, 85 C, 1.08 V, rppd bcs | at least 6 dB | | 7.42 dB | extracted, mixer |
+| Gain change from -40 to -14 dBm, 50 MHz beat | at most 1 dB | 0.24 dB | 0.36 dB, ss_cold; 0.38 dB at ff, 85 C, 1.08 V, rppd wcs | extracted, mixer |
+| Supply current | at most 16 mA at tt | 13.08 mA | | extracted, mixer |
+| Quad pair current with the LO running | 1.14 to 1.26 mA | 1.208 mA | 1.168 mA, ss_cold; 1.244 mA, ff_hot | extracted, mixer |
+| Gm margin over saturation at node X's lowest point, ff, 85 C, 1.08 V, rppd wcs | at least 40 mV | | 59 mV | extracted, mixer |
+| Trim step at the output | at most 1.5 mV | 0.88 mV | 1.07 mV, ff, 85 C, 1.32 V, rppd wcs | extracted, dac |
+| Offset after the search, 40 samples, largest | at most 3 mV | 0.68 mV | 1.03 mV, ss_cold | extracted, trim |
 | Offset yield, 40 of 40 at each corner | lower 95 % bound | 92.8 % | 92.8 % | extracted, trim |
-| Offset before trim, sigma of 40 samples | stretch | 2.11 mV | 2.19 mV, ss_cold | extracted, trim |
-| Held output common mode, sigma of 40 samples | at most 15 mV | 12.2 mV | | extracted, trim |
-| Offset after the transient search, 2 samples | at most 3 mV | 0.05 mV | 0.14 mV, ss_cold | extracted, search |
-| LO tail current at cal_done against 60 ns later | at most 2 % | 0.006 % | 0.119 %, ss_cold | extracted, recovery |
-| LO power at the RF port, 5 mismatch samples | at most -35 dB | -73.0 dB | -72.3 dB, ss_cold | extracted, feedthrough |
-| DSB noise figure, an estimate | stretch, 12 dB | 10.3 dB | 11.5 dB, ff_hot | extracted, noise |
-| Model against transistors on conversion gain | at most 1 dB | 0.54 dB | 0.68 dB, ss_cold | model, model |
-| Conversion gain of the model | at least 6 dB | 9.32 dB | 7.41 dB, ff_hot | model, model |
+| Offset before trim, sigma of 40 samples | stretch | 1.61 mV | 1.72 mV, ss_cold | extracted, trim |
+| Held output common mode, sigma of 40 samples | at most 15 mV | 12.4 mV | | extracted, trim |
+| Offset after the transient search, 2 samples | at most 3 mV | 0.25 mV | 0.24 mV, ff_hot (tt is the largest) | extracted, search |
+| LO tail current at cal_done against 60 ns later, 2 samples | at most 2 % | 0.061 % | 0.51 %, ss_cold | extracted, search |
+| LO tail current 80 ns after a held state against 400 ns | at most 2 % | 0.005 % | 0.21 %, ss_cold | extracted, lo_enable |
+| LO power at the RF port, 5 mismatch samples | at most -35 dB | -72.5 dB | -72.5 dB, ss_cold | extracted, feedthrough |
+| DSB noise figure, an estimate | stretch, 12 dB | 9.9 dB | 10.8 dB, ff_hot | extracted, noise |
+| Model against transistors on conversion gain | at most 1 dB | 0.19 dB | 0.30 dB, ss_cold | model, model |
+| Conversion gain of the model | at least 6 dB | 9.78 dB | 8.09 dB, ff_hot | model, model |
 | Failed checks of the logic bench | 0 | 0 of 147 | | RTL around the model, logic |
 | Outputs unknown after reset | 0 | 0 | | RTL in Icarus, logic |
 | Setup and hold slack at 200 MHz, slow and fast corners, 5 % derate | at least 0 ns | 0.61 ns, 0.12 ns | | routed logic, flow |
@@ -72,7 +75,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, OpenVAF
 | taiquad/ | the Python measurements that turn waveforms into figures, the model, logic and tester benches, and the scripts of the crossing table, yield bounds, records and plots |
 | tests/ | pytest tests on synthetic signals, the logic's Icarus bench, and their inputs in tests/cases/ |
 | layout/ | core.py, the KLayout script that draws the core from the PDK's PCells, and plot.py for its picture |
-| signoff/ | the sign-off configurations (taiquad.toml for the macro, core.toml for the drawn core, crossings.toml for two crossings), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (taiquad.toml for the macro, core.toml for the drawn core, crossings.toml for three crossings), the locked limits and the pending list |
 | sweeps/ | crossings.toml, the corners of `make crossings`, which CI does not run |
 | doc/ | the datasheet, design review, design notes, bench times, results, crossings, yield, and the plots |
 
