@@ -1,7 +1,65 @@
 Bench times
 ===========
 
-The runs of the repaired branch, two simulations at a time, are recorded in this section when they have ended.
+The run of .ci/run on a clean clone of revision a367457 with an empty HOME (tests, then ``signoff run`` on signoff/core.toml, signoff/crossings.toml and signoff/taiquad.toml with two simulations at a time, faults included), from 01:33 to 02:37 UTC on 25 December 2026 on the eight-core development machine, took 123.0 CPU minutes (7,281 s user and 97 s system) and 63.7 minutes of wall time, measured with ``/usr/bin/time -v``. It exited 0 with SIGNOFF PASS for each configuration and wrote the same figures in each report as the run on revision 0d9d1d0 with eight simulations at once, which took 139.7 CPU minutes. The tests took under a minute of it, so the branch's three configurations took about 122 CPU minutes, 2 over the 120 that they may take. For its last 31 minutes the second run below shared the machine.
+
+A second run, on a clean clone of revision 54bba10 (documents, comments and the search bench's as_printed key on top of a367457), from 02:06 to 03:04 UTC, shared the machine with the first for its first 31 minutes, took 111.8 CPU minutes (6,613 s user and 93 s system) and 58.3 minutes of wall time, exited 0 with SIGNOFF PASS for each configuration and wrote the same figures. The two runs of the same work differ by a tenth, by the machine alone, and the budget is read at the slower: about 122 of the branch's 120 CPU minutes.
+
+The CPU of each bench below is the time from the creation of each run's first log to the last file written in its folder, summed over the bench's runs in the run on a367457. Each run is one ngspice process on one thread (the flow runs OpenROAD on one thread), so these times are close to CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU a run
+     - CPU in all
+   * - trim
+     - 120 (40 samples at each corner)
+     - 31.8 s
+     - 63.5 min
+   * - mixer
+     - 3 in taiquad, 2 in crossings
+     - 285 s, 237 s at the crossings
+     - 22.1 min
+   * - search
+     - 6 (2 samples at each corner), which also serve lo_recovery
+     - 141 s
+     - 14.1 min
+   * - feedthrough
+     - 18 (3 without mismatch, 15 with)
+     - 21.5 s
+     - 6.4 min
+   * - dac
+     - 3 in taiquad, 1 in crossings
+     - 78 s, 84 s at the crossing
+     - 5.3 min
+   * - model
+     - 3, and 3 for the fault bleed_replica_gate
+     - 61 s, 59 s under the fault
+     - 6.0 min
+   * - noise
+     - 3
+     - 38 s
+     - 1.9 min
+   * - flow
+     - 1 (both timing corners)
+     - 103 s
+     - 1.7 min
+   * - logic
+     - 1, and 1 for the fault logic_swap
+     - 33 s, 37 s under the fault
+     - 1.2 min
+   * - lo_enable
+     - 3, and 3 for the fault lo_tail_nmos_pass
+     - 4 s
+     - 0.4 min
+   * - core (signoff/core.toml)
+     - 3, and 1 for the fault layout_quad_source
+     - 17 s
+     - 0.9 min
+
+The trim bench is half of the run, and no cheaper trim run that was tried keeps its picked codes (doc/design_notes.rst). Read at the slower run, the branch stays about 2 CPU minutes over its 120, and the whole run with the pair's 30 minutes would be about 153, over the 150 of a CI run; the faster run leaves 8 minutes. The item stays on signoff/pending (branch_ci_budget).
 
 Cuts for the I/Q pair
 ---------------------

@@ -584,7 +584,7 @@ The gain is that of the schematic core, 0.6 dB over the extracted core's 9.96 dB
 Open items
 ----------
 
-signoff/pending, which ``make test`` prints before the sign-off runs, holds two rows of the design review, both out of reach after recorded attempts, and no row of the specification:
+signoff/pending, which ``make test`` prints before the sign-off runs, holds two rows of the design review, both out of reach after recorded attempts, the branch's CI budget (about 2 CPU minutes over its 120 at the slower of two runs, doc/bench_times.rst), and no row of the specification:
 
 - node_x_budget: review case S2 asks that the quad pair current exceed 1.1 times the RF peak current at -14 dBm plus node X's C dV/dt. On the extracted core the margin is -0.95 mA at ss_cold, -0.78 mA at tt and -0.57 mA at ff_hot (core bench). Meeting it takes about 2.15 mA of quad current, a 0.67 V drop on the loads against the budget's 0.42 V, while R18 holds the quad current at 1.2 mA within 5 %. The specification's gain-change row, which the rule guards, holds at every corner and crossing.
 - quad_headroom_mismatch: the review's 50 mV floor of quad drain-source voltage at the -14 dBm trough is met at every corner and crossing (73 mV least, ss_cold) but missed in the ss_cold mismatch sample with the most quad current (34 mV, gain change 0.44 dB).
