@@ -3,8 +3,8 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-# Two sign-off runs at once, as on a two-core machine. With eight at once each run took about a
-# third more CPU on the eight-core machine, because the runs share its caches and memory.
+# Two sign-off runs at once, as on a two-core machine. With eight at once each run took a sixth to
+# a third more CPU on the eight-core machine, because the runs share its caches and memory.
 CI_JOBS ?= 2
 VVP := build/rtl/trim_search.vvp
 
