@@ -1,11 +1,90 @@
 Bench times
 ===========
 
+Two runs of .ci/run on clean clones of revision 0c08d18 with an empty HOME (tests, then ``signoff run`` on signoff/core.toml, signoff/crossings.toml and signoff/taiquad.toml with two simulations at a time, faults included), one after the other on the eight-core development machine with nothing else running, measured with ``/usr/bin/time -v``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Time (UTC, 25 December 2026)
+     - CPU
+     - Wall time
+   * - first
+     - 04:36 to 05:34
+     - 109.9 min (6,500 s user, 91 s system)
+     - 57.1 min
+   * - second
+     - 05:35 to 06:30
+     - 104.8 min (6,199 s user, 88 s system)
+     - 54.6 min
+
+Both exited 0 with SIGNOFF PASS for each configuration, and their reports hold the same figures as each other and as the runs on a367457 and 54bba10 below, whose circuits, benches and configurations are those of 0c08d18 but for the search bench's as_printed key. The tests take under a minute, so read at the slower run the branch's three configurations take about 109 of their 120 CPU minutes, and the whole run with the pair's 30 minutes would take about 140 of 150. No bench was changed for this: the runs on a367457 and 54bba10 took 123.0 and 111.8 CPU minutes for the same work while they shared the machine with each other for 31 minutes, so the machine's own spread, about a sixth from the fastest to the slowest of the four runs, is as large as the room left.
+
+The CPU of each bench below is the time from the creation of each run's first log to the last file written in its folder, summed over the bench's runs in the first run on 0c08d18, with the second run's in brackets. Each run is one ngspice process on one thread (the flow runs OpenROAD on one thread), so these times are close to CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU a run
+     - CPU in all
+   * - trim
+     - 120 (40 samples at each corner)
+     - 26.9 s (25.4 s)
+     - 53.7 min (50.8 min)
+   * - mixer
+     - 3 in taiquad, 2 in crossings
+     - 207 s, 197 s at the crossings (216 s, 226 s)
+     - 16.9 min (18.4 min)
+   * - search
+     - 6 (2 samples at each corner), which also serve lo_recovery
+     - 137 s (125 s)
+     - 13.7 min (12.5 min)
+   * - feedthrough
+     - 18 (3 without mismatch, 15 with)
+     - 26.0 s (23.6 s)
+     - 7.8 min (7.1 min)
+   * - dac
+     - 3 in taiquad, 1 in crossings
+     - 82 s, 73 s at the crossing (72 s, 80 s)
+     - 5.3 min (4.9 min)
+   * - model
+     - 3, and 3 for the fault bleed_replica_gate
+     - 71 s, 60 s under the fault (54 s, 56 s)
+     - 6.5 min (5.5 min)
+   * - noise
+     - 3
+     - 42 s (36 s)
+     - 2.1 min (1.8 min)
+   * - flow
+     - 1 (both timing corners)
+     - 116 s (99 s)
+     - 1.9 min (1.7 min)
+   * - logic
+     - 1, and 1 for the fault logic_swap
+     - 36 s, 37 s under the fault (34 s, 41 s)
+     - 1.2 min (1.3 min)
+   * - lo_enable
+     - 3, and 3 for the fault lo_tail_nmos_pass
+     - 4 s (3 s)
+     - 0.4 min (0.4 min)
+   * - core (signoff/core.toml)
+     - 3, and 1 for the fault layout_quad_source
+     - 15 s (18 s)
+     - 0.8 min (0.9 min)
+
+The trim bench is half of the run. No cheaper trim run that was tried keeps its figures (doc/design_notes.rst, including a clock made in the event domain, tried on revision 0c08d18).
+
+Earlier runs of the repaired branch
+-----------------------------------
+
 The run of .ci/run on a clean clone of revision a367457 with an empty HOME (tests, then ``signoff run`` on signoff/core.toml, signoff/crossings.toml and signoff/taiquad.toml with two simulations at a time, faults included), from 01:33 to 02:37 UTC on 25 December 2026 on the eight-core development machine, took 123.0 CPU minutes (7,281 s user and 97 s system) and 63.7 minutes of wall time, measured with ``/usr/bin/time -v``. It exited 0 with SIGNOFF PASS for each configuration and wrote the same figures in each report as the run on revision 0d9d1d0 with eight simulations at once, which took 139.7 CPU minutes. The tests took under a minute of it, so the branch's three configurations took about 122 CPU minutes, 2 over the 120 that they may take. For its last 31 minutes the second run below shared the machine.
 
 A second run, on a clean clone of revision 54bba10 (documents, comments and the search bench's as_printed key on top of a367457), from 02:06 to 03:04 UTC, shared the machine with the first for its first 31 minutes, took 111.8 CPU minutes (6,613 s user and 93 s system) and 58.3 minutes of wall time, exited 0 with SIGNOFF PASS for each configuration and wrote the same figures. The two runs of the same work differ by a tenth, by the machine alone, and the budget is read at the slower: about 122 of the branch's 120 CPU minutes.
 
-The CPU of each bench below is the time from the creation of each run's first log to the last file written in its folder, summed over the bench's runs in the run on a367457. Each run is one ngspice process on one thread (the flow runs OpenROAD on one thread), so these times are close to CPU time.
+The CPU of each bench below, in the run on a367457, is measured as above. Each run is one ngspice process on one thread (the flow runs OpenROAD on one thread), so these times are close to CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +138,7 @@ The CPU of each bench below is the time from the creation of each run's first lo
      - 17 s
      - 0.9 min
 
-The trim bench is half of the run, and no cheaper trim run that was tried keeps its picked codes (doc/design_notes.rst). Read at the slower run, the branch stays about 2 CPU minutes over its 120, and the whole run with the pair's 30 minutes would be about 153, over the 150 of a CI run; the faster run leaves 8 minutes. The item stays on signoff/pending (branch_ci_budget).
+Read at the slower of these two runs, the branch was about 2 CPU minutes over its 120, and the item stayed on signoff/pending (branch_ci_budget) until the two runs on 0c08d18 above.
 
 Cuts for the I/Q pair
 ---------------------

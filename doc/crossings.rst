@@ -110,7 +110,7 @@ Every run at every crossing ended and printed its figures, and every specificati
    * - Largest gain change, within the specification's 1 dB (0.58 dB before). It is a row of signoff/crossings.toml, with the gain there (9.19 dB).
      - ff_wcs_hot_low
      - 0.38 dB
-   * - Quad pair current with the LO running, one load's current and half the DAC's, within 1.14 to 1.26 mA at every crossing (1.19 to 1.45 mA before, schematic core).
+   * - Quad pair current with the LO running, one load's current and half the DAC's, within 1.14 to 1.26 mA at every crossing over the mixer bench's window (1.19 to 1.45 mA before, schematic core). Read over 210 to 410 ns, after the LO's start has settled, it is 1.1386 mA at ss_bcs_cold_low (doc/design_notes.rst).
      - ss_bcs_cold_low, ff_wcs_hot_high
      - 1.142 mA, 1.254 mA
    * - Least margin of node X's lowest point over the Gm's saturation voltage, a row of signoff/crossings.toml (-7 mV at ff_hot_low before, schematic core).

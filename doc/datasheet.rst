@@ -461,7 +461,7 @@ The specification's ranges allow the crossings of the sign-off corners' process,
      - 0.400
      - 0
 
-Every specification row that these benches carry is met at every crossing, and the quad pair current holds within 1.14 to 1.26 mA. Five rows at three crossings are in signoff/crossings.toml, which CI runs: gain at ff, 1.08 V, 85 C, bcs (7.42 dB) and at wcs (9.19 dB), gain change at wcs (0.38 dB), the Gm's margin over saturation at wcs (59 mV) and trim step at ff, 1.32 V, 85 C, wcs (1.07 mV). The quad drain-source voltage at -14 dBm is above the review's 50 mV floor at every crossing.
+Every specification row that these benches carry is met at every crossing, and the quad pair current reads within 1.14 to 1.26 mA over the mixer bench's window. Read after the LO's start has settled it is 1.4 uA under 1.14 mA at ss_bcs_cold_low (signoff/pending, mixer_startup_settling). Five rows at three crossings are in signoff/crossings.toml, which CI runs: gain at ff, 1.08 V, 85 C, bcs (7.42 dB) and at wcs (9.19 dB), gain change at wcs (0.38 dB), the Gm's margin over saturation at wcs (59 mV) and trim step at ff, 1.32 V, 85 C, wcs (1.07 mV). The quad drain-source voltage at -14 dBm is above the review's 50 mV floor at every crossing.
 
 Plots
 -----
@@ -584,9 +584,10 @@ The gain is that of the schematic core, 0.6 dB over the extracted core's 9.96 dB
 Open items
 ----------
 
-signoff/pending, which ``make test`` prints before the sign-off runs, holds two rows of the design review, both out of reach after recorded attempts, the branch's CI budget (about 2 CPU minutes over its 120 at the slower of two runs, doc/bench_times.rst), and no row of the specification:
+signoff/pending, which ``make test`` prints before the sign-off runs, holds two rows of the design review, both out of reach after recorded attempts, the mixer bench's reading of the running point during the LO's start, and no row of the specification:
 
 - node_x_budget: review case S2 asks that the quad pair current exceed 1.1 times the RF peak current at -14 dBm plus node X's C dV/dt. On the extracted core the margin is -0.95 mA at ss_cold, -0.78 mA at tt and -0.57 mA at ff_hot (core bench). Meeting it takes about 2.15 mA of quad current, a 0.67 V drop on the loads against the budget's 0.42 V, while R18 holds the quad current at 1.2 mA within 5 %. The specification's gain-change row, which the rule guards, holds at every corner and crossing.
 - quad_headroom_mismatch: the review's 50 mV floor of quad drain-source voltage at the -14 dBm trough is met at every corner and crossing (73 mV least, ss_cold) but missed in the ss_cold mismatch sample with the most quad current (34 mV, gain change 0.44 dB).
+- mixer_startup_settling: the mixer bench reads the running point over 10 to 210 ns after the LO starts, while at the slow-cold corners it settles over about 100 ns. Read over 210 to 410 ns, the quad pair current is 1.1659 mA at ss_cold and 1.1386 mA at the crossing ss_bcs_cold_low, 1.4 uA under the 1.14 mA floor there, and the gain at ss_cold is 0.012 dB lower (doc/design_notes.rst).
 
 Only the Gilbert core is drawn. The bias tree, LO buffer, DAC and comparator are first-cut schematics, and the logic is routed as a block of its own. The noise figure is an estimate from .noise, as ngspice has no periodic noise analysis.

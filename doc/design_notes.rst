@@ -211,3 +211,35 @@ Sign-off runs eight at a time
 -----------------------------
 
 The CI run on revision 0d9d1d0, with the repairs of R18 and R19 and the cuts of doc/bench_times.rst, took 139.7 CPU minutes, over the 120 that the branch may take. ``signoff run`` had run eight simulations at once on the eight-core machine, and each of them took more CPU than it does alone: a trim run at tt took 35.8 s of CPU with eight at once, 32.9 s with four, 26.6 s with two and 28.3 s alone (``signoff sim`` on revision 0d9d1d0 with the machine otherwise idle, 8, 4, 2 and 2 samples), and 30.7 s alone an hour later while two other runs shared the machine, so the machine's own speed moves by about a tenth as well. The runs share the machine's caches and memory bandwidth. Cheaper tolerances in the trim bench were tried again on eight samples at tt and ss_cold: chgtol=1e-12 changed the picked code of 9 of the 16 samples, by up to two steps, and the trapezoidal method with it picked codes 20 and 42 in two samples, because the sampler's charges are a few fF times a few hundred mV and a looser charge tolerance changes what is sampled. No tolerance was changed. ``make test`` now runs the sign-off configurations with two simulations at once, as a two-core machine would (CI_JOBS in the Makefile).
+
+A digital clock for the search logic
+------------------------------------
+
+The sine clock reaches the logic through an adc_bridge, which sees a crossing only at the next time point, so an edge after a quiet stretch reaches the logic up to the 1 ns step cap late. A clock made in the event domain would time every edge exactly and spare the analog solver the sine. Sample 1 of the trim bench at tt was run with a d_osc clock and with a d_nand ring oscillator started by a bridge, both with their rising edges at 2.525 ns and every 5 ns after it, as the sine's. Both cut the Newton iterations by 8 % (17,092 and 17,103 against 18,566) and picked the same code with the held levels within 4 uV, but both made ngspice print "time reversal ... in Icarus Shim VPI" six times, because events handed to d_cosim ahead of an analog step are not taken back when the step is rejected. An ngspice error voids a sign-off run, so the benches keep the sine clock. Slower logic edges at the dac_bridge (100 and 200 ps against 50 ps) and the KLU solver were tried on the same sample and saved nothing (18,725 and 19,412 iterations, and the same 18,566 with KLU at more CPU), because ngspice spends 23 of the sample's 25 s evaluating devices.
+
+Running point read during the LO's start
+----------------------------------------
+
+The mixer bench starts the LO source at 0 s from the operating point with the LO still and reads the gain, the supply and quad pair currents, node X, the Gm's margin and the quad gate swing over 10 to 210 ns. At ss_cold the running point is still moving then. In the same deck of the CI run on revision 54bba10, run for 250 ns at ss_cold with a 5.25 GHz LO at -40 dBm, the gain at the 50 MHz beat read 11.195 dB over 10 to 30 ns and settled to 11.142 dB after about 90 ns, while vb_quad rose 4 mV within 30 ns, vb_tail fell 1 mV and node X 3 mV over about 100 ns, and the supply current fell from 12.55 to 12.37 mA. The mixer deck of the CI run on revision 0c08d18 was run for 410 ns at ss_cold, at ss_bcs_cold_low and at ff_hot_low (the crossings' model, supply and temperature lines set by hand), and its figures read over 10 to 210 ns and over 210 to 410 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, 5 MHz beat
+     - Quad pair current
+     - Quad gate swing
+   * - ss_cold
+     - 11.219, settled 11.207 dB
+     - 1.1678, settled 1.1659 mA
+     - 0.478, settled 0.447 V
+   * - ss_bcs_cold_low
+     - 9.284, settled 9.264 dB
+     - 1.1418, settled 1.1386 mA
+     - 0.470, settled 0.443 V
+   * - ff_hot_low
+     - not read
+     - 1.1784, settled 1.1784 mA
+     - 0.372, settled 0.370 V
+
+The swing is the peak over the window, so over 10 to 210 ns it holds the start's overshoot. Every row of CI still holds with the settled figures, but at ss_bcs_cold_low the settled quad pair current is 1.4 uA under the 1.14 mA that R18 asks at every crossing. Reading the running point after about 100 ns of settling would cost about 90 ns more of each of the five mixer runs of CI, near 7 CPU minutes, and has not been made. The item is on signoff/pending (mixer_startup_settling).

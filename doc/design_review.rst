@@ -141,7 +141,7 @@ The macro with the drawn core, its crossings and the model were read and simulat
      - With the LO running the quad pair current was 12 to 16 % above its static bias point at every corner (1.19 against 1.36 mA at tt), because the Gm replica's drain sat at node X's static level and the Gm's gm/gds is about 9. The model took its gm at the static node X.
      - serious
      - The Gm replica carries half a bleed source (xbr) and half the quad target (xpg), so the bleed's corner error leaves the quad current, and its cascode runs at a quarter of the quad density, so its drain sits at node X's running level. The model bench takes gm with node X held at the level it reads with the LO running.
-     - mixer bench prints quad_pair_ma, row quad_current (1.14 to 1.26 mA) at every corner and the crossing table at every crossing; model bench prints gain_error_db, the figures before and after in doc/results.rst.
+     - mixer bench prints quad_pair_ma, row quad_current (1.14 to 1.26 mA) at every corner and the crossing table at every crossing; model bench prints gain_error_db, the figures before and after in doc/results.rst. Read after the LO's start has settled, the quad pair current at ss_bcs_cold_low is 1.4 uA under 1.14 mA (signoff/pending, mixer_startup_settling).
    * - R19
      - Node X was set by an rppd replica and moved 38 mV between rppd corners, which left the Gm in triode at ff, 85 C, 1.08 V, rppd bcs (6.91 dB of gain), and the CML swing followed the rppd corner (0.338 V at the quad gates there).
      - serious

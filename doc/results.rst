@@ -1,7 +1,7 @@
 Results
 =======
 
-Every figure on this page, unless its paragraph names another run, comes from one run of .ci/run (``make test``, then ``signoff run`` on signoff/core.toml, signoff/crossings.toml and signoff/taiquad.toml, two runs at a time) on a clean clone of revision a367457 with an empty HOME, on 25 December 2026 on the eight-core development machine (doc/bench_times.rst). A run of the same circuits and benches on revision 0d9d1d0, with eight runs at a time, and a second run on revision 54bba10 wrote the same figures. The core is drawn by layout/core.py and simulated from Magic's extraction of it (one device a finger, every extracted capacitor), so every figure that depends on the core is an extracted-core figure. The bias tree, LO buffer, DAC, comparator and interface cells are first-cut schematics with the junction areas that the kit's MOS subcircuits compute from each width and an estimated wire load on every net (section Estimated wire loads). The sign-off command labels a row "met on the schematic" while any block of the run is a schematic, which is why its tables say so for rows on the extracted core. The run ended SIGNOFF PASS for the core, the crossings and the macro. signoff/pending, which ``make test`` prints before the sign-off runs, holds two rows of the design review that are out of reach with the load budget and the quad current of R18 (node_x_budget, quad_headroom_mismatch), and the branch's CI budget, about 2 CPU minutes over at the slower of two runs (branch_ci_budget, doc/bench_times.rst). No row of the specification is open. The datasheet, doc/datasheet.rst, gathers these figures by corner.
+Every figure on this page, unless its paragraph names another run, comes from one run of .ci/run (``make test``, then ``signoff run`` on signoff/core.toml, signoff/crossings.toml and signoff/taiquad.toml, two runs at a time) on a clean clone of revision a367457 with an empty HOME, on 25 December 2026 on the eight-core development machine (doc/bench_times.rst). A run of the same circuits and benches on revision 0d9d1d0, with eight runs at a time, a second run on revision 54bba10 and two runs on revision 0c08d18 wrote the same figures. The core is drawn by layout/core.py and simulated from Magic's extraction of it (one device a finger, every extracted capacitor), so every figure that depends on the core is an extracted-core figure. The bias tree, LO buffer, DAC, comparator and interface cells are first-cut schematics with the junction areas that the kit's MOS subcircuits compute from each width and an estimated wire load on every net (section Estimated wire loads). The sign-off command labels a row "met on the schematic" while any block of the run is a schematic, which is why its tables say so for rows on the extracted core. The run ended SIGNOFF PASS for the core, the crossings and the macro. signoff/pending, which ``make test`` prints before the sign-off runs, holds two rows of the design review that are out of reach with the load budget and the quad current of R18 (node_x_budget, quad_headroom_mismatch), and the mixer bench's reading of the running point during the LO's start (mixer_startup_settling, doc/design_notes.rst). The branch's CI budget is met: the two runs on 0c08d18 took 109.9 and 104.8 CPU minutes (doc/bench_times.rst). No row of the specification is open. The datasheet, doc/datasheet.rst, gathers these figures by corner.
 
 Specification rows
 ------------------
