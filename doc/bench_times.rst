@@ -84,7 +84,7 @@ The run of .ci/run on a clean clone of revision a367457 with an empty HOME (test
 
 A second run, on a clean clone of revision 54bba10 (documents, comments and the search bench's as_printed key on top of a367457), from 02:06 to 03:04 UTC, shared the machine with the first for its first 31 minutes, took 111.8 CPU minutes (6,613 s user and 93 s system) and 58.3 minutes of wall time, exited 0 with SIGNOFF PASS for each configuration and wrote the same figures. The two runs of the same work differ by a tenth, by the machine alone, and the budget is read at the slower: about 122 of the branch's 120 CPU minutes.
 
-The CPU of each bench below, in the run on a367457, is measured as above. Each run is one ngspice process on one thread (the flow runs OpenROAD on one thread), so these times are close to CPU time.
+The CPU of each bench below, in the run on a367457, is measured as above.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +143,7 @@ Read at the slower of these two runs, the branch was about 2 CPU minutes over it
 Cuts for the I/Q pair
 ---------------------
 
-The branch's three configurations may take at most 120 CPU minutes of a CI run, read at the slower of two recorded runs, so that the I/Q pair can add its 30 minutes within 150. Revision 78244fd makes two cuts, both on the LO buffer's recovery, and no CI run has been made on it yet. The times below come from single bench runs on the development machine while other work ran on it, each run's deck rerun alone as one ngspice process under ``/usr/bin/time``. Identical trim runs took from 27 to 34 s of CPU there, so each change is also given as ngspice's count of transient iterations, which is the same from run to run.
+The branch's three configurations may take at most 120 CPU minutes of a CI run, read at the slower of two recorded runs, so that the I/Q pair can add its 30 minutes within 150. Revision 78244fd makes two cuts, both on the LO buffer's recovery, which every CI run from 0d9d1d0 on includes. The times below come from single bench runs on the development machine while other work ran on it, each run's deck rerun alone as one ngspice process under ``/usr/bin/time``. Identical trim runs took from 27 to 34 s of CPU there, so each change is also given as ngspice's count of transient iterations, which is the same from run to run.
 
 .. list-table::
    :header-rows: 1

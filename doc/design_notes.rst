@@ -215,12 +215,12 @@ The CI run on revision 0d9d1d0, with the repairs of R18 and R19 and the cuts of 
 A digital clock for the search logic
 ------------------------------------
 
-The sine clock reaches the logic through an adc_bridge, which sees a crossing only at the next time point, so an edge after a quiet stretch reaches the logic up to the 1 ns step cap late. A clock made in the event domain would time every edge exactly and spare the analog solver the sine. Sample 1 of the trim bench at tt was run with a d_osc clock and with a d_nand ring oscillator started by a bridge, both with their rising edges at 2.525 ns and every 5 ns after it, as the sine's. Both cut the Newton iterations by 8 % (17,092 and 17,103 against 18,566) and picked the same code with the held levels within 4 uV, but both made ngspice print "time reversal ... in Icarus Shim VPI" six times, because events handed to d_cosim ahead of an analog step are not taken back when the step is rejected. An ngspice error voids a sign-off run, so the benches keep the sine clock. Slower logic edges at the dac_bridge (100 and 200 ps against 50 ps) and the KLU solver were tried on the same sample and saved nothing (18,725 and 19,412 iterations, and the same 18,566 with KLU at more CPU), because ngspice spends 23 of the sample's 25 s evaluating devices.
+The sine clock reaches the logic through an adc_bridge, which sees a crossing only at the next time point, so an edge after a quiet stretch reaches the logic up to the 1 ns step cap late. A clock made in the event domain would time every edge exactly and spare the analog solver the sine. Sample 1 of the trim bench at tt, on the extracted core, was run with a d_osc clock and with a d_nand ring oscillator started by a bridge, both with their rising edges at 2.525 ns and every 5 ns after it, as the sine's. Both cut the Newton iterations by 8 % (17,092 and 17,103 against 18,566) and picked the same code with the held levels within 4 uV, but both made ngspice print "time reversal ... in Icarus Shim VPI" six times, because events handed to d_cosim ahead of an analog step are not taken back when the step is rejected. An ngspice error voids a sign-off run, so the benches keep the sine clock. Slower logic edges at the dac_bridge (100 and 200 ps against 50 ps) and the KLU solver were tried on the same sample and saved nothing (18,725 and 19,412 iterations, and the same 18,566 with KLU at more CPU), because ngspice spends 23 of the sample's 25 s evaluating devices.
 
 Running point read during the LO's start
 ----------------------------------------
 
-The mixer bench starts the LO source at 0 s from the operating point with the LO still and reads the gain, the supply and quad pair currents, node X, the Gm's margin and the quad gate swing over 10 to 210 ns. At ss_cold the running point is still moving then. In the same deck of the CI run on revision 54bba10, run for 250 ns at ss_cold with a 5.25 GHz LO at -40 dBm, the gain at the 50 MHz beat read 11.195 dB over 10 to 30 ns and settled to 11.142 dB after about 90 ns, while vb_quad rose 4 mV within 30 ns, vb_tail fell 1 mV and node X 3 mV over about 100 ns, and the supply current fell from 12.55 to 12.37 mA. The mixer deck of the CI run on revision 0c08d18 was run for 410 ns at ss_cold, at ss_bcs_cold_low and at ff_hot_low (the crossings' model, supply and temperature lines set by hand), and its figures read over 10 to 210 ns and over 210 to 410 ns:
+The mixer bench starts the LO source at 0 s from the operating point with the LO still and reads the gain, the supply and quad pair currents, node X, the Gm's margin and the quad gate swing over 10 to 210 ns. At ss_cold the running point is still moving then. In the same deck of the CI run on revision 54bba10, run for 250 ns at ss_cold with a 5.25 GHz LO at -40 dBm, the gain at the 50 MHz beat read 11.195 dB over 10 to 30 ns and settled to 11.142 dB after about 90 ns, while vb_quad rose 4 mV within 30 ns, vb_tail fell 1 mV and node X 3 mV over about 100 ns, and the supply current fell from 12.55 to 12.37 mA. The mixer deck of the CI run on revision 0c08d18, on the extracted core, was run for 410 ns at ss_cold, at ss_bcs_cold_low and at ff_hot_low (the crossings' model, supply and temperature lines set by hand), and its figures read over 10 to 210 ns and over 210 to 410 ns:
 
 .. list-table::
    :header-rows: 1
