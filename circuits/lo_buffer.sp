@@ -1,4 +1,4 @@
-.subckt lo_buffer vdd vss lo_p lo_n gate_p gate_n vb_lo vb_tail vb_quad en en_n clamp_p clamp_n
+.subckt lo_buffer vdd vss lo_p lo_n gate_p gate_n vb_lo vb_tail vb_quad en en_n clamp_p clamp_n buf_p buf_n
 
 * input coupling and bias
 xci_p lo_p in_p cap_cmim w=20u l=20u          $ 0.6 pF, ten times the pair's gate capacitance

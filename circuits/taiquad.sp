@@ -4,7 +4,7 @@
 
 * analog blocks
 xbias vdd vss ibias vg_gm vb_bleed vb_quad vb_lo vb_tail vb_dac bias
-xlo vdd vss lo_p lo_n gate_p gate_n vb_lo vb_tail vb_quad en en_n hold_a hold_b lo_buffer
+xlo vdd vss lo_p lo_n gate_p gate_n vb_lo vb_tail vb_quad en en_n hold_a hold_b buf_p buf_n lo_buffer
 xcore vdd vss rf_p rf_n gate_p gate_n out_p out_n vg_gm vb_bleed core
 xdac vdd vss out_p out_n vb_dac d0 d1 d2 d3 d4 d5 dn0 dn1 dn2 dn3 dn4 dn5 trim_dac
 xcmp vdd vss out_p out_n swap_t swap_c sample_a_t sample_a_c sample_b_t sample_b_c
