@@ -115,13 +115,13 @@ def _window(t, v, t_start, t_stop):
             f"window {t_start:g} s to {t_stop:g} s is outside the data ({t[0]:g} s to {t[-1]:g} s)")
 
 
-def fourier_amplitude(t, v, freq, t_start, periods=1, highest=None, points=64):
-    """Peak amplitude of the freq component over whole periods from t_start.
+def fourier_phasor(t, v, freq, t_start, periods=1, highest=None, points=64):
+    """Peak phasor of the freq component over whole periods from t_start.
 
-    The waveform is resampled piecewise-linearly onto a uniform grid of at least
-    points samples per period of highest (default freq), the fastest content that
-    must not alias. The grid spans whole periods, so every harmonic of freq / periods
-    falls on its own bin.
+    The phase is that of a cosine at t_start. The waveform is resampled
+    piecewise-linearly onto a uniform grid of at least points samples per period
+    of highest (default freq), the fastest content that must not alias. The grid
+    spans whole periods, so every harmonic of freq / periods falls on its own bin.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -140,7 +140,12 @@ def fourier_amplitude(t, v, freq, t_start, periods=1, highest=None, points=64):
     offset = np.arange(count) * (window / count)
     samples = np.interp(t_start + offset, t, v)
     phasor = np.exp(-2j * np.pi * freq * offset)
-    return 2 * abs(np.sum(samples * phasor)) / count
+    return 2 * np.sum(samples * phasor) / count
+
+
+def fourier_amplitude(t, v, freq, t_start, periods=1, highest=None, points=64):
+    """Peak amplitude of the freq component over whole periods from t_start."""
+    return abs(fourier_phasor(t, v, freq, t_start, periods, highest, points))
 
 
 def conversion_gain_db(t, rf_diff, out_diff, f_rf, f_if, t_start):

@@ -11,6 +11,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np
 
+from taiquad import iq as pair
 from taiquad import measure
 from taiquad.measure import MeasureError
 
@@ -139,6 +140,44 @@ def mixer(folder, options):
         "gain_m14_db": large,
         "gain_change_db": measure.gain_change_db(small, large),
     }
+
+
+LO_CHAIN = {
+    "lo_pin": ("v(lo_p)", "v(lo_n)"),
+    "lo_net_i": ("v(xdut.lo_i_p)", "v(xdut.lo_i_n)"),
+    "lo_net_q": ("v(xdut.lo_q_p)", "v(xdut.lo_q_n)"),
+    "lo_limiter_i": ("v(xdut.xi.lim_p)", "v(xdut.xi.lim_n)"),
+    "lo_limiter_q": ("v(xdut.xq.lim_p)", "v(xdut.xq.lim_n)"),
+    "lo_buffer_i": ("v(xdut.xi.xlo.in_p)", "v(xdut.xi.xlo.in_n)"),
+    "lo_buffer_q": ("v(xdut.xq.xlo.in_p)", "v(xdut.xq.xlo.in_n)"),
+    "lo_gate_i": ("v(xdut.xi.gate_p)", "v(xdut.xi.gate_n)"),
+    "lo_gate_q": ("v(xdut.xq.gate_p)", "v(xdut.xq.gate_n)"),
+}
+PAIR_WAVEFORMS = ["time", "v(rf_p)", "v(rf_n)", "v(src_rf_p)", "v(src_rf_n)",
+                  "v(outi_p)", "v(outi_n)", "v(outq_p)", "v(outq_n)"]
+BRANCH_WAVEFORMS = ["v(rfb_p)", "v(rfb_n)", "v(outb_p)", "v(outb_n)"]
+
+
+def iq(folder, options):
+    names = PAIR_WAVEFORMS + [column for level in LO_CHAIN.values() for column in level]
+    if options.branch:
+        names += BRANCH_WAVEFORMS
+    path = folder / options.file
+    table = measure.read_table(path, names, scale="time")
+    with _source(path):
+        figures = pair.analyse(table, options.t_start, LO_CHAIN)
+        for level, i_level, q_level in (("net", "lo_net_i", "lo_net_q"), ("gate", "lo_gate_i", "lo_gate_q")):
+            error, ratio = pair.lo_quadrature(table, options.t_start, LO_CHAIN[i_level], LO_CHAIN[q_level])
+            figures[f"lo_{level}_quad_error_deg"] = error
+            figures[f"lo_{level}_ratio_db"] = ratio
+        if options.branch:
+            branch = measure.conversion_gain_db(
+                table["time"], table["v(rfb_p)"] - table["v(rfb_n)"], table["v(outb_p)"] - table["v(outb_n)"],
+                pair.F_UPPER, pair.BEAT_UPPER, options.t_start)
+            figures["gain_branch_db"] = branch
+            figures["gain_offset_i_db"] = figures["gain_i_db"] - branch
+            figures["gain_offset_q_db"] = figures["gain_q_db"] - branch
+    return figures
 
 
 def core(folder, options):
@@ -424,6 +463,15 @@ def parser():
             bench.add_argument("--f-compression", type=float, default=50e6, metavar="HZ",
                                help="beat frequency of the gain change runs, Hz (default 50e6)")
         bench.set_defaults(measure=measure_)
+
+    bench = benches.add_parser("iq", parents=[common], help="gain, quadrature and image rejection of the pair")
+    bench.add_argument("--t-start", type=float, required=True, metavar="S",
+                       help="start of the 20 ns window, s")
+    bench.add_argument("--file", default="iq.txt", metavar="NAME",
+                       help="waveform file in the run folder (default iq.txt)")
+    bench.add_argument("--branch", action="store_true",
+                       help="the file also holds the branch macro's run beside the pair")
+    bench.set_defaults(measure=iq)
 
     bench = benches.add_parser("feedthrough", parents=[common], help="LO power at the RF pins")
     bench.add_argument("--f-lo", type=float, default=5.295e9, metavar="HZ",
