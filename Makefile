@@ -7,15 +7,20 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # a third more CPU on the eight-core machine, because the runs share its caches and memory.
 CI_JOBS ?= 2
 VVP := build/rtl/trim_search.vvp
+PAIR_VVP := build/rtl/taiquad_iq_search.vvp
 
 .PHONY: all rtl sim pytest test clean layout crossings yield tester records plots
 
 all: rtl
 
-rtl: $(VVP)
+rtl: $(VVP) $(PAIR_VVP)
 $(VVP): rtl/trim_search.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s trim_search -o $@ $<
+
+$(PAIR_VVP): rtl/trim_search.sv rtl/taiquad_iq_search.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s taiquad_iq_search -o $@ $^
 
 # the drawn core, always redrawn because it takes seconds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
