@@ -5,6 +5,7 @@ taiquad lo_path: the pair's lo path from the pins to the quad gates, swing, quad
 .param flo=5.25g
 .param h3=0
 .param code=32
+.csparam flo={flo}
 
 * lo source, 0 dBm available, 50 ohm a side, with a third harmonic of h3 times the fundamental
 vlo_p src_f_p 0 sin(0 {alo} {flo}) ac 1
@@ -82,7 +83,7 @@ set num_threads=1
 
 * One lo period in 64 steps, 15 periods to settle and 10 to read. Steps of 128 a period and a
 * settle of 40 periods moved every figure at ss_cold by at most 0.01 degree and 0.02 dB.
-let period = 1 / 5.25e9
+let period = 1 / flo
 let step = period / 64
 let settle = 15 * period
 let stop = 25 * period
@@ -95,7 +96,7 @@ foreach c 32 31 33 0 63
   linearize
 
   * fundamental of each differential voltage, a peak phasor over the 10 periods
-  let wt = 2 * pi * 5.25e9 * (time - time[0])
+  let wt = 2 * pi * flo * (time - time[0])
   let cw = cos(wt[0,last])
   let sw = sin(wt[0,last])
   let d_pins = v(lo_p) - v(lo_n)

@@ -1,11 +1,10 @@
 .subckt polyphase vss lo_p lo_n i_p i_n q_p q_n
 
 * Mismatch. For equal loads Q/I is exactly j omega R C, and near omega R C = 1 the phase moves by
-* half the relative RC error of each arm. The differential output averages the p and n arms, so
-* the quadrature error sigma is half the relative sigma of one RC product. The kit gives rppd
-* 1.5 %/sqrt(W L) on sheet resistance and 0.01 um on each of W and L, and cap_cmim 1 %/sqrt(area),
-* with lengths in um. Here that is 0.43, 0.12 and 0.20 % on R and 0.07 % on C, 0.49 % on RC, so
-* 0.14 degree sigma, under half the 0.3 degree budget, for a resistor of 12 um2.
+* half the relative RC error of one arm. The differential output averages the p and n arms, so
+* the quadrature error sigma is half the relative sigma of one arm's RC in radians. The kit draws
+* 0.32 % sigma on this 12 um2 resistor and 0.07 % on the capacitor, 0.33 % on RC, which gives
+* 0.095 degree against the 0.3 degree budget.
 
 * Drawing. Every capacitor has its top plate (PLUS) on an output. The shunt capacitors put their
 * bottom plate on vss and the series ones on the driven pin, so the bottom-plate parasitic never
