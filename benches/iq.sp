@@ -5,7 +5,7 @@ taiquad iq: the pair's gain and quadrature error and image rejection, two tones 
 .param alo=0.4472
 .param alo3=0
 .param gain_code=0
-.param phase_code=32
+.param phase_code=0
 
 * two rf tones, the lo plus 50 MHz and the lo minus 100 MHz, each -40 dBm available, 50 ohm a side
 vrfa_p src_a_p 0 sin(0 {arf} 5.3g)
@@ -23,7 +23,7 @@ vlob_n src_lo_n src_l_n sin(0 {-alo3} 15.75g)
 rs_lo_p src_lo_p lo_p 50
 rs_lo_n src_lo_n lo_n 50
 
-* trim codes, gain in sign-magnitude with the sign in bit 4, phase offset binary about 32
+* trim codes in sign-magnitude, the gain sign in bit 4 and the phase sign in bit 5
 vgain0 gain_trim0 0 {vdd * (floor(gain_code / 1) - 2 * floor(gain_code / 2))}
 vgain1 gain_trim1 0 {vdd * (floor(gain_code / 2) - 2 * floor(gain_code / 4))}
 vgain2 gain_trim2 0 {vdd * (floor(gain_code / 4) - 2 * floor(gain_code / 8))}
@@ -57,7 +57,7 @@ xdut vdd 0 ibias rf_p rf_n lo_p lo_n outi_p outi_n outq_p outq_n
 .save v(xdut.xi.lim_p) v(xdut.xi.lim_n) v(xdut.xq.lim_p) v(xdut.xq.lim_n)
 .save v(xdut.xi.xlo.in_p) v(xdut.xi.xlo.in_n) v(xdut.xq.xlo.in_p) v(xdut.xq.xlo.in_n)
 .save v(xdut.xi.gate_p) v(xdut.xi.gate_n) v(xdut.xq.gate_p) v(xdut.xq.gate_n)
-.save v(rfb_p) v(rfb_n) v(outb_p) v(outb_n)
+.save v(rfb_p) v(rfb_n) v(srcb_rf_p) v(srcb_rf_n) v(outb_p) v(outb_n)
 
 .control
 set num_threads=1
@@ -74,6 +74,6 @@ wrdata iq.txt v(rf_p) v(rf_n) v(src_rf_p) v(src_rf_n) v(outi_p) v(outi_n) v(outq
 + v(xdut.xi.lim_p) v(xdut.xi.lim_n) v(xdut.xq.lim_p) v(xdut.xq.lim_n)
 + v(xdut.xi.xlo.in_p) v(xdut.xi.xlo.in_n) v(xdut.xq.xlo.in_p) v(xdut.xq.xlo.in_n)
 + v(xdut.xi.gate_p) v(xdut.xi.gate_n) v(xdut.xq.gate_p) v(xdut.xq.gate_n)
-+ v(rfb_p) v(rfb_n) v(outb_p) v(outb_n)
++ v(rfb_p) v(rfb_n) v(srcb_rf_p) v(srcb_rf_n) v(outb_p) v(outb_n)
 .endc
 .end

@@ -4,7 +4,7 @@ taiquad lo_path: the pair's lo path from the pins to the quad gates, swing, quad
 .param alo=0.4472
 .param flo=5.25g
 .param h3=0
-.param code=32
+.param code=0
 .csparam flo={flo}
 
 * lo source, 0 dBm available, 50 ohm a side, with a third harmonic of h3 times the fundamental
@@ -25,33 +25,37 @@ voff off 0 0
 * quadrature network
 xpoly 0 lo_p lo_n i_p i_n q_p q_n polyphase
 
-* i branch, its bank at the code under test
+* i branch, its bank at the magnitude when the sign bit is high
 iref_i vdd ibias_i 50u
 xbias_i vdd 0 ibias_i vg_gm_i vb_bleed_i vb_quad_i vb_lo_i vb_tail_i vb_dac_i bias
 xlim_i vdd_lim 0 i_p i_n lim_i_p lim_i_n vb_lo_i vb_tail_i lo_limiter
 xlo_i vdd_buf 0 lim_i_p lim_i_n gate_i_p gate_i_n vb_lo_i vb_tail_i vb_quad_i en off off off
 + buf_i_p buf_i_n lo_buffer
-xbank_i vdd_buf 0 buf_i_p buf_i_n bi0 bi1 bi2 bi3 bi4 bi5 phase_bank
+xbank_i vdd_buf 0 buf_i_p buf_i_n bi0 bi1 bi2 bi3 bi4 phase_bank
 xcore_i vdd 0 rf_i_p rf_i_n gate_i_p gate_i_n vdd vdd vg_gm_i vb_bleed_i core
 rrf_i_p rf_i_p 0 50
 rrf_i_n rf_i_n 0 50
-vbi0 bi0 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
-vbi1 bi1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-vbi2 bi2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
-vbi3 bi3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
-vbi4 bi4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
-vbi5 bi5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
+vbi0 bi0 0 {vdd * floor(code / 32) * (floor(code / 1) - 2 * floor(code / 2))}
+vbi1 bi1 0 {vdd * floor(code / 32) * (floor(code / 2) - 2 * floor(code / 4))}
+vbi2 bi2 0 {vdd * floor(code / 32) * (floor(code / 4) - 2 * floor(code / 8))}
+vbi3 bi3 0 {vdd * floor(code / 32) * (floor(code / 8) - 2 * floor(code / 16))}
+vbi4 bi4 0 {vdd * floor(code / 32) * (floor(code / 16) - 2 * floor(code / 32))}
 
-* q branch, its bank at mid code
+* q branch, its bank at the magnitude when the sign bit is low
 iref_q vdd ibias_q 50u
 xbias_q vdd 0 ibias_q vg_gm_q vb_bleed_q vb_quad_q vb_lo_q vb_tail_q vb_dac_q bias
 xlim_q vdd_lim 0 q_p q_n lim_q_p lim_q_n vb_lo_q vb_tail_q lo_limiter
 xlo_q vdd_buf 0 lim_q_p lim_q_n gate_q_p gate_q_n vb_lo_q vb_tail_q vb_quad_q en off off off
 + buf_q_p buf_q_n lo_buffer
-xbank_q vdd_buf 0 buf_q_p buf_q_n off off off off off en phase_bank
+xbank_q vdd_buf 0 buf_q_p buf_q_n bq0 bq1 bq2 bq3 bq4 phase_bank
 xcore_q vdd 0 rf_q_p rf_q_n gate_q_p gate_q_n vdd vdd vg_gm_q vb_bleed_q core
 rrf_q_p rf_q_p 0 50
 rrf_q_n rf_q_n 0 50
+vbq0 bq0 0 {vdd * (1 - floor(code / 32)) * (floor(code / 1) - 2 * floor(code / 2))}
+vbq1 bq1 0 {vdd * (1 - floor(code / 32)) * (floor(code / 2) - 2 * floor(code / 4))}
+vbq2 bq2 0 {vdd * (1 - floor(code / 32)) * (floor(code / 4) - 2 * floor(code / 8))}
+vbq3 bq3 0 {vdd * (1 - floor(code / 32)) * (floor(code / 8) - 2 * floor(code / 16))}
+vbq4 bq4 0 {vdd * (1 - floor(code / 32)) * (floor(code / 16) - 2 * floor(code / 32))}
 
 * estimated wiring between the blocks, equal on i and q
 cw_lo_p lo_p 0 2.8f            $ 30 um of metal3 from the pin to the network
@@ -89,7 +93,7 @@ let settle = 15 * period
 let stop = 25 * period
 let last = 639
 
-foreach c 32 31 33 0 63
+foreach c 0 1 33 31 63 47 48
   alterparam code=$c
   reset
   tran $&step $&stop $&settle $&step
@@ -118,7 +122,7 @@ foreach c 32 31 33 0 63
   set error_$c = "$&error"
   set gate_i_$c = "$&gate_i_v"
 
-  if $c = 32
+  if $c = 0
     foreach net pins net_i net_q lim_i lim_q buf_in_i buf_in_q gate_i gate_q
       let amplitude = mag(z_{$net})
       echo "{$net}_v = $&amplitude"
@@ -143,18 +147,22 @@ foreach c 32 31 33 0 63
   end
 end
 
-* phase trim of the i bank against the q bank at mid code, the mean step over the whole range
-* and the larger of the two steps at mid code, where the largest carry falls
-let trim_step = ($error_63 - $error_0) / 63
-let below = $error_32 - $error_31
-let above = $error_33 - $error_32
-let largest = below
-if above > below
-  let largest = above
+* phase trim in sign-magnitude, the signed step n running from -31 (code 31) through 0 (code 0)
+* to +31 (code 63); the mean step over the range and the largest of the steps about zero and at
+* the carry into bit 4
+let trim_step = ($error_63 - $error_31) / 62
+let largest = abs($error_33 - $error_0)
+let below = abs($error_0 - $error_1)
+let carry = abs($error_48 - $error_47)
+if below > largest
+  let largest = below
 end
-let down = $error_32 - $error_0
-let up = $error_63 - $error_32
-let swing_step = 20 * log10($gate_i_63 / $gate_i_0) / 63
+if carry > largest
+  let largest = carry
+end
+let down = abs($error_0 - $error_31)
+let up = abs($error_63 - $error_0)
+let swing_step = 20 * log10($gate_i_63 / $gate_i_0) / 31
 echo "phase_step_deg = $&trim_step"
 echo "phase_step_max_deg = $&largest"
 echo "phase_range_down_deg = $&down"
@@ -162,7 +170,7 @@ echo "phase_range_up_deg = $&up"
 echo "swing_step_db = $&swing_step"
 
 * lo buffer output pole at mid code, from its input gates to the bank node, small signal
-alterparam code=32
+alterparam code=0
 reset
 ac dec 20 1g 40g
 let buffer_gain = mag((v(buf_i_p) - v(buf_i_n)) / (v(xlo_i.in_p) - v(xlo_i.in_n)))

@@ -1,13 +1,13 @@
 .subckt iq_branch vdd vss ibias rf_p rf_n lo_p lo_n out_p out_n
 + lo_enable clamp_p clamp_n swap sample_a sample_b share strobe
 + code0 code1 code2 code3 code4 code5 decision
-+ phase0 phase1 phase2 phase3 phase4 phase5 gain0 gain1 gain2 gain3
++ phase0 phase1 phase2 phase3 phase4 gain0 gain1 gain2 gain3
 
 * analog blocks
 xbias vdd vss ibias vg_gm vb_bleed vb_quad vb_lo vb_tail vb_dac bias
 xlim vdd vss lo_p lo_n lim_p lim_n vb_lo vb_tail lo_limiter
 xlo vdd vss lim_p lim_n gate_p gate_n vb_lo vb_tail vb_quad en en_n hold_a hold_b buf_p buf_n lo_buffer
-xphase vdd vss buf_p buf_n ph0 ph1 ph2 ph3 ph4 ph5 phase_bank
+xphase vdd vss buf_p buf_n ph0 ph1 ph2 ph3 ph4 phase_bank
 xcore vdd vss rf_p rf_n gate_p gate_n out_p out_n vg_gm vb_bleed core_iq
 xgain vdd vss out_p out_n gn0 gn1 gn2 gn3 gain_bank
 xdac vdd vss out_p out_n vb_dac d0 d1 d2 d3 d4 d5 dn0 dn1 dn2 dn3 dn4 dn5 trim_dac
@@ -52,7 +52,6 @@ xb_ph1 ph1 phase1 vdd vss sg13g2_buf_1
 xb_ph2 ph2 phase2 vdd vss sg13g2_buf_1
 xb_ph3 ph3 phase3 vdd vss sg13g2_buf_1
 xb_ph4 ph4 phase4 vdd vss sg13g2_buf_1
-xb_ph5 ph5 phase5 vdd vss sg13g2_buf_1
 xb_gn0 gn0 gain0 vdd vss sg13g2_buf_1
 xb_gn1 gn1 gain1 vdd vss sg13g2_buf_1
 xb_gn2 gn2 gain2 vdd vss sg13g2_buf_1
@@ -114,18 +113,16 @@ cw_strobe strobe vss 2.8f             $ 30 um of metal2 from the pin to the cell
 cw_decision decision vss 2.8f         $ 30 um of metal2 from the pin to the cell beside the comparator
 cw_lim_p lim_p vss 2.8f              $ 30 um of metal2 from the limiter to the lo buffer's input capacitor
 cw_lim_n lim_n vss 2.8f              $ 30 um of metal2 from the limiter to the lo buffer's input capacitor
-cw_phase0 phase0 vss 5.5f            $ 60 um of metal3 from the pair's pins to the cells beside the lo buffer
-cw_phase1 phase1 vss 5.5f            $ 60 um of metal3 from the pair's pins to the cells beside the lo buffer
-cw_phase2 phase2 vss 5.5f            $ 60 um of metal3 from the pair's pins to the cells beside the lo buffer
-cw_phase3 phase3 vss 5.5f            $ 60 um of metal3 from the pair's pins to the cells beside the lo buffer
-cw_phase4 phase4 vss 5.5f            $ 60 um of metal3 from the pair's pins to the cells beside the lo buffer
-cw_phase5 phase5 vss 5.5f            $ 60 um of metal3 from the pair's pins to the cells beside the lo buffer
+cw_phase0 phase0 vss 5.5f            $ 60 um of metal3 from the pair's decode to the cells beside the lo buffer
+cw_phase1 phase1 vss 5.5f            $ 60 um of metal3 from the pair's decode to the cells beside the lo buffer
+cw_phase2 phase2 vss 5.5f            $ 60 um of metal3 from the pair's decode to the cells beside the lo buffer
+cw_phase3 phase3 vss 5.5f            $ 60 um of metal3 from the pair's decode to the cells beside the lo buffer
+cw_phase4 phase4 vss 5.5f            $ 60 um of metal3 from the pair's decode to the cells beside the lo buffer
 cw_ph0 ph0 vss 2.3f                $ 25 um of metal2, 20 um from the cell and 5 um in the phase bank
 cw_ph1 ph1 vss 2.3f                $ 25 um of metal2, 20 um from the cell and 5 um in the phase bank
 cw_ph2 ph2 vss 2.3f                $ 25 um of metal2, 20 um from the cell and 5 um in the phase bank
 cw_ph3 ph3 vss 2.3f                $ 25 um of metal2, 20 um from the cell and 5 um in the phase bank
 cw_ph4 ph4 vss 2.3f                $ 25 um of metal2, 20 um from the cell and 5 um in the phase bank
-cw_ph5 ph5 vss 2.3f                $ 25 um of metal2, 20 um from the cell and 5 um in the phase bank
 cw_gain0 gain0 vss 5.5f             $ 60 um of metal3 from the pair's decode to the cells beside the gain bank
 cw_gain1 gain1 vss 5.5f             $ 60 um of metal3 from the pair's decode to the cells beside the gain bank
 cw_gain2 gain2 vss 5.5f             $ 60 um of metal3 from the pair's decode to the cells beside the gain bank

@@ -103,9 +103,15 @@ def analyse(table, t_start, chain=None):
         if beats[name][0] == 0 or beats[name][1] == 0:
             raise MeasureError(f"no beat at the {name} output")
 
+    source = table["v(src_rf_p)"] - table["v(src_rf_n)"]
+    source_upper = measure.fourier_phasor(t, source, F_UPPER, t_start, round(F_UPPER * WINDOW), highest)
+    if source_upper == 0:
+        raise MeasureError("no rf tone at the source")
+
     figures = {}
     for name in ("i", "q"):
         figures[f"gain_{name}_db"] = 20 * math.log10(abs(beats[name][0] / rf_upper))
+        figures[f"gain_{name}_source_db"] = 20 * math.log10(abs(beats[name][0] / source_upper))
         figures[f"gain_{name}_lower_db"] = 20 * math.log10(abs(beats[name][1] / rf_lower))
 
     ratio_upper = beats["q"][0] / beats["i"][0]
@@ -122,14 +128,13 @@ def analyse(table, t_start, chain=None):
     figures["narrow_phase_error_deg"] = error
     figures["image_rejection_db"] = image_rejection_db(ratio, error)
 
-    if "v(src_rf_p)" in table:
-        current = ((table["v(src_rf_p)"] - table["v(rf_p)"]) - (table["v(src_rf_n)"] - table["v(rf_n)"])) / 100.0
-        i_upper = measure.fourier_phasor(t, current, F_UPPER, t_start, round(F_UPPER * WINDOW), highest)
-        if i_upper == 0:
-            raise MeasureError("no rf current into the pins")
-        impedance = rf_upper / i_upper
-        reflection = abs((impedance - Z_DIFFERENTIAL) / (impedance + Z_DIFFERENTIAL))
-        figures["return_loss_db"] = -20 * math.log10(reflection)
+    current = ((table["v(src_rf_p)"] - table["v(rf_p)"]) - (table["v(src_rf_n)"] - table["v(rf_n)"])) / 100.0
+    i_upper = measure.fourier_phasor(t, current, F_UPPER, t_start, round(F_UPPER * WINDOW), highest)
+    if i_upper == 0:
+        raise MeasureError("no rf current into the pins")
+    impedance = rf_upper / i_upper
+    reflection = abs((impedance - Z_DIFFERENTIAL) / (impedance + Z_DIFFERENTIAL))
+    figures["return_loss_db"] = -20 * math.log10(reflection)
 
     t_stop = t_start + WINDOW
     for level, (column_p, column_n) in (chain or {}).items():
@@ -158,3 +163,26 @@ def columns(table, names):
     if missing:
         raise MeasureError(f"no column {', '.join(missing)}")
     return {name: np.asarray(table[name]) for name in names}
+
+
+def branch_gains(table, t_start):
+    """Gain of the branch macro run beside the pair, from its pins and from its source, dB."""
+    t = table["time"]
+    highest = 2 * F_UPPER
+    out = measure.fourier_phasor(t, table["v(outb_p)"] - table["v(outb_n)"], BEAT_UPPER, t_start, 1, highest)
+    gains = {}
+    for name, column_p, column_n in (("db", "v(rfb_p)", "v(rfb_n)"), ("source_db", "v(srcb_rf_p)", "v(srcb_rf_n)")):
+        rf = measure.fourier_phasor(t, table[column_p] - table[column_n], F_UPPER, t_start,
+                                    round(F_UPPER * WINDOW), highest)
+        if rf == 0 or out == 0:
+            raise MeasureError("no tone or beat in the branch macro's run")
+        gains[f"gain_branch_{name}"] = 20 * math.log10(abs(out / rf))
+    return gains
+
+
+def branch_offsets(figures, gains):
+    figures.update(gains)
+    for name in ("i", "q"):
+        figures[f"gain_offset_{name}_db"] = figures[f"gain_{name}_db"] - gains["gain_branch_db"]
+        figures[f"source_offset_{name}_db"] = figures[f"gain_{name}_source_db"] - gains["gain_branch_source_db"]
+    return figures

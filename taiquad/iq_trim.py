@@ -19,6 +19,7 @@ from pathlib import Path
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 from taiquad import iq, measure
+from taiquad.decks import KIT_OSDI
 from taiquad.measure import MeasureError
 from taiquad.post import LO_CHAIN, PAIR_WAVEFORMS, BRANCH_WAVEFORMS
 
@@ -28,14 +29,17 @@ BENCHES = ROOT / "benches"
 TRIM_TEMP = 27
 TRIM_VDD = 1.2
 T_START = 30e-9
-PHASE_MID = 32
-PHASE_CODES = 64
+PHASE_MAGNITUDES = 32
+PHASE_SIGN = 32
 GAIN_MAGNITUDES = 16
 GAIN_SIGN = 16
 
-# Change of a branch's conversion gain, in dB, for each dB of its LO swing at
-# the quad gates.
-GAIN_PER_SWING = 0.13
+# A phase code turns the beat's phase about 1.15 times as far as it turns the
+# LO fundamental at the quad gates, and each dB of LO swing it takes from a
+# branch takes about 0.41 dB from that branch's gain (iq bench of
+# sweeps/pair.toml at tt, phase codes 0, 8 and 40).
+PHASE_AT_OUTPUT = 1.15
+GAIN_PER_SWING = 0.41
 
 PRINTED = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$", re.MULTILINE)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
@@ -60,13 +64,13 @@ def header_at(text, temp, vdd):
     return "\n".join(lines) + "\n"
 
 
-def expand(path):
+def expand(path, text=None):
     """A bench deck's body with its bench includes inlined and its circuit includes made absolute.
 
     The leaf blocks come from the sign-off netlist, so only the levels above
     them are included, as the decks do.
     """
-    text = path.read_text()
+    text = path.read_text() if text is None else text
 
     def include(match):
         target = (path.parent / match.group(1)).resolve()
@@ -92,13 +96,21 @@ class Runner:
     def __init__(self, folder, netlist):
         self.folder = folder
         self.netlist = netlist
-        self.cells = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
-                      / "spice" / "sg13g2_stdcell.spice")
+        kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+        self.cells = kit / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+        lines += [f"osdi {kit / 'libs.tech' / 'ngspice' / 'osdi' / name}" for name in KIT_OSDI]
+        (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+        self.defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.MULTILINE | re.IGNORECASE))
 
     def run(self, name, header, body, expected):
         header_path = self.folder / f"{name}.header.spice"
         header_path.write_text(header)
         path = self.folder / f"{name}.sp"
+        # the netlist's own blocks stand in for the decks' copies, as in a plain sign-off deck
+        body = re.sub(r"^\.include\s+\S*/circuits/(\w+)\.sp\s*$",
+                      lambda match: "" if match.group(1) in self.defined else match.group(0),
+                      body, flags=re.MULTILINE)
         path.write_text(f"taiquad iq_trim: {name}\n.include {header_path}\n.include {self.netlist}\n"
                         f".include {self.cells}\n{body}\n.end\n")
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
@@ -128,22 +140,24 @@ def gain_losses(bit_losses):
 
 
 def pick_codes(before, phase_step, swing_step, losses):
-    """Phase and gain codes from the mid-code errors and the trim steps.
+    """Phase and gain codes, both in sign-magnitude, from the mid-code errors and the trim steps.
 
-    phase_step is the change of the quad gates' quadrature error a phase code,
-    degrees, and swing_step that of the i branch's gate swing, dB. A phase code
-    moves the i branch's gain too, which the gain code takes up.
+    phase_step is the change of the quad gates' quadrature error for each step
+    of the signed phase code (the magnitude, negative with the sign bit low),
+    degrees, and swing_step the change of the delayed branch's gate swing, dB.
+    A phase code moves the delayed branch's gain too, which the gain code takes up.
     """
     if phase_step == 0:
         raise BenchError("the phase step is zero")
     error = before["narrow_phase_error_deg"]
-    offset = round(-error / (before["quadrature_sense"] * phase_step))
-    offset = max(-PHASE_MID, min(PHASE_CODES - 1 - PHASE_MID, offset))
+    signed = round(-error / (before["quadrature_sense"] * phase_step * PHASE_AT_OUTPUT))
+    signed = max(1 - PHASE_MAGNITUDES, min(PHASE_MAGNITUDES - 1, signed))
+    phase_code = PHASE_SIGN + signed if signed > 0 else -signed
 
-    gain_error = before["narrow_gain_error_db"] - offset * swing_step * GAIN_PER_SWING
+    gain_error = before["narrow_gain_error_db"] - signed * swing_step * GAIN_PER_SWING
     magnitude = min(range(GAIN_MAGNITUDES), key=lambda m: abs(abs(gain_error) - losses[m]))
     sign = GAIN_SIGN if gain_error < 0 else 0
-    return PHASE_MID + offset, (sign + magnitude if magnitude else 0), gain_error
+    return phase_code, (sign + magnitude if magnitude else 0), gain_error
 
 
 def pair_figures(folder, name, branch):
@@ -157,22 +171,21 @@ def pair_figures(folder, name, branch):
     figures["lo_gate_quad_error_deg"] = error
     figures["lo_gate_ratio_db"] = ratio
     if branch:
-        gain = measure.conversion_gain_db(
-            table["time"], table["v(rfb_p)"] - table["v(rfb_n)"], table["v(outb_p)"] - table["v(outb_n)"],
-            iq.F_UPPER, iq.BEAT_UPPER, T_START)
-        figures["gain_branch_db"] = gain
-        figures["gain_offset_i_db"] = figures["gain_i_db"] - gain
-        figures["gain_offset_q_db"] = figures["gain_q_db"] - gain
+        iq.branch_offsets(figures, iq.branch_gains(table, T_START))
     return figures
 
 
 def pair_body(phase_code, gain_code, branch, name):
-    body = expand(BENCHES / "iq.sp")
+    path = BENCHES / "iq.sp"
+    body = path.read_text()
     body = set_param(body, "phase_code", phase_code)
     body = set_param(body, "gain_code", gain_code)
     if not branch:
-        body = re.sub(r"^\.include\s+\S*macro_beside\.inc\s*$", "", body, flags=re.MULTILINE)
-    return body.replace("iq.txt", f"{name}.txt")
+        for line in (r"^\.include\s+\S*macro_beside\.inc\s*$", r"^\.save v\(rfb_p\).*$", r"^\+ v\(rfb_p\).*$"):
+            body, count = re.subn(line, "", body, flags=re.MULTILINE)
+            if count != 1:
+                raise BenchError(f"benches/iq.sp has {count} lines of the branch beside the pair like {line}")
+    return expand(path, body).replace("iq.txt", f"{name}.txt")
 
 
 def main(arguments=None):
@@ -198,10 +211,10 @@ def main(arguments=None):
         lo_path = runner.run("lo_path", trim_header, expand(BENCHES / "lo_path.sp"),
                              ["phase_step_deg", "swing_step_db"])
         gain_step = runner.run("gain_step", trim_header, expand(BENCHES / "gain_step.sp"),
-                               ["gain_bit0_db", "gain_bit1_db", "gain_bit2_db", "gain_bit3_db"])
-        losses = gain_losses([gain_step[f"gain_bit{bit}_db"] for bit in range(4)])
+                               [f"gain_b{bit}_5mhz_db" for bit in range(4)])
+        losses = gain_losses([abs(gain_step[f"gain_b{bit}_5mhz_db"]) for bit in range(4)])
 
-        runner.run("pair_mid", trim_header, pair_body(PHASE_MID, 0, False, "pair_mid"), ["idd_ma"])
+        runner.run("pair_mid", trim_header, pair_body(0, 0, False, "pair_mid"), ["idd_ma"])
         before = pair_figures(folder, "pair_mid", False)
         phase_code, gain_code, gain_target = pick_codes(
             before, lo_path["phase_step_deg"], lo_path["swing_step_db"], losses)

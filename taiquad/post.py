@@ -155,7 +155,7 @@ LO_CHAIN = {
 }
 PAIR_WAVEFORMS = ["time", "v(rf_p)", "v(rf_n)", "v(src_rf_p)", "v(src_rf_n)",
                   "v(outi_p)", "v(outi_n)", "v(outq_p)", "v(outq_n)"]
-BRANCH_WAVEFORMS = ["v(rfb_p)", "v(rfb_n)", "v(outb_p)", "v(outb_n)"]
+BRANCH_WAVEFORMS = ["v(rfb_p)", "v(rfb_n)", "v(srcb_rf_p)", "v(srcb_rf_n)", "v(outb_p)", "v(outb_n)"]
 
 
 def iq(folder, options):
@@ -171,12 +171,7 @@ def iq(folder, options):
             figures[f"lo_{level}_quad_error_deg"] = error
             figures[f"lo_{level}_ratio_db"] = ratio
         if options.branch:
-            branch = measure.conversion_gain_db(
-                table["time"], table["v(rfb_p)"] - table["v(rfb_n)"], table["v(outb_p)"] - table["v(outb_n)"],
-                pair.F_UPPER, pair.BEAT_UPPER, options.t_start)
-            figures["gain_branch_db"] = branch
-            figures["gain_offset_i_db"] = figures["gain_i_db"] - branch
-            figures["gain_offset_q_db"] = figures["gain_q_db"] - branch
+            pair.branch_offsets(figures, pair.branch_gains(table, options.t_start))
     return figures
 
 
