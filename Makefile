@@ -9,7 +9,7 @@ CI_JOBS ?= 2
 VVP := build/rtl/trim_search.vvp
 PAIR_VVP := build/rtl/taiquad_iq_search.vvp
 
-.PHONY: all rtl sim pytest test clean layout crossings yield tester records plots
+.PHONY: all rtl sim pytest test clean layout crossings yield tester records plots iq-yield pair-crossings lo-harmonic
 
 all: rtl
 
@@ -69,6 +69,23 @@ yield: rtl layout
 	$(SIGNOFF) sim signoff/taiquad.toml trim --corner $(YIELD_CORNER) --samples $(YIELD_SAMPLES) -j $(JOBS) --out build/yield || status=1; \
 	$(PYTHON) -m taiquad.yield_bound --config signoff/taiquad.toml --samples $(YIELD_SAMPLES) build/yield || status=1; \
 	exit $$status
+
+# the pair's trim over mismatch at typical, its codes found anew for every sample
+IQ_YIELD_SAMPLES ?= 20
+iq-yield: rtl layout
+	@status=0; \
+	$(SIGNOFF) sim signoff/pair.toml iq_trim --corner tt --samples $(IQ_YIELD_SAMPLES) -j $(JOBS) --out build/iq_yield || status=1; \
+	$(PYTHON) -m taiquad.yield_bound --config signoff/pair.toml --samples $(IQ_YIELD_SAMPLES) build/iq_yield || status=1; \
+	exit $$status
+
+# the pair's lo path and trim at the crossings
+pair-crossings: rtl layout
+	$(SIGNOFF) sim sweeps/pair.toml lo_path iq_trim --corner $(CROSSINGS) -j $(JOBS) --out build/pair_crossings
+
+# the pair at mid codes with a third harmonic of the lo source at -20 dBc, both signs, against none
+LO_HARMONIC_CORNERS := tt,ss_cold_low,ff_hot_low
+lo-harmonic: rtl layout
+	$(SIGNOFF) sim sweeps/pair.toml iq --corner $(LO_HARMONIC_CORNERS) --at alo3=-0.04472,0,0.04472 -j $(JOBS) --out build/lo_harmonic
 
 # long records on the verilog-a model, its parameters from one model bench run at typical
 records: layout

@@ -243,3 +243,28 @@ The mixer bench starts the LO source at 0 s from the operating point with the LO
      - 0.372, settled 0.370 V
 
 The swing is the peak over the window, so over 10 to 210 ns it holds the start's overshoot. Every row of CI still holds with the settled figures, but at ss_bcs_cold_low the settled quad pair current is 1.4 uA under the 1.14 mA that R18 asks at every crossing. Reading the running point after about 100 ns of settling would cost about 90 ns more of each of the five mixer runs of CI, near 7 CPU minutes, and has not been made. The item is on signoff/pending (mixer_startup_settling).
+
+Phase trim range of one bank
+----------------------------
+
+The plan's phase trim was one 6-bit bank of switched capacitors on each branch's LO buffer outputs, its least step two minimum cap_cmim in series, with the Q branch's bank held at mid code. The first cut's lo_path bench read 0.1 degree a step at every corner and a range of -3.04 and +2.73 degrees at ff_hot against the +-4 degrees asked, because a femtofarad at the buffer output turns the LO by about 0.09 to 0.12 degree rather than the 0.172 of R25. A bank 1.36 times larger still gave +3.57 degrees at ff_hot. Driving the Q bank with the complement of the I bank's code doubled both step and range (5.4 to 6.0 degrees), but left 32 steps of capacitance on both buffers at mid code, which cost about 0.5 dB of quad gate swing, and the Q gates read 0.333 V at ff_hot against the 0.35 V floor. The phase code is now sign-magnitude, as the gain code: phase_trim[5] picks the branch to delay and phase_trim[4:0] sets the capacitance on that branch alone, from two five-bit banks whose capacitors and switches are 1.7 times those of the first cut. At zero magnitude neither buffer carries more than the off switches' residue. The lo_path bench reads steps of 0.17 to 0.21 degree and ranges of 4.74 to 5.27 degrees either way at the three corners.
+
+Quad gate swing through the limiter
+-----------------------------------
+
+The limiter's gain at 5.25 GHz stays near 2 whatever its pair width, load or current, because its load is the LO buffer's input, about 85 fF through the buffer's coupling capacitor, so it limits softly and passes about a third of the network's amplitude ratio to the quad gates. With the first cut's 100 ohm and 300 fF network the pins held 0.56 V differential peak from 0 dBm, and the Q gates read 0.353 V at ff_hot and 0.312 V at ff, 85 C, 1.08 V, rppd bcs. A limiter at 4 mA gave 0.321 V there, and 3 dBm more LO 0.347 V. The network is now 200 ohm and 150 fF, whose higher input impedance lifts the pins to 0.70 V and the quad gate swing by 0.25 dB, and the sign-magnitude phase bank removes the mid-code capacitance. The Q gates then read 0.360 V at ff_hot, but 0.321 V at ff, 85 C, 1.08 V (lo_path bench), which stays on signoff/pending with the pair's crossings.
+
+Return loss of the shared RF feed
+---------------------------------
+
+With one 50 ohm termination a side at the pins and two cores on it, each behind its own 2 pF, the return loss at 5.3 GHz is set by the two cores' input capacitance, not by the termination. The rf_match deck, an AC run with the LO held, read 9.92 dB at tt with the extraction's wire loads on core_iq and 11.27 dB without them, and the iq bench, with the LO running, reads 9.69 dB at tt. In that deck terminations of 40 to 50 ohm reached at most 9.97 dB, a 5 kohm gate-bias resistor in place of 2 kohm moved it by 0.02 dB, and coupling capacitors of 1.5 and 1.2 pF raised it to 10.15 and 10.35 dB at tt for 0.25 and 0.46 dB less gate drive from the source (10.19 and 10.39 dB for 0.70 and 0.91 dB less with 44 ohm terminations). The iq bench, with the LO running, reads about 0.23 dB less than the AC deck, so none of these leaves a margin worth that much gain. The feed keeps 2 pF and 50 ohm, and the row stays on signoff/pending.
+
+Gain from the source with two cores on one feed
+-----------------------------------------------
+
+The review's note on the feed expected each core's gate drive to rise by 0.32 dB with a kilohm gate-bias resistor. The rf_match deck reads each pair core's gate drive 1.1 dB under a branch core's from the same source, and the iq bench reads each branch's gain in the pair 1.5 dB under the branch macro's when both are taken from the source's open-circuit voltage, but within 0.02 dB of it when taken from the pins' voltage, as the specification defines the gain. The two cores load the pins, so the pair takes less voltage from a 50 ohm source than the branch does. The gain_offset rows compare the gain from the pins; the loss from the source is printed beside them (source_offset_i_db and source_offset_q_db), and the pair's noise figure, which it raises, has not been run.
+
+Trim steps seen at the output
+-----------------------------
+
+A phase code turns the beat's phase 1.15 times as far as it turns the LO fundamental at the quad gates, and the swing it takes from the delayed branch (0.027 to 0.039 dB a code) lowers that branch's gain by 0.41 dB for each dB of swing, against R25's estimate of about one gain step for 4 degrees. Both were read at tt from the iq bench at phase codes 0, 8 and 40. The trim command bench takes the phase step and the swing step from the LO path deck at the corner's process, 27 C and 1.2 V, scales them by these two factors, and picks the gain code for the gain error left once the phase code has moved the delayed branch.

@@ -28,7 +28,7 @@ BENCHES = ROOT / "benches"
 
 TRIM_TEMP = 27
 TRIM_VDD = 1.2
-T_START = 30e-9
+T_START = 20e-9
 PHASE_MAGNITUDES = 32
 PHASE_SIGN = 32
 GAIN_MAGNITUDES = 16
@@ -208,7 +208,7 @@ def main(arguments=None):
         trim_header = header_at(header, TRIM_TEMP, TRIM_VDD)
         corner_header = header_at(header, temp, vdd)
 
-        lo_path = runner.run("lo_path", trim_header, expand(BENCHES / "lo_path.sp"),
+        lo_path = runner.run("lo_step", trim_header, expand(BENCHES / "lo_step.sp"),
                              ["phase_step_deg", "swing_step_db"])
         gain_step = runner.run("gain_step", trim_header, expand(BENCHES / "gain_step.sp"),
                                [f"gain_b{bit}_5mhz_db" for bit in range(4)])
