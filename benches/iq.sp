@@ -55,9 +55,9 @@ xdut vdd 0 ibias rf_p rf_n lo_p lo_n outi_p outi_n outq_p outq_n
 * -0.584, -0.667 and -0.828 degree and the gain error as -0.246, -0.240, -0.224, -0.201 and
 * -0.173 dB on a first cut of the lo path, so 6 ps leaves 0.035 degree and 0.02 dB against 3 ps
 * for 0.8 of the cpu of 4 ps.
-* The figures are read over 20 to 40 ns. Read over 10 to 30 and 30 to 50 ns of 50 ns runs at the
-* three corners and one sample, the gain error moved by at most 0.015 dB and the phase error by
-* 0.06 degree, with no trend between the windows.
+* The figures are read over 10 to 30 ns. Read over 10 to 30, 20 to 40 and 30 to 50 ns of 50 ns
+* runs at the three corners and one sample, the gain error moved by at most 0.015 dB and the phase
+* error by 0.06 degree, with no trend from the first window to the last.
 .option method=gear reltol=1e-3
 .save v(rf_p) v(rf_n) v(src_rf_p) v(src_rf_n) v(outi_p) v(outi_n) v(outq_p) v(outq_n) i(vdd)
 .save v(lo_p) v(lo_n) v(xdut.lo_i_p) v(xdut.lo_i_n) v(xdut.lo_q_p) v(xdut.lo_q_n)
@@ -72,8 +72,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 
-tran 2p 40n 0 6p
-meas tran idd_a avg i(vdd) from=20n to=40n
+tran 2p 30n 0 6p
+meas tran idd_a avg i(vdd) from=10n to=30n
 let idd_ma = -1000 * idd_a
 echo "idd_ma = $&idd_ma"
 wrdata iq.txt v(rf_p) v(rf_n) v(src_rf_p) v(src_rf_n) v(outi_p) v(outi_n) v(outq_p) v(outq_n)

@@ -152,3 +152,43 @@ The macro with the drawn core, its crossings and the model were read and simulat
      - serious
      - Under test_override the tester reads codes 0, 1, 2, 4, 8, 16, 31, 32 and 63 in both held states and holds the step, each bit's weight, the carry from 31 to 32 and the range.
      - tests/test_tester.py: a dead DAC, a stuck bit, a weak bit and a non-monotonic carry fail, a good part passes; ``make tester`` on the netlist at tt.
+
+Review of the I/Q pair plan
+---------------------------
+
+The pair's plan was read and worked by hand before it was built; these rows are the faults it found, each with the bench or run that now covers it. The pair's rows are the project's own, in signoff/pair.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R22
+     - A CML preamplifier ahead of the polyphase inside the pair's current left 0.24 to 0.27 V at the quad gates against the 0.35 V floor, with the buffers linear, so the network's amplitude ratio reached the quad.
+     - serious
+     - No gain ahead of the network, which is driven from the LO pins; one limiter a branch after it. The network is 200 ohm and 150 fF, not the plan's 100 ohm and 300 fF, because its higher input impedance lifts the pins' LO by 1.9 dB (doc/design_notes.rst).
+     - lo_path bench prints the swing at every step of the chain at every corner; the trim bench prints it in the pair at the picked codes, rows lo_swing_i and lo_swing_q (0.35 to 0.5 V) at the three corners, and pair_supply (at most 32 mA at tt). At ff, 85 C, 1.08 V the Q gates read 0.321 V (lo_path), on signoff/pending with the pair's crossings.
+   * - R23
+     - A limited LO ahead of the network reaches it with a third harmonic that the network passes three times more strongly to Q, moving the quadrature by degrees with temperature.
+     - serious
+     - The network's input stays the source's sine; limiting happens after the split.
+     - Rows image_rejection at the three corners. The lo_path bench at tt reads 1.75 degrees of quadrature at the quad gates for a third harmonic at -20 dBc and 0.17 at -40 dBc; the pair's case with a distorted source (make lo-harmonic) is not yet run and is on signoff/pending.
+   * - R24
+     - A gain trim on one branch only lowers that branch's gain at mid code or its load headroom, and moves its baseband pole, so a phase code picked at a 50 MHz beat is wrong at 5 MHz.
+     - serious
+     - Identical differential banks from out_p to out_n on both branches in sign-magnitude, no loss at magnitude zero. The iq bench runs two tones in one window, the LO plus 50 MHz and the LO minus 100 MHz, and takes the LO quadrature error and the baseband phase mismatch apart.
+     - The trim bench prints quad_error_deg and baseband_phase_deg and what a 5 MHz beat would read; rows gain_offset_i and gain_offset_q (within 0.5 dB of the branch macro beside the pair), gain_step and gain_range.
+   * - R25
+     - Five bits of 0.25 degree do not span +-4 degrees over the rppd corners, the unit is below the smallest capacitor, and the bank lowers the buffer's pole and swing.
+     - serious
+     - Measured, one 6-bit bank with the plan's least step gave only 3 degrees at ff_hot. The phase code is sign-magnitude over two five-bit banks (phase_trim[5] picks the branch to delay), so no capacitance is added at zero magnitude; the codes are derived jointly with measured factors for the step at the output and the swing's effect on gain.
+     - lo_path bench, rows phase_step (at most 0.25 degree), phase_range_i and phase_range_q (at least 4 degrees) and lo_quadrature at the three corners; it prints the buffer pole at zero magnitude. The trim bench prints the trim transfer it used.
+   * - R26
+     - The pair's CPU did not close within the whole run's 150 minutes.
+     - serious
+     - Two pair runs a corner (mid codes at 27 C and 1.2 V, picked codes at the corner), two samples at tt, trim steps from short decks, the many-sample trim as make iq-yield.
+     - doc/bench_times.rst gives the pair's CPU; two recorded CI runs within 150 CPU minutes are still open on signoff/pending.
