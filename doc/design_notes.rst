@@ -247,12 +247,12 @@ The swing is the peak over the window, so over 10 to 210 ns it holds the start's
 Phase trim range of one bank
 ----------------------------
 
-The plan's phase trim was one 6-bit bank of switched capacitors on each branch's LO buffer outputs, its least step two minimum cap_cmim in series, with the Q branch's bank held at mid code. The first cut's lo_path bench read 0.1 degree a step at every corner and a range of -3.04 and +2.73 degrees at ff_hot against the +-4 degrees asked, because a femtofarad at the buffer output turns the LO by about 0.09 to 0.12 degree rather than the 0.172 of R25. A bank 1.36 times larger still gave +3.57 degrees at ff_hot. Driving the Q bank with the complement of the I bank's code doubled both step and range (5.4 to 6.0 degrees), but left 32 steps of capacitance on both buffers at mid code, which cost about 0.5 dB of quad gate swing, and the Q gates read 0.333 V at ff_hot against the 0.35 V floor. The phase code is now sign-magnitude, as the gain code: phase_trim[5] picks the branch to delay and phase_trim[4:0] sets the capacitance on that branch alone, from two five-bit banks whose capacitors and switches are 1.7 times those of the first cut. At zero magnitude neither buffer carries more than the off switches' residue. The lo_path bench reads steps of 0.17 to 0.21 degree and ranges of 4.74 to 5.27 degrees either way at the three corners.
+The plan's phase trim was one 6-bit bank of switched capacitors on each branch's LO buffer outputs, its least step two minimum cap_cmim in series, with the Q branch's bank held at mid code. The first cut's lo_path bench read 0.1 degree a step at every corner and a range of -3.04 and +2.73 degrees at ff_hot against the +-4 degrees asked, because a femtofarad at the buffer output turns the LO by about 0.09 to 0.12 degree rather than the 0.172 of R25. A bank 1.36 times larger still gave +3.57 degrees at ff_hot. Driving the Q bank with the complement of the I bank's code doubled both step and range (5.4 to 6.0 degrees), but left 32 steps of capacitance on both buffers at mid code, which cost about 0.5 dB of quad gate swing, and the Q gates read 0.333 V at ff_hot against the 0.35 V floor. The phase code is now sign-magnitude, as the gain code: phase_trim[5] picks the branch to delay and phase_trim[4:0] sets the capacitance on that branch alone, from two five-bit banks whose capacitors and switches are 1.7 times those of the first cut. At zero magnitude neither buffer carries more than the off switches' residue. The lo_path bench of the CI run on revision 77e9399 reads largest steps of 0.17 to 0.21 degree and ranges of 4.75 to 5.26 degrees either way at the three corners.
 
 Quad gate swing through the limiter
 -----------------------------------
 
-The limiter's gain at 5.25 GHz stays near 2 whatever its pair width, load or current, because its load is the LO buffer's input, about 85 fF through the buffer's coupling capacitor, so it limits softly and passes about a third of the network's amplitude ratio to the quad gates. With the first cut's 100 ohm and 300 fF network the pins held 0.56 V differential peak from 0 dBm, and the Q gates read 0.353 V at ff_hot and 0.312 V at ff, 85 C, 1.08 V, rppd bcs. A limiter at 4 mA gave 0.321 V there, and 3 dBm more LO 0.347 V. The network is now 200 ohm and 150 fF, whose higher input impedance lifts the pins to 0.70 V and the quad gate swing by 0.25 dB, and the sign-magnitude phase bank removes the mid-code capacitance. The Q gates then read 0.360 V at ff_hot, but 0.321 V at ff, 85 C, 1.08 V (lo_path bench), which stays on signoff/pending with the pair's crossings.
+The limiter's gain at 5.25 GHz stays near 2 whatever its pair width, load or current, because its load is the LO buffer's input, about 85 fF through the buffer's coupling capacitor, so it limits softly and passes about a third of the network's amplitude ratio to the quad gates. With the first cut's 100 ohm and 300 fF network the pins held 0.56 V differential peak from 0 dBm, and the Q gates read 0.353 V at ff_hot and 0.312 V at ff, 85 C, 1.08 V, rppd bcs. A limiter at 4 mA gave 0.321 V there, and 3 dBm more LO 0.347 V. The network is now 200 ohm and 150 fF, whose higher input impedance lifts the pins to 0.70 V and the quad gate swing by 0.25 dB, and the sign-magnitude phase bank removes the mid-code capacitance. The Q gates then read 0.359 V at ff_hot, but 0.320 V at ff, 85 C, 1.08 V, rppd bcs (lo_path bench), which stays on signoff/pending with the pair's crossings.
 
 Return loss of the shared RF feed
 ---------------------------------

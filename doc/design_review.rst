@@ -171,7 +171,7 @@ The pair's plan was read and worked by hand before it was built; these rows are 
      - A CML preamplifier ahead of the polyphase inside the pair's current left 0.24 to 0.27 V at the quad gates against the 0.35 V floor, with the buffers linear, so the network's amplitude ratio reached the quad.
      - serious
      - No gain ahead of the network, which is driven from the LO pins; one limiter a branch after it. The network is 200 ohm and 150 fF, not the plan's 100 ohm and 300 fF, because its higher input impedance lifts the pins' LO by 1.9 dB (doc/design_notes.rst).
-     - lo_path bench prints the swing at every step of the chain at every corner; the trim bench prints it in the pair at the picked codes, rows lo_swing_i and lo_swing_q (0.35 to 0.5 V) at the three corners, and pair_supply (at most 32 mA at tt). At ff, 85 C, 1.08 V the Q gates read 0.321 V (lo_path), on signoff/pending with the pair's crossings.
+     - lo_path bench prints the swing at every step of the chain at every corner; the trim bench prints it in the pair at the picked codes, rows lo_swing_i and lo_swing_q (0.35 to 0.5 V) at the three corners, and pair_supply (at most 32 mA at tt). At ff, 85 C, 1.08 V the Q gates read 0.320 V (lo_path), on signoff/pending with the pair's crossings.
    * - R23
      - A limited LO ahead of the network reaches it with a third harmonic that the network passes three times more strongly to Q, moving the quadrature by degrees with temperature.
      - serious

@@ -53,6 +53,24 @@ Any failure prints an error on stderr, prints no figure and exits non-zero.
                              amplitude of v(rf_p) - v(rf_n), one f_if period
                              from t-start, dB
 
+  iq --t-start S [--file NAME] [--branch]
+      reads iq.txt, the pair with the LO at 5.25 GHz and RF tones at 5.30 and
+      5.15 GHz (columns time, the rf pins and sources, both outputs and the
+      LO chain's nodes; with --branch also the branch macro's pins, source
+      and outputs).
+      gain_i_db, gain_q_db   50 MHz beat of each output over the 5.30 GHz tone
+                             at the pins, dB; *_source_db over the source's
+                             open-circuit voltage, *_lower_db at the 100 MHz beat
+      gain_error_db          Q over I, mean of both beats, dB
+      quad_error_deg,        LO quadrature error and baseband phase mismatch
+      baseband_phase_deg     at 50 MHz, from the Q/I phase of both beats
+      image_rejection_db     at a 5 MHz beat; *_upper_db and *_lower_db at the
+                             measured beats
+      return_loss_db         at 5.30 GHz against 100 ohm differential
+      lo_*_v                 differential peak at each step of the LO chain
+      gain_offset_*_db       with --branch, each branch's gain less the branch
+                             macro's at the 50 MHz beat, dB
+
   feedthrough --lo-amplitude V --t-start S [--periods N] [--f-lo HZ] [--r-source OHM]
       reads feedthrough.txt (columns time v(rf_p) v(rf_n)), RF source at 0 V.
       lo_rf_db               (A_p^2 + A_n^2) / (2 R) over V^2 / (4 R), dB, where

@@ -1,10 +1,11 @@
 import json
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from test_trim_search import compile_sources, tool
 
 ROOT = Path(__file__).resolve().parent.parent
 BRANCH_RTL = ROOT / "rtl" / "trim_search.sv"
@@ -26,22 +27,6 @@ SUMMARY = re.compile(r"taiquad_iq_search_tb finished: (\d+) cases, (\d+) failing
 
 BRANCH_OUTPUTS = ["trim_code", "lo_enable", "clamp_p", "clamp_n", "swap",
                   "sample_a", "sample_b", "share", "strobe"]
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
-
-
-def compile_sources(tmp_path, image_name, sources, flags=()):
-    image = tmp_path / image_name
-    command = [tool("iverilog"), "-g2012", *flags, "-o", str(image), *map(str, sources)]
-    compiled = subprocess.run(command, capture_output=True, text=True, timeout=120)
-    assert compiled.returncode == 0, compiled.stderr
-    assert "error" not in compiled.stderr.lower(), compiled.stderr
-    return image
 
 
 @pytest.mark.parametrize("timing", TIMINGS)

@@ -19,7 +19,7 @@ rf_p/rf_n --> | core: 2 pF + 50 ohm a side -> Gm, sources at vss |
 
 ## Results
 
-Figures from one run of .ci/run (`make test`, then `signoff run` on each configuration in signoff/, two simulations at a time) on a clean clone of revision a367457, which ended SIGNOFF PASS for the core, the crossings and the macro; two later runs on revision 0c08d18, whose circuits, benches and configurations differ from a367457 only in the search bench's as_printed key, wrote the same figures in 109.9 and 104.8 CPU minutes, so the branch takes about 109 of the 120 it may take (doc/bench_times.rst). The core is drawn by layout/core.py and simulated from Magic's extraction of it, so every figure below that depends on the core is an extracted-core figure; the bias tree, LO buffer, DAC, comparator and interface cells are first-cut schematics with an estimated wire load on every net, not drawn yet. Model figures come from models/taiquad.va with its parameters taken from the extracted core and the schematics at that corner. Every row of the specification is met at all three corners. signoff/pending, which `make test` prints, holds two rows of the design review that are out of reach with the load budget and the quad current of R18, and the mixer bench's reading of the running point during the LO's start (mixer_startup_settling), which leaves the settled quad pair current 1.4 uA under its floor at one crossing outside CI. The datasheet, doc/datasheet.rst, gives every row at each corner, the model's parameters, the yield bounds, the crossing table and the plots; doc/results.rst the review figures, and doc/bench_times.rst the CPU time of each bench.
+Figures from one run of .ci/run (`make test`, then `signoff run` on each configuration in signoff/, two simulations at a time) on a clean clone of revision a367457, which ended SIGNOFF PASS for the core, the crossings and the macro; two later runs on revision 0c08d18, whose circuits, benches and configurations differ from a367457 only in the search bench's as_printed key, wrote the same figures in 109.9 and 104.8 CPU minutes, so the branch takes about 109 of the 120 it may take (doc/bench_times.rst). The core is drawn by layout/core.py and simulated from Magic's extraction of it, so every figure below that depends on the core is an extracted-core figure; the bias tree, LO buffer, DAC, comparator and interface cells are first-cut schematics with an estimated wire load on every net, not drawn yet. Model figures come from models/taiquad.va with its parameters taken from the extracted core and the schematics at that corner. Every row of the specification is met at all three corners. signoff/pending, which `make test` prints, holds two rows of the design review that are out of reach with the load budget and the quad current of R18, the mixer bench's reading of the running point during the LO's start (mixer_startup_settling), which leaves the settled quad pair current 1.4 uA under its floor at one crossing outside CI, and the I/Q pair's open items. The datasheet, doc/datasheet.rst, gives every row at each corner, the model's parameters, the yield bounds, the crossing table and the plots; doc/results.rst the review figures, and doc/bench_times.rst the CPU time of each bench.
 
 | Figure | Limit | tt | Worst corner | Source, bench |
 |---|---|---|---|---|
@@ -48,6 +48,37 @@ Figures from one run of .ci/run (`make test`, then `signoff run` on each configu
 
 ![The drawn core](doc/core_layout.png)
 
+## The I/Q pair
+
+```
+lo_p/lo_n --> polyphase (RC-CR) --> lo_i --> limiter --> lo_buffer --> I quad     phase bank on each buffer output
+                                --> lo_q --> limiter --> lo_buffer --> Q quad     (sign-magnitude, phase_trim[5:0])
+rf_p/rf_n --> 50 ohm a side at the pins --> I core_iq, Q core_iq, each its own 2 pF and 5 kohm gate bias
+                                           gain bank across each core's outputs (sign-magnitude, gain_trim[4:0])
+ibias -----> splitter --> I bias tree, Q bias tree; each branch keeps its DAC, comparator and search
+```
+
+taiquad_iq, the matched pair, is two branches mirrored about one RF feed and one quadrature LO path (circuits/taiquad_iq.sp). The pair is built at transistor level from first-cut schematics with estimated wire loads, none drawn yet, and judged by the project's own rows in signoff/pair.toml; doc/pair.rst describes it.
+
+Figures from the CI run on revision 77e9399, where signoff/pair.toml ended SIGNOFF OPEN with only the return loss open (signoff/pending). All are schematic figures.
+
+| Figure | Limit | tt | Worst corner | Bench |
+|---|---|---|---|---|
+| Image rejection at a 5 MHz beat after trim | at least 45 dB | 86.5 dB | 45.3 dB, ss_cold | iq_trim |
+| The same, 2 mismatch samples at tt | at least 45 dB | 56.1, 62.5 dB | | iq_trim |
+| Image rejection before trim, 27 C, 1.2 V | printed | 86.5 dB | 36.3 dB, ff_hot; 35.7 dB, sample 2 | iq_trim |
+| Each branch's gain less the branch macro's | within 0.5 dB | -0.008 dB | -0.359 dB, ss_cold | iq_trim |
+| Return loss at 5.3 GHz | at least 10 dB | 9.69 dB | 9.49 dB, ss_cold (open) | iq_trim |
+| Supply current of the pair | at most 32 mA at tt | 31.25 mA | | iq_trim |
+| LO swing at the quad gates | 0.35 to 0.5 V | 0.406 V | 0.363 V, ff_hot | iq_trim |
+| Phase trim step | at most 0.25 degree | 0.212 degree | 0.214 degree, ff_hot | lo_path |
+| Phase trim range, either way | at least 4 degrees | 5.13 degrees | 4.75 degrees, ff_hot | lo_path |
+| LO quadrature error before trim | within 2 degrees | -0.03 degree | -0.90 degree, ff_hot | lo_path |
+| Gain trim step | at most 0.05 dB | 0.046 dB | 0.047 dB, ff_hot | gain_step |
+| Gain trim range | at least 0.6 dB | 0.65 dB | 0.62 dB, ss_cold | gain_step |
+
+A planted fault, one polyphase capacitor left at the first cut's size (tests/cases/faults/polyphase_capacitor_size.patch), fails the LO quadrature row.
+
 ## Use
 
 ```
@@ -59,6 +90,9 @@ make yield       # 200 mismatch samples of the trim bench at ss_cold, outside CI
 make records     # the model's long records at typical (gain against level, trim transfer), outside CI
 make plots       # the datasheet's plots from the last sign-off run and the records, outside CI
 make tester      # the production test procedure against the netlist at typical, outside CI
+make iq-yield    # the pair's trim over 20 mismatch samples at typical, with its confidence bound, outside CI
+make pair-crossings  # the pair's lo path and trim at every crossing, outside CI
+make lo-harmonic # the pair with a third harmonic of the lo source at -20 dBc, outside CI
 ```
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, OpenVAF, KLayout with the PDK's PCell library, OpenROAD-flow-scripts with OpenROAD and Yosys (in $FLOW_HOME), Python 3.11 with numpy and pytest (and matplotlib for `make plots`), the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the project's sign-off command, which runs the PDK's KLayout DRC decks, Magic and netgen on the drawn core. A run is signed off only when the last line that `signoff run` prints is SIGNOFF PASS. Until every row is built and met it ends SIGNOFF OPEN, and signoff/pending lists what is still open and why.
@@ -67,17 +101,17 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, OpenVAF
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one hand-written SPICE subcircuit a block, and the top netlist taiquad.sp with the standard-cell interface |
-| rtl/ | trim_search.sv, the search and test-mode logic |
+| circuits/ | one hand-written SPICE subcircuit a block, the top netlist taiquad.sp with the standard-cell interface, and the pair's iq_branch.sp and taiquad_iq.sp |
+| rtl/ | trim_search.sv, the search and test-mode logic, and taiquad_iq_search.sv, the pair's two searches |
 | models/ | taiquad.va, the Verilog-A model of the macro, and comparator.va, the behavioural comparator of the logic bench |
 | flow/ | the OpenROAD flow script for trim_search, its configuration, constraints and timing script |
 | benches/ | the ngspice decks that sign-off runs, benches/blocks/ for block benches run by hand, and benches/logic/ for the Icarus reset test |
 | taiquad/ | the Python measurements that turn waveforms into figures, the model, logic and tester benches, and the scripts of the crossing table, yield bounds, records and plots |
 | tests/ | pytest tests on synthetic signals, the logic's Icarus bench, and their inputs in tests/cases/ |
 | layout/ | core.py, the KLayout script that draws the core from the PDK's PCells, and plot.py for its picture |
-| signoff/ | the sign-off configurations (taiquad.toml for the macro, core.toml for the drawn core, crossings.toml for three crossings), the locked limits and the pending list |
-| sweeps/ | crossings.toml, the corners of `make crossings`, which CI does not run |
-| doc/ | the datasheet, design review, design notes, bench times, results, crossings, yield, and the plots |
+| signoff/ | the sign-off configurations (taiquad.toml for the macro, core.toml for the drawn core, crossings.toml for three crossings, pair.toml for the I/Q pair), the locked limits and the pending list |
+| sweeps/ | crossings.toml, the corners of `make crossings`, and pair.toml, the pair's benches at the crossings, which CI does not run |
+| doc/ | the datasheet, the pair, design review, design notes, bench times, results, crossings, yield, and the plots |
 
 ## Pins
 
