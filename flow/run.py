@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import math
 import os
 import re
@@ -10,7 +11,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 PLATFORM = "ihp-sg13g2"
-DESIGN = "trim_search"
+# each design the flow runs, with its configuration: the branch's search, and the pair's two searches
+# with their shared synchroniser
+DESIGNS = {
+    "trim_search": "config.mk",
+    "taiquad_iq_search": "config_iq.mk",
+}
 
 # the platform's SLOW_LIB_FILES and FAST_LIB_FILES
 LIBERTY = {
@@ -108,6 +114,9 @@ def run(command, log, env, cwd):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="place, route and time one search design")
+    parser.add_argument("--design", choices=sorted(DESIGNS), default="trim_search")
+    design = parser.parse_args().design
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
     tools = {tool: shutil.which(tool) for tool in ("make", "openroad", "yosys", "klayout")}
@@ -128,12 +137,12 @@ def main():
     env = dict(os.environ, FLOW_HOME=str(flow_home), NUM_CORES="1", OMP_NUM_THREADS="1",
                OPENROAD_EXE=tools["openroad"], YOSYS_EXE=tools["yosys"],
                HOME=str(home), XDG_RUNTIME_DIR=str(home / "runtime"))
-    run(["make", f"--file={flow_home / 'Makefile'}", f"DESIGN_CONFIG={FLOW / 'config.mk'}",
+    run(["make", f"--file={flow_home / 'Makefile'}", f"DESIGN_CONFIG={FLOW / DESIGNS[design]}",
          f"WORK_HOME={work}", "FLOW_VARIANT=base", "NUM_CORES=1", "finish"], work / "flow.log", env, work)
 
-    results = work / "results" / PLATFORM / DESIGN / "base"
-    reports = work / "reports" / PLATFORM / DESIGN / "base"
-    logs = work / "logs" / PLATFORM / DESIGN / "base"
+    results = work / "results" / PLATFORM / design / "base"
+    reports = work / "reports" / PLATFORM / design / "base"
+    logs = work / "logs" / PLATFORM / design / "base"
     corners = {}
     for corner, liberty in LIBERTY.items():
         corner_env = dict(env, RESULTS_DIR=str(results), TRIM_SDC=str(FLOW / "constraint.sdc"),
