@@ -76,6 +76,7 @@ Figures from the CI run on revision 77e9399, where signoff/pair.toml ended SIGNO
 | LO quadrature error before trim | within 2 degrees | -0.03 degree | -0.90 degree, ff_hot | lo_path |
 | Gain trim step | at most 0.05 dB | 0.046 dB | 0.047 dB, ff_hot | gain_step |
 | Gain trim range | at least 0.6 dB | 0.65 dB | 0.62 dB, ss_cold | gain_step |
+| Worst setup / hold slack of the pair's routed logic | at least 0 ns | 0.562 / 0.114 ns | | pair_flow |
 
 A planted fault, one polyphase capacitor left at the first cut's size (tests/cases/faults/polyphase_capacitor_size.patch), fails the LO quadrature row.
 
