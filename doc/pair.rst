@@ -109,7 +109,7 @@ Differential peak LO at each step from 0 dBm available at the pins, in V, from t
 
 The network's amplitude ratio of +1.67 dB at ss_cold and -1.65 dB at ff_hot reaches the quad gates as +0.50 and -0.50 dB. The limiters take 5.26 mA together at tt and the pair 31.25 mA. The LO buffer's output pole with the bank at zero magnitude is at 8.0 GHz at tt, 7.1 GHz at ss_cold and 9.0 GHz at ff_hot.
 
-At the crossings of the ranges the quad gates read under 0.35 V at the two fast, hot, low-supply crossings, 0.340 and 0.320 V at ff_hot_low and 0.328 and 0.344 V at ff_wcs_hot_low (lo_path bench of sweeps/pair.toml on revision e7d5a74), which stays on signoff/pending.
+At the crossings of the ranges the quad gates read under 0.35 V at the two fast, hot, low-supply crossings (section At the crossings), which stays on signoff/pending.
 
 Trim transfer
 -------------
@@ -246,7 +246,164 @@ Every run meets 45 dB at 5 MHz, but ss_cold by only 0.3 dB. Trimmed at 27 C and 
 
 The return loss misses its 10 dB at every corner and stays on signoff/pending with its attempts (doc/design_notes.rst).
 
+At the crossings
+----------------
+
+From make pair-crossings on revision 0e88207 (the lo_path and trim benches of sweeps/pair.toml at the eight crossings of make crossings, 16 runs). Each crossing is trimmed at 27 C and 1.2 V on its process, so a low and a high supply on one process share their codes and their figures before trim, and is read after trim at its own supply and temperature. Image rejection at a 5 MHz beat; the gain offsets are each branch's gain in the pair less the branch macro's, from the pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Before trim
+     - Codes, gain / phase
+     - After trim
+     - Gain, phase error after
+     - Quad gates, I / Q
+     - Gain offsets, I / Q
+     - Return loss
+     - Supply
+   * - tt
+     - 86.5 dB
+     - 0 / 0
+     - 86.5 dB
+     - 0.001 dB, 0.003 degree
+     - 0.406 / 0.406 V
+     - -0.01 / -0.01 dB
+     - 9.69 dB
+     - 31.25 mA
+   * - ss_cold_low
+     - 38.2 dB
+     - 0 / 6
+     - 45.3 dB
+     - 0.066 dB, 0.44 degree
+     - 0.390 / 0.405 V
+     - -0.36 / -0.29 dB
+     - 9.49 dB
+     - 28.16 mA
+   * - ss_cold_high
+     - 38.2 dB
+     - 0 / 6
+     - 51.7 dB
+     - 0.016 dB, 0.28 degree
+     - 0.464 / 0.467 V
+     - 0.02 / 0.04 dB
+     - 9.41 dB
+     - 32.42 mA
+   * - ff_hot_low
+     - 36.3 dB
+     - 18 / 39
+     - 42.3 dB (missed)
+     - -0.133 dB, -0.06 degree
+     - 0.335 / 0.323 V (missed)
+     - -0.35 / -0.49 dB
+     - 9.94 dB
+     - 30.02 mA
+   * - ss_bcs_cold_low
+     - 36.4 dB
+     - 18 / 40
+     - 46.8 dB
+     - -0.076 dB, -0.15 degree
+     - 0.385 / 0.366 V
+     - -0.17 / -0.25 dB
+     - 9.86 dB
+     - 29.23 mA
+   * - ss_bcs_cold_high
+     - 36.4 dB
+     - 18 / 40
+     - 52.2 dB
+     - 0.030 dB, -0.20 degree
+     - 0.468 / 0.463 V
+     - 0.23 / 0.25 dB
+     - 9.76 dB
+     - 34.74 mA
+   * - ff_wcs_hot_low
+     - 37.9 dB
+     - 2 / 5
+     - 45.1 dB
+     - 0.096 dB, 0.05 degree
+     - 0.328 / 0.339 V (missed)
+     - -0.69 / -0.59 dB (missed)
+     - 9.61 dB
+     - 28.40 mA
+   * - ff_wcs_hot_high
+     - 37.9 dB
+     - 2 / 5
+     - 49.1 dB
+     - 0.061 dB, -0.02 degree
+     - 0.364 / 0.373 V
+     - -0.45 / -0.38 dB
+     - 9.52 dB
+     - 30.68 mA
+
+The lo_path bench of the same run reads the largest phase step at 0.168 to 0.242 degree and the range at 4.50 to 5.82 degrees either way at every crossing, and the quadrature error before trim at -1.06 to +0.84 degree at the crossings' own supply and temperature. The fast, hot, low-supply crossings miss three of the pair's limits: ff_hot_low reads 42.3 dB of image rejection, and both read the quad gate swing under 0.35 V, and ff_wcs_hot_low each branch's gain 0.59 to 0.69 dB under the branch macro's. All three come from the LO chain's gain at ff, 85 C, 1.08 V (doc/design_notes.rst) and stay on signoff/pending. The return loss misses its 10 dB at every crossing, as at the corners.
+
+Over mismatch
+-------------
+
+From make iq-yield on revision 0e88207: the trim bench at tt with 20 mismatch samples, the codes found anew for each sample. The first two samples are those of the CI run (the same seeds), the other 18 are run only here. All 20 meet 45 dB after trim at a 5 MHz beat, so the yield is at least 86.1 % at 95 % confidence (Clopper-Pearson). make iq-yield exits non-zero, because the return loss row is missed on every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure over the 20 samples
+     - Least
+     - Greatest
+   * - Image rejection before trim, 27 C, 1.2 V
+     - 29.3 dB (sample 5)
+     - 50.0 dB (sample 15)
+   * - Gain error before trim
+     - -0.269 dB
+     - 0.276 dB
+   * - Phase error before trim
+     - -3.87 degrees
+     - 3.63 degrees
+   * - Image rejection after trim
+     - 49.2 dB (sample 7)
+     - 66.2 dB (sample 6)
+   * - Gain error after trim
+     - -0.030 dB
+     - 0.042 dB
+   * - Phase error after trim
+     - -0.21 degree
+     - 0.29 degree
+   * - Image rejection after trim at the 100 MHz beat
+     - 37.9 dB (sample 4)
+     - 67.3 dB (sample 6)
+   * - Quad gate swing, I and Q
+     - 0.376 V
+     - 0.428 V
+
+Sample 5 needs the most phase trim (3.87 degrees, 20 codes of Q delay) and sample 4 the most the other way (3.63 degrees, 19 codes of I delay), within the bank's 5.13 degrees at tt. The phase error left after trim, up to 0.29 degree, is more than the 0.1 degree that half a code leaves; its cause (the one transfer constant of 1.15 for every sample, or the bank's bit weights under mismatch) is not yet taken apart. The 100 MHz beat reads less where the branches' baseband poles differ, which the LO trim does not take out.
+
 LO harmonics
 ------------
 
-The network passes a third harmonic of the LO source three times more strongly to Q than to I, so the source's distortion moves the quadrature. With a third harmonic at -20 dBc the iq bench of sweeps/pair.toml at tt on revision e7d5a74 reads the quadrature error at -2.0 or +2.2 degrees by the harmonic's sign, against -0.05 without it, and the image rejection before trim falls to 34 dB. The error scales with the harmonic's amplitude (1.75 degrees at -20 dBc and 0.17 at -40 dBc at the quad gates, lo_path bench of the first-cut LO path on revision 2ab32ab), so a source with its third harmonic under -46 dBc moves the quadrature by less than 0.1 degree. The trim takes out whatever error the source leaves at 27 C; how far a harmonic's error moves between 27 C and the corners' temperatures is not yet run.
+The network passes a third harmonic of the LO source three times more strongly to Q than to I, so the source's distortion moves the quadrature. With a third harmonic at -20 dBc the iq bench of sweeps/pair.toml at tt on revision e7d5a74 reads the quadrature error at -2.0 or +2.2 degrees by the harmonic's sign, against -0.05 without it, and the image rejection before trim falls to 34 dB. The error scales with the harmonic's amplitude (1.75 degrees at -20 dBc and 0.17 at -40 dBc at the quad gates, lo_path bench of the first-cut LO path on revision 2ab32ab), so a source with its third harmonic under -46 dBc moves the quadrature by less than 0.1 degree. The trim takes out whatever error the source leaves at 27 C, but not its change from there to the corner. make lo-harmonic on revision 0e88207 runs the pair at zero magnitudes with the harmonic at -20 dBc of both signs, and without it, at tt, ss_cold_low and ff_hot_low (iq bench of sweeps/pair.toml, 9 runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Without
+     - Harmonic's move, negative sign
+     - Harmonic's move, positive sign
+   * - tt
+     - -0.005 degree, 0.003 dB
+     - +2.15 degrees, -0.104 dB
+     - -2.04 degrees, +0.088 dB
+   * - ss_cold_low
+     - 0.96 degree, 0.143 dB
+     - +1.84 degrees, -0.087 dB
+     - -1.75 degrees, +0.071 dB
+   * - ff_hot_low
+     - -1.12 degrees, -0.314 dB
+     - +2.22 degrees, -0.132 dB
+     - -2.15 degrees, +0.107 dB
+
+The move at -20 dBc differs by up to 0.31 degree and 0.03 dB between tt and the corners. These runs change process, supply and temperature together, so they bound, rather than isolate, the change between 27 C and a corner's temperature on one process; runs at 27 C and 1.2 V on the ss and ff processes, which would isolate it, have not been made. Taking the move as linear in the harmonic's amplitude, as the lo_path runs at -20 and -40 dBc show, a third harmonic under -30 dBc keeps that change within 0.1 degree, which costs at most 1.3 dB of image rejection at 45 dB, and under -46 dBc the harmonic's whole error is within 0.1 degree.
+
+CPU of each pair bench
+----------------------
+
+See doc/bench_times.rst, section Runs with the I/Q pair.

@@ -80,6 +80,8 @@ Figures from the CI run on revision 77e9399, where signoff/pair.toml ended SIGNO
 
 A planted fault, one polyphase capacitor left at the first cut's size (tests/cases/faults/polyphase_capacitor_size.patch), fails the LO quadrature row.
 
+Outside CI, on revision 0e88207: make iq-yield met 45 dB after trim on 20 of 20 mismatch samples at tt (49.2 dB least), a yield of at least 86.1 % at 95 % confidence; make pair-crossings met it at six of the eight crossings and read 42.3 dB at ff_hot_low, where the quad gate swing also falls under 0.35 V, as it does at ff_wcs_hot_low, where each branch's gain is 0.59 to 0.69 dB under the branch macro's (on signoff/pending); make lo-harmonic puts the LO source's third harmonic limit at -30 dBc (doc/pair.rst).
+
 ## Use
 
 ```
