@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from test_trim_search import compile_sources, tool
+from test_trim_search import compile_sources, run_bench, tool
 
 ROOT = Path(__file__).resolve().parent.parent
 BRANCH_RTL = ROOT / "rtl" / "trim_search.sv"
@@ -34,25 +34,9 @@ def test_bench(tmp_path, timing):
     flags = [f"-Ptaiquad_iq_search_tb.{name}={value}" for name, value in TIMINGS[timing].items()]
     image = compile_sources(tmp_path, "taiquad_iq_search_tb.vvp", [BRANCH_RTL, PAIR_RTL, BENCH],
                             ["-Wall", *flags])
-    run = subprocess.run([tool("vvp"), "-n", str(image)], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=300)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output
-
-    misses = [line for line in output.splitlines() if line.startswith(("ERROR", "FAIL"))]
-    assert not misses, "\n".join(misses)
-
-    summary = SUMMARY.search(output)
-    assert summary, output
-    cases, failing, errors = map(int, summary.groups())
-    passed = sum(line.startswith("PASS ") for line in output.splitlines())
-    assert cases > 0 and passed == cases, output
-    assert failing == 0 and errors == 0, output
-
-    clocks = re.search(r"search clocks (\d+)", output)
-    assert clocks, output
+    clocks = run_bench(tmp_path, image, SUMMARY)
     if timing == "default":
-        assert int(clocks.group(1)) <= SEARCH_CLOCK_LIMIT
+        assert clocks <= SEARCH_CLOCK_LIMIT
 
 
 def parameters(path):

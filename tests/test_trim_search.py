@@ -42,10 +42,9 @@ def compile_sources(tmp_path, image_name, sources, flags=()):
     return image
 
 
-@pytest.mark.parametrize("timing", TIMINGS)
-def test_bench(tmp_path, timing):
-    flags = [f"-Ptrim_search_tb.{name}={value}" for name, value in TIMINGS[timing].items()]
-    image = compile_sources(tmp_path, "trim_search_tb.vvp", [RTL, BENCH], ["-Wall", *flags])
+# runs a compiled self-checking bench: every case passes, none fails, and the summary line is there;
+# returns the number of search clocks it prints
+def run_bench(tmp_path, image, summary_line):
     run = subprocess.run([tool("vvp"), "-n", str(image)], cwd=tmp_path, capture_output=True,
                          text=True, timeout=300)
     output = run.stdout + run.stderr
@@ -54,7 +53,7 @@ def test_bench(tmp_path, timing):
     misses = [line for line in output.splitlines() if line.startswith(("ERROR", "FAIL"))]
     assert not misses, "\n".join(misses)
 
-    summary = SUMMARY.search(output)
+    summary = summary_line.search(output)
     assert summary, output
     cases, failing, errors = map(int, summary.groups())
     passed = sum(line.startswith("PASS ") for line in output.splitlines())
@@ -63,8 +62,16 @@ def test_bench(tmp_path, timing):
 
     clocks = re.search(r"search clocks (\d+)", output)
     assert clocks, output
+    return int(clocks.group(1))
+
+
+@pytest.mark.parametrize("timing", TIMINGS)
+def test_bench(tmp_path, timing):
+    flags = [f"-Ptrim_search_tb.{name}={value}" for name, value in TIMINGS[timing].items()]
+    image = compile_sources(tmp_path, "trim_search_tb.vvp", [RTL, BENCH], ["-Wall", *flags])
+    clocks = run_bench(tmp_path, image, SUMMARY)
     if timing == "default":
-        assert int(clocks.group(1)) <= SEARCH_CLOCK_LIMIT
+        assert clocks <= SEARCH_CLOCK_LIMIT
 
 
 def parameters(path):
