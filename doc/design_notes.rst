@@ -272,4 +272,4 @@ A phase code turns the beat's phase 1.15 times as far as it turns the LO fundame
 Image rejection at the fast, hot, low-supply crossing
 -----------------------------------------------------
 
-make pair-crossings on revision 0e88207 trims each crossing at 27 C and 1.2 V on its process and reads it at its own supply and temperature. Six crossings hold 45 dB at a 5 MHz beat, ff_wcs_hot_low by 0.1 dB, but ff_hot_low reads 42.3 dB: its phase error after trim is 0.06 degree, and its gain error -0.133 dB, while the same codes leave -0.077 dB at ff_hot, 1.32 V (CI run on revision 77e9399). The likely cause is the LO swing, though no run has yet taken it apart from the cores' own drift: at ff, 85 C, 1.08 V the limiter is gain-bound, not limited (0.54 and 0.48 V out of 0.43 and 0.36 V in), so about a fifth of the network's -1.65 dB amplitude ratio reaches the quad gates (0.335 and 0.323 V), and each branch's gain moves 0.41 dB for each dB of its swing. The same shortage of swing puts each branch's gain 0.59 to 0.69 dB under the branch macro's at ff_wcs_hot_low, against 0.5 dB. Not fixed: the limiter's gain is set by its load, about 85 fF of buffer input through the coupling capacitor, and more of it takes current that the pair's 32 mA at tt does not leave (31.25 mA used). A second limiting stage, or current moved from the LO buffers into the limiters, is the next attempt; signoff/pending holds the item.
+make pair-crossings on revision 0e88207 trims each crossing at 27 C and 1.2 V on its process and reads it at its own supply and temperature. Six crossings hold 45 dB at a 5 MHz beat, ff_wcs_hot_low by 0.1 dB, but ff_hot_low reads 42.3 dB: its phase error after trim is 0.06 degree, and its gain error -0.133 dB, while the same codes leave -0.077 dB at ff_hot, 1.32 V (CI run on revision 77e9399). The likely cause is the LO swing, though no run has yet taken it apart from the cores' own drift: at ff, 85 C, 1.08 V the limiter is gain-bound, not limited (0.54 and 0.48 V out of 0.43 and 0.36 V in), so about a fifth of the network's -1.65 dB amplitude ratio reaches the quad gates (0.335 and 0.323 V), and each branch's gain moves 0.41 dB for each dB of its swing. The same shortage of swing puts each branch's gain 0.59 to 0.69 dB under the branch macro's at ff_wcs_hot_low, against 0.5 dB. The swing over the eight crossings runs from 0.323 V (ff_hot_low) to 0.468 V (ss_bcs_cold_high), a ratio of 1.45 against the window's 0.50/0.35 = 1.43, so no change of level alone, in the limiter's load or the buffer's, brings every crossing inside; the chain has to limit harder so that its output stops following the process and supply. Not fixed: the limiter's gain is set by its load, about 85 fF of buffer input through the coupling capacitor, and more of it takes current that the pair's 32 mA at tt does not leave (31.25 mA used). A second limiting stage, or current moved from the LO buffers into the limiters, is the next attempt; signoff/pending holds the item.
