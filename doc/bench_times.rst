@@ -1,6 +1,69 @@
 Bench times
 ===========
 
+Runs with the I/Q pair
+----------------------
+
+Two runs of .ci/run on clean clones with an empty HOME (tests, then ``signoff run`` on signoff/core.toml, signoff/crossings.toml, signoff/pair.toml and signoff/taiquad.toml with two simulations at a time, faults included), one after the other on the eight-core development machine with nothing else running, measured with ``/usr/bin/time -v``. The second revision differs from the first in documents, the pending list, flow/config_iq.mk (now read on top of flow/config.mk, with the same figures from the pair_flow bench) and the tests' shared helper.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Revision
+     - Time (UTC, 25 December 2026)
+     - CPU
+     - Wall time
+   * - first
+     - 24eef64
+     - 12:43 to 13:53
+     - 133.5 min (7,902 s user, 107 s system)
+     - 70.1 min
+   * - second
+     - 2b95216
+     - 13:56 to 15:04
+     - 129.5 min (7,656 s user, 113 s system)
+     - 68.2 min
+
+Both exited 0 with SIGNOFF PASS for core, crossings and taiquad and SIGNOFF OPEN for pair, whose only open row is the return loss (signoff/pending), and the planted pair fault was caught in both. Their reports hold the same figures as each other, and the pair's are those that the documents give from the CI run on revision 77e9399. Read at the slower run, the whole run takes 133.5 of its 150 CPU minutes.
+
+The CPU of each pair bench is the time from the first file written in each run's folder to the last, summed over the bench's runs, in the first run with the second's in brackets; each run is one ngspice process on one thread (the flow runs OpenROAD on one thread), so these times are close to CPU time. The same sums give the branch's benches 110.2 min (108.6 min), so with the tests and sign-off's own checks the branch's configurations take about 112 of their 120 minutes and the pair about 22 of its 30, both read at the slower run. /usr/bin/time measures the whole run only, so this split between the configurations rests on the folders' times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair bench
+     - Runs
+     - CPU a run
+     - CPU in all
+   * - iq_trim
+     - 5 (3 corners, 2 samples at tt), each three short decks and two pair runs
+     - 192 s (167 s)
+     - 16.0 min (13.9 min)
+   * - pair_flow
+     - 1 (both timing corners)
+     - 127 s (119 s)
+     - 2.1 min (2.0 min)
+   * - lo_path
+     - 3
+     - 40 s (39 s)
+     - 2.0 min (1.9 min)
+   * - lo_path under the fault polyphase_capacitor_size
+     - 3
+     - 28 s (25 s)
+     - 1.4 min (1.3 min)
+   * - gain_step
+     - 3
+     - 0.8 s (0.8 s)
+     - 0.04 min (0.04 min)
+   * - all
+     - 15
+     -
+     - 21.6 min (19.1 min)
+
+Runs of the branch on 0c08d18
+-----------------------------
+
 Two runs of .ci/run on clean clones of revision 0c08d18 with an empty HOME (tests, then ``signoff run`` on signoff/core.toml, signoff/crossings.toml and signoff/taiquad.toml with two simulations at a time, faults included), one after the other on the eight-core development machine with nothing else running, measured with ``/usr/bin/time -v``:
 
 .. list-table::

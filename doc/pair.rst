@@ -44,7 +44,7 @@ Blocks
      - One branch with its interface cells and wire loads; the pair top with the polyphase, the termination, the splitter and the trim decode.
    * - Search logic
      - rtl/taiquad_iq_search.sv
-     - Two trim_search instances started by one synchronized cal_start; the pair's cal_done rises when both branches are done. The pair_flow bench of signoff/pair.toml (flow/run.py --design taiquad_iq_search) places and routes it in 11,157 um2 with a worst setup slack of 0.562 ns and a worst hold slack of 0.114 ns over the slow and fast corners, and no routing or antenna violation (signoff sim of the bench at tt on revision 0e88207).
+     - Two trim_search instances started by one synchronized cal_start; the pair's cal_done rises when both branches are done. The pair_flow bench of signoff/pair.toml (flow/run.py --design taiquad_iq_search) places and routes it in 11,157 um2 with a worst setup slack of 0.562 ns and a worst hold slack of 0.114 ns over the slow and fast corners, and no routing or antenna violation (signoff sim of the bench at tt on revision 0e88207, and the CI runs on 24eef64 and 2b95216).
 
 Trim codes
 ----------
