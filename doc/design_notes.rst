@@ -272,4 +272,4 @@ A phase code turns the beat's phase 1.15 times as far as it turns the LO fundame
 Image rejection at the fast, hot, low-supply crossing
 -----------------------------------------------------
 
-make pair-crossings on revision 0e88207 trims each crossing at 27 C and 1.2 V on its process and reads it at its own supply and temperature. Six crossings hold 45 dB at a 5 MHz beat, ff_wcs_hot_low by 0.1 dB, but ff_hot_low reads 42.3 dB: its phase error after trim is 0.06 degree, and its gain error -0.133 dB, while the same codes leave -0.077 dB at ff_hot, 1.32 V (CI run on revision 77e9399). The likely cause is the LO swing, though no run has yet taken it apart from the cores' own drift: at ff, 85 C, 1.08 V the limiter is gain-bound, not limited (0.54 and 0.48 V out of 0.43 and 0.36 V in), so about a fifth of the network's -1.65 dB amplitude ratio reaches the quad gates (0.335 and 0.323 V), and each branch's gain moves 0.41 dB for each dB of its swing. The same shortage of swing puts each branch's gain 0.59 to 0.69 dB under the branch macro's at ff_wcs_hot_low, against 0.5 dB. The swing over the eight crossings runs from 0.323 V (ff_hot_low) to 0.468 V (ss_bcs_cold_high), a ratio of 1.45 against the window's 0.50/0.35 = 1.43, so no change of level alone, in the limiter's load or the buffer's, brings every crossing inside; the chain has to limit harder so that its output stops following the process and supply. Not fixed: the limiter's gain is set by its load, about 85 fF of buffer input through the coupling capacitor, and more of it takes current that the pair's 32 mA at tt does not leave (31.25 mA used). A first attempt at more limiter current was run by hand on the lo_path decks of the make pair-crossings run folders at ff_hot_low and ss_bcs_cold_high, zero phase code only, with the limiter's netlist edited in the copy (quad gate swing, I and Q, against 0.340 and 0.320 V at ff_hot_low and 0.476 and 0.459 V at ss_bcs_cold_high as drawn): a tail of 59 units (2.95 mA) gave 0.344 and 0.326 V, and 0.478 and 0.462 V; twice the tail (5.2 mA) gave 0.340 and 0.318 V, because the 375 ohm loads then drop the outputs into the pair's triode at 1.08 V; twice the tail with 250 ohm loads and a 48 um pair gave 0.343 and 0.323 V for 9.1 mA in both limiters against 4.9 mA. The limiter's gain at 5.25 GHz is set by the capacitance on its outputs, so current alone does not buy it, and the kit has no inductor model for ngspice to tune that capacitance out. The attempts left are a second limiting stage, which costs current that the 32 mA at tt does not leave, and a larger LO buffer input swing from a lower-loss network; signoff/pending holds the item.
+make pair-crossings on revision 0e88207 (schematic pair) trims each crossing at 27 C and 1.2 V on its process and reads it at its own supply and temperature. Six crossings hold 45 dB at a 5 MHz beat, ff_wcs_hot_low by 0.1 dB, but ff_hot_low reads 42.3 dB: its phase error after trim is 0.06 degree, and its gain error -0.133 dB, while the same codes leave -0.077 dB at ff_hot, 1.32 V (CI run on revision 77e9399). The likely cause is the LO swing, though no run has yet taken it apart from the cores' own drift: at ff, 85 C, 1.08 V the limiter is gain-bound, not limited (0.54 and 0.48 V out of 0.43 and 0.36 V in), so about a fifth of the network's -1.65 dB amplitude ratio reaches the quad gates (0.335 and 0.323 V), and each branch's gain moves 0.41 dB for each dB of its swing. The same shortage of swing puts each branch's gain 0.59 to 0.69 dB under the branch macro's at ff_wcs_hot_low, against 0.5 dB. The swing over the eight crossings runs from 0.323 V (ff_hot_low) to 0.468 V (ss_bcs_cold_high), a ratio of 1.45 against the window's 0.50/0.35 = 1.43, so no change of level alone, in the limiter's load or the buffer's, brings every crossing inside; the chain has to limit harder so that its output stops following the process and supply. Not fixed: the limiter's gain is set by its load, about 85 fF of buffer input through the coupling capacitor, and more of it takes current that the pair's 32 mA at tt does not leave (31.25 mA used). A first attempt at more limiter current was run by hand, on the schematic, on the lo_path decks of the make pair-crossings run folders at ff_hot_low and ss_bcs_cold_high, zero phase code only, with the limiter's netlist edited in the copy (quad gate swing, I and Q, against 0.340 and 0.320 V at ff_hot_low and 0.476 and 0.459 V at ss_bcs_cold_high as drawn): a tail of 59 units (2.95 mA) gave 0.344 and 0.326 V, and 0.478 and 0.462 V; twice the tail (5.2 mA) gave 0.340 and 0.318 V, because the 375 ohm loads then drop the outputs into the pair's triode at 1.08 V; twice the tail with 250 ohm loads and a 48 um pair gave 0.343 and 0.323 V for 9.1 mA in both limiters against 4.9 mA. The limiter's gain at 5.25 GHz is set by the capacitance on its outputs, so current alone does not buy it, and the kit has no inductor model for ngspice to tune that capacitance out. The attempts left are a second limiting stage, which costs current that the 32 mA at tt does not leave, and a larger LO buffer input swing from a lower-loss network; signoff/pending holds the item.

@@ -171,12 +171,12 @@ The pair's plan was read and worked by hand before it was built; these rows are 
      - A CML preamplifier ahead of the polyphase inside the pair's current left 0.24 to 0.27 V at the quad gates against the 0.35 V floor, with the buffers linear, so the network's amplitude ratio reached the quad.
      - serious
      - No gain ahead of the network, which is driven from the LO pins; one limiter a branch after it. The network is 200 ohm and 150 fF, not the plan's 100 ohm and 300 fF, because its higher input impedance lifts the pins' LO by 1.9 dB (doc/design_notes.rst).
-     - lo_path bench prints the swing at every step of the chain at every corner; the trim bench prints it in the pair at the picked codes, rows lo_swing_i and lo_swing_q (0.35 to 0.5 V) at the three corners, and pair_supply (at most 32 mA at tt). make pair-crossings on revision 0e88207 reads the quad gates at 0.335 and 0.323 V at ff_hot_low and 0.328 and 0.339 V at ff_wcs_hot_low, on signoff/pending with the pair's crossings (doc/pair.rst).
+     - lo_path bench prints the swing at every step of the chain at every corner; the trim bench prints it in the pair at the picked codes, rows lo_swing_i and lo_swing_q (0.35 to 0.5 V) at the three corners, and pair_supply (at most 32 mA at tt). make pair-crossings on revision 0e88207 (schematic) reads the quad gates at 0.335 and 0.323 V at ff_hot_low and 0.328 and 0.339 V at ff_wcs_hot_low, on signoff/pending with the pair's crossings (doc/pair.rst).
    * - R23
      - A limited LO ahead of the network reaches it with a third harmonic that the network passes three times more strongly to Q, moving the quadrature by degrees with temperature.
      - serious
      - The network's input stays the source's sine; limiting happens after the split.
-     - Rows image_rejection at the three corners. The lo_path bench at tt reads 1.75 degrees of quadrature at the quad gates for a third harmonic at -20 dBc and 0.17 at -40 dBc; make lo-harmonic on revision 0e88207 runs the pair with the harmonic at tt, ss_cold_low and ff_hot_low: its move of the quadrature differs by up to 0.31 degree between the corners, so the source's third harmonic is held under -30 dBc (doc/pair.rst, section LO harmonics).
+     - Rows image_rejection at the three corners. The lo_path bench at tt reads 1.75 degrees of quadrature at the quad gates for a third harmonic at -20 dBc and 0.17 at -40 dBc; make lo-harmonic on revision 0e88207 (schematic) runs the pair with the harmonic at tt, ss_cold_low and ff_hot_low: its move of the quadrature differs by up to 0.31 degree between the corners, so the source's third harmonic is held under -30 dBc (doc/pair.rst, section LO harmonics).
    * - R24
      - A gain trim on one branch only lowers that branch's gain at mid code or its load headroom, and moves its baseband pole, so a phase code picked at a 50 MHz beat is wrong at 5 MHz.
      - serious
@@ -190,5 +190,5 @@ The pair's plan was read and worked by hand before it was built; these rows are 
    * - R26
      - The pair's CPU did not close within the whole run's 150 minutes.
      - serious
-     - Two pair runs a corner (mid codes at 27 C and 1.2 V, picked codes at the corner), two samples at tt, trim steps from short decks, the many-sample trim as make iq-yield (20 of 20 samples over 45 dB on revision 0e88207).
+     - Two pair runs a corner (mid codes at 27 C and 1.2 V, picked codes at the corner), two samples at tt, trim steps from short decks, the many-sample trim as make iq-yield (20 of 20 samples over 45 dB on revision 0e88207, schematic).
      - doc/bench_times.rst gives the pair's CPU: two CI runs on revisions 24eef64 and 2b95216 took 133.5 and 129.5 CPU minutes in all, the pair's benches about 22 and 19 of them.

@@ -44,7 +44,7 @@ Blocks
      - One branch with its interface cells and wire loads; the pair top with the polyphase, the termination, the splitter and the trim decode.
    * - Search logic
      - rtl/taiquad_iq_search.sv
-     - Two trim_search instances started by one synchronized cal_start; the pair's cal_done rises when both branches are done. The pair_flow bench of signoff/pair.toml (flow/run.py --design taiquad_iq_search) places and routes it in 11,157 um2 with a worst setup slack of 0.562 ns and a worst hold slack of 0.114 ns over the slow and fast corners, and no routing or antenna violation (signoff sim of the bench at tt on revision 0e88207, and the CI runs on 24eef64 and 2b95216).
+     - Two trim_search instances started by one synchronized cal_start; the pair's cal_done rises when both branches are done. The pair_flow bench of signoff/pair.toml (flow/run.py --design taiquad_iq_search) places and routes it (routed-logic figures) in 11,157 um2 with a worst setup slack of 0.562 ns and a worst hold slack of 0.114 ns over the slow and fast corners, and no routing or antenna violation (signoff sim of the bench at tt on revision 0e88207, and the CI runs on 24eef64 and 2b95216).
 
 Trim codes
 ----------
@@ -77,7 +77,7 @@ The iq bench runs the LO at 5.25 GHz and two RF tones of -40 dBm each, at the LO
 Level chain
 -----------
 
-Differential peak LO at each step from 0 dBm available at the pins, in V, from the lo_path bench of signoff/pair.toml at zero phase magnitude in the CI run on revision 77e9399 (fundamental amplitude, except the quad gates' (max - min)/2, which the swing rows use).
+Differential peak LO at each step from 0 dBm available at the pins, in V, from the lo_path bench of signoff/pair.toml at zero phase magnitude in the CI run on revision 77e9399, schematic figures (fundamental amplitude, except the quad gates' (max - min)/2, which the swing rows use).
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +114,7 @@ At the crossings of the ranges the quad gates read under 0.35 V at the two fast,
 Trim transfer
 -------------
 
-From the same lo_path runs, at the quad gates.
+From the same lo_path runs, at the quad gates; schematic figures.
 
 .. list-table::
    :header-rows: 1
@@ -150,12 +150,12 @@ From the same lo_path runs, at the quad gates.
      - 0.15
      - -0.90
 
-Over 12 mismatch samples at tt (lo_path bench at 64 steps a LO period, before the deck's cut to 32) the network's quadrature error has a sigma of 0.105 degree and the quad gates' 0.28 degree, and the largest step stays under 0.218 degree. From the gain_step bench in the CI run on revision 77e9399, the gain bank's least step is 0.046 dB at tt (0.045 at ss_cold, 0.047 at ff_hot) and its full range 0.648 dB (0.623 and 0.657 dB), with no loss at zero magnitude at 5 MHz.
+Over 12 mismatch samples at tt (lo_path bench at 64 steps a LO period on the circuits of revision 6cab64e, before the deck's cut to 32; schematic) the network's quadrature error has a sigma of 0.105 degree and the quad gates' 0.28 degree, and the largest step stays under 0.218 degree. From the gain_step bench in the CI run on revision 77e9399 (schematic), the gain bank's least step is 0.046 dB at tt (0.045 at ss_cold, 0.047 at ff_hot) and its full range 0.648 dB (0.623 and 0.657 dB), with no loss at zero magnitude at 5 MHz.
 
 Image rejection and trim
 ------------------------
 
-From the trim bench in the CI run on revision 77e9399 (.ci/run on a clean clone). The figures before trim are taken at 27 C and 1.2 V on the corner's process, those after trim at the corner's own supply and temperature. Image rejection is given at a 5 MHz beat; a positive phase code magnitude with bit 5 high delays I, and a gain code of 16 or more turns I down.
+From the trim bench in the CI run on revision 77e9399 (.ci/run on a clean clone); schematic figures, the branch macro beside the pair on its extracted core. The figures before trim are taken at 27 C and 1.2 V on the corner's process, those after trim at the corner's own supply and temperature. Image rejection is given at a 5 MHz beat; a positive phase code magnitude with bit 5 high delays I, and a gain code of 16 or more turns I down.
 
 .. list-table::
    :header-rows: 1
@@ -249,7 +249,7 @@ The return loss misses its 10 dB at every corner and stays on signoff/pending wi
 At the crossings
 ----------------
 
-From make pair-crossings on revision 0e88207 (the lo_path and trim benches of sweeps/pair.toml at the eight crossings of make crossings, 16 runs). Each crossing is trimmed at 27 C and 1.2 V on its process, so a low and a high supply on one process share their codes and their figures before trim, and is read after trim at its own supply and temperature. Image rejection at a 5 MHz beat; the gain offsets are each branch's gain in the pair less the branch macro's, from the pins.
+From make pair-crossings on revision 0e88207 (the lo_path and trim benches of sweeps/pair.toml at the eight crossings of make crossings, 16 runs); schematic figures, the branch macro beside the pair on its extracted core. Each crossing is trimmed at 27 C and 1.2 V on its process, so a low and a high supply on one process share their codes and their figures before trim, and is read after trim at its own supply and temperature. Image rejection at a 5 MHz beat; the gain offsets are each branch's gain in the pair less the branch macro's, from the pins.
 
 .. list-table::
    :header-rows: 1
@@ -341,7 +341,7 @@ The lo_path bench of the same run reads the largest phase step at 0.168 to 0.242
 Over mismatch
 -------------
 
-From make iq-yield on revision 0e88207: the trim bench at tt with 20 mismatch samples, the codes found anew for each sample. The first two samples are those of the CI run (the same seeds), the other 18 are run only here. All 20 meet 45 dB after trim at a 5 MHz beat, so the yield is at least 86.1 % at 95 % confidence (Clopper-Pearson). make iq-yield exits non-zero, because the return loss row is missed on every run.
+From make iq-yield on revision 0e88207: the trim bench at tt with 20 mismatch samples, the codes found anew for each sample; schematic figures. The first two samples are those of the CI run (the same seeds), the other 18 are run only here. All 20 meet 45 dB after trim at a 5 MHz beat, so the yield is at least 86.1 % at 95 % confidence (Clopper-Pearson). make iq-yield exits non-zero, because the return loss row is missed on every run.
 
 .. list-table::
    :header-rows: 1
@@ -379,7 +379,7 @@ Sample 5 needs the most phase trim (3.87 degrees, 20 codes of Q delay) and sampl
 LO harmonics
 ------------
 
-The network passes a third harmonic of the LO source three times more strongly to Q than to I, so the source's distortion moves the quadrature. With a third harmonic at -20 dBc the iq bench of sweeps/pair.toml at tt on revision e7d5a74 reads the quadrature error at -2.0 or +2.2 degrees by the harmonic's sign, against -0.05 without it, and the image rejection before trim falls to 34 dB. The error scales with the harmonic's amplitude (1.75 degrees at -20 dBc and 0.17 at -40 dBc at the quad gates, lo_path bench of the first-cut LO path on revision 2ab32ab), so a source with its third harmonic under -46 dBc moves the quadrature by less than 0.1 degree. The trim takes out whatever error the source leaves at 27 C, but not its change from there to the corner. make lo-harmonic on revision 0e88207 runs the pair at zero magnitudes with the harmonic at -20 dBc of both signs, and without it, at tt, ss_cold_low and ff_hot_low (iq bench of sweeps/pair.toml, 9 runs):
+The network passes a third harmonic of the LO source three times more strongly to Q than to I, so the source's distortion moves the quadrature. With a third harmonic at -20 dBc the iq bench of sweeps/pair.toml at tt on revision e7d5a74 (schematic) reads the quadrature error at -2.0 or +2.2 degrees by the harmonic's sign, against -0.05 without it, and the image rejection before trim falls to 34 dB. The error scales with the harmonic's amplitude (1.75 degrees at -20 dBc and 0.17 at -40 dBc at the quad gates, lo_path bench of the first-cut LO path on revision 2ab32ab), so a source with its third harmonic under -46 dBc moves the quadrature by less than 0.1 degree. The trim takes out whatever error the source leaves at 27 C, but not its change from there to the corner. make lo-harmonic on revision 0e88207 runs the pair at zero magnitudes with the harmonic at -20 dBc of both signs, and without it, at tt, ss_cold_low and ff_hot_low (iq bench of sweeps/pair.toml, 9 runs; schematic figures):
 
 .. list-table::
    :header-rows: 1

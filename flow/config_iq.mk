@@ -1,4 +1,4 @@
-# The pair's logic: two branch searches under one cal_start synchroniser, in the branch's flow settings.
+# The pair's logic: two branch searches under one cal_start synchronizer, in the branch's flow settings.
 include $(dir $(DESIGN_CONFIG))config.mk
 
 export DESIGN_NAME = taiquad_iq_search

@@ -60,7 +60,7 @@ ibias -----> splitter --> I bias tree, Q bias tree; each branch keeps its DAC, c
 
 taiquad_iq, the matched pair, is two branches mirrored about one RF feed and one quadrature LO path (circuits/taiquad_iq.sp). The pair is built at transistor level from first-cut schematics with estimated wire loads, none drawn yet, and judged by the project's own rows in signoff/pair.toml; doc/pair.rst describes it.
 
-Figures from the CI run on revision 77e9399, where signoff/pair.toml ended SIGNOFF OPEN with only the return loss open (signoff/pending); the CI runs on revisions 24eef64 and 2b95216 wrote the same figures, and the pair_flow row comes from those two. All are schematic figures. Those two runs took 133.5 and 129.5 CPU minutes in all, of the 150 a run may take, the pair's benches about 22 and 19 of them (doc/bench_times.rst).
+Figures from the CI run on revision 77e9399, where signoff/pair.toml ended SIGNOFF OPEN with only the return loss open (signoff/pending); the CI runs on revisions 24eef64 and 2b95216 wrote the same figures, and the pair_flow row comes from those two. All are schematic figures, but the pair_flow row, which is the routed logic's. Those two runs took 133.5 and 129.5 CPU minutes in all, of the 150 a run may take, the pair's benches about 22 and 19 of them (doc/bench_times.rst).
 
 | Figure | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
@@ -80,7 +80,7 @@ Figures from the CI run on revision 77e9399, where signoff/pair.toml ended SIGNO
 
 A planted fault, one polyphase capacitor left at the first cut's size (tests/cases/faults/polyphase_capacitor_size.patch), fails the LO quadrature row.
 
-Outside CI, on revision 0e88207: make iq-yield met 45 dB after trim on 20 of 20 mismatch samples at tt (49.2 dB least), a yield of at least 86.1 % at 95 % confidence; make pair-crossings met it at six of the eight crossings and read 42.3 dB at ff_hot_low, where the quad gate swing also falls under 0.35 V, as it does at ff_wcs_hot_low, where each branch's gain is 0.59 to 0.69 dB under the branch macro's (on signoff/pending); make lo-harmonic puts the LO source's third harmonic limit at -30 dBc (doc/pair.rst).
+Outside CI, on revision 0e88207, schematic figures: make iq-yield met 45 dB after trim on 20 of 20 mismatch samples at tt (49.2 dB least), a yield of at least 86.1 % at 95 % confidence; make pair-crossings met it at six of the eight crossings and read 42.3 dB at ff_hot_low, where the quad gate swing also falls under 0.35 V, as it does at ff_wcs_hot_low, where each branch's gain is 0.59 to 0.69 dB under the branch macro's (on signoff/pending); make lo-harmonic puts the LO source's third harmonic limit at -30 dBc (doc/pair.rst).
 
 ## Use
 
