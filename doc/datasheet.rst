@@ -85,7 +85,7 @@ Operating conditions
    * - Reference current
      - 50 uA into ibias
    * - RF input
-     - 5.3 GHz, -40 to -14 dBm available from 50 ohm a side
+     - 5.3 GHz, -40 to -14 dBm available from 50 ohm a side, no signal during a search
    * - LO input
      - 5.295 GHz, 0 dBm available from 50 ohm a side
    * - Search clock
@@ -98,7 +98,7 @@ The corners of sign-off are tt (1.2 V, 27 C), ss_cold (ss MOS, 1.08 V, -20 C, hi
 Calibration
 -----------
 
-After power-up and reset the LO buffer runs and the DAC sits at mid-scale (code 32). A rising edge on cal_start starts a search. The logic turns the LO buffer's tail off, and for each decision it clamps the quad gates to state A and samples the outputs onto one capacitor pair, then to state B onto a second pair, shares the two pairs and strobes the comparator on their average. Gm, bleed and quad mismatch steer the two states in opposite directions and cancel in the average. The search starts with one decision whose result is dropped, because the comparator's hold capacitors start from the operating point. Then it runs six decisions MSB first with swap low and six with swap high, read inverted, and applies (c1 + c2 + 1) >> 1, so the comparator's own offset cancels. The LO buffer is released 200 clocks (1.0 us at 200 MHz) after the cal_start edge, and cal_done rises 16 clocks later, once the tail current has recovered.
+After power-up and reset the LO buffer runs and the DAC sits at mid-scale (code 32). A rising edge on cal_start starts a search. The logic turns the LO buffer's tail off, and for each decision it clamps the quad gates to state A and samples the outputs onto one capacitor pair, then to state B onto a second pair, shares the two pairs and strobes the comparator on their average. Gm, bleed and quad mismatch steer the two states in opposite directions and cancel in the average. The search starts with one decision whose result is dropped, because the comparator's hold capacitors start from the operating point. Then it runs six decisions MSB first with swap low and six with swap high, read inverted, and applies (c1 + c2 + 1) >> 1, so the comparator's own offset cancels. The LO buffer is released 200 clocks (1.0 us at 200 MHz) after the cal_start edge, and cal_done rises 16 clocks later, once the tail current has recovered. The RF input must carry no signal from the cal_start edge until cal_done rises (the LNA off), because in the held states an RF signal reaches the outputs unconverted and moves the code that the search picks.
 
 The held-state offset is what the search cancels. With the LO running, each quad pair's threshold mismatch also shifts its switching instants, and the search bench prints that running-LO offset after calibration.
 
@@ -173,7 +173,7 @@ Every figure in this table comes from one run of .ci/run on a clean clone of rev
      - -92.6 dB
      - -93.6 dB
      - extracted, feedthrough
-   * - DSB noise figure, an estimate (noise_figure)
+   * - DSB noise figure, an estimate, harmonic folding left out (noise_figure)
      - stretch, at most 12 dB
      - 9.9 dB
      - 9.4 dB
@@ -264,7 +264,7 @@ The project's own rows, in the same run:
      - 0.005 %
      - extracted, lo_enable
 
-The gain row is taken at a 5 MHz beat, 210 ns long. The gain change is taken at a 50 MHz beat (LO at 5.25 GHz), 30 ns at each level, because the baseband stage's pole makes no difference to a ratio of two gains at the same beat; the gain at -40 dBm there is 9.92, 11.20 and 8.18 dB. The noise figure is an estimate from .noise analyses, not a periodic noise analysis: the source, the termination, the Gm, the bleed and the bias tree are taken at 5.3 GHz as current into node X, every other device at 5 MHz, and the quad's balanced state is weighted by the share of the LO period in which both devices of a pair conduct (36 %, 28 % and 43 %). The first estimate, with the LO frozen in each state and every device at 5 MHz, gave 16.5 dB at tt on the first-cut schematic (doc/design_notes.rst).
+The gain row is taken at a 5 MHz beat, 210 ns long. The gain change is taken at a 50 MHz beat (LO at 5.25 GHz), 30 ns at each level, because the baseband stage's pole makes no difference to a ratio of two gains at the same beat; the gain at -40 dBm there is 9.92, 11.20 and 8.18 dB. The noise figure is an estimate from .noise analyses, not a periodic noise analysis: the source, the termination, the Gm, the bleed and the bias tree are taken at 5.3 GHz as current into node X, every other device at 5 MHz, and the quad's balanced state is weighted by the share of the LO period in which both devices of a pair conduct (36 %, 28 % and 43 %). It counts the RF-side noise in the two sidebands of the LO fundamental only and leaves out the white noise that the quad folds down from the LO's odd harmonics, so the estimate is low. The first estimate, with the LO frozen in each state and every device at 5 MHz, gave 16.5 dB at tt on the first-cut schematic (doc/design_notes.rst).
 
 Other figures of the same run: the DAC spans 55.6 mV at tt (52.5 mV at ff_hot, 57.5 mV at ss_cold) with a largest DNL of 0.06 LSB; the quad gate swing is 0.426, 0.478 and 0.397 V differential peak and the Gm keeps 79, 84 and 77 mV over its saturation voltage at node X's lowest point; the LO buffer tail carries 3.63, 2.72 and 3.93 mA with the LO still; the offset with the LO running after the transient search, which holds the quad threshold term that the held states cannot see and is not trimmed, lies between -0.01 and 0.07 mV over the six search runs; the routed logic holds 5,695 um2 of cells and its slack is 0.61 ns setup and 0.18 ns hold at the slow corner, 1.99 ns setup and 0.12 ns hold at the fast corner.
 

@@ -63,7 +63,7 @@ Specification rows
      - -92.6 dB
      - -93.6 dB
      - feedthrough
-   * - DSB noise figure, an estimate (noise_figure, stretch)
+   * - DSB noise figure, an estimate, harmonic folding left out (noise_figure, stretch)
      - at most 12 dB
      - 9.9 dB
      - 9.4 dB
@@ -108,7 +108,7 @@ Specification rows
 
 The gain row is read at a 5 MHz beat over 210 ns. The gain change is read at a 50 MHz beat (LO at 5.25 GHz) over 30 ns at each level, where the baseband stage's pole makes no difference to the ratio; the gain at -40 dBm there is 9.92, 11.20 and 8.18 dB (doc/design_notes.rst).
 
-The noise figure is an estimate from .noise analyses, labelled so by the bench, and the stretch row gates nothing. The source, the termination, the Gm, the bleed and the bias tree are taken at 5.3 GHz as current into node X, the loads, quad and DAC at 5 MHz, and the quad's balanced state is weighted by the share of the LO period in which both devices of a pair conduct: 35.7 % at tt, 28.2 % at ss_cold and 43.0 % at ff_hot. At tt the output noise is 28 % Gm, 24 % quad, 17 % bleed, 11 % termination, 10 % source and 8 % load. The first estimate, with the LO frozen in each state and every device at 5 MHz, gave 16.5 dB at tt on the first-cut schematic and no figure on the extracted core, because it read the termination resistors by instance names that Magic's netlist renumbers.
+The noise figure is an estimate from .noise analyses, labelled so by the bench, and the stretch row gates nothing. The source, the termination, the Gm, the bleed and the bias tree are taken at 5.3 GHz as current into node X, the loads, quad and DAC at 5 MHz, and the quad's balanced state is weighted by the share of the LO period in which both devices of a pair conduct: 35.7 % at tt, 28.2 % at ss_cold and 43.0 % at ff_hot. The estimate counts the RF-side noise in the two sidebands of the LO fundamental only and leaves out the white noise that the quad folds down from the LO's odd harmonics, so it is low. At tt the output noise is 28 % Gm, 24 % quad, 17 % bleed, 11 % termination, 10 % source and 8 % load. The first estimate, with the LO frozen in each state and every device at 5 MHz, gave 16.5 dB at tt on the first-cut schematic and no figure on the extracted core, because it read the termination resistors by instance names that Magic's netlist renumbers.
 
 The model bench compares the model's gain with a transistor run at the 50 MHz beat (model) and holds the model's own gain at the 5 MHz beat to the specification's 6 dB (model_gain). The logic bench runs trim_search in Icarus around the Verilog-A model in ngspice through d_cosim; the flow bench runs the kit's OpenROAD flow on the logic at 200 MHz. Their figures are in doc/datasheet.rst.
 

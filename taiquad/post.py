@@ -119,7 +119,9 @@ Any failure prints an error on stderr, prints no figure and exits non-zero.
                              S_src that of the source, and S_bb the output
                              density of every other device, (1 - w) times the
                              mean of the held states plus w times the balanced
-                             state, dB
+                             state, dB; white noise that the quad folds down
+                             from the lo's odd harmonics is left out, so it
+                             is low
       Lines starting 'noise:' label the figure an estimate and give the shares
       of each class.
 
@@ -444,6 +446,8 @@ def noise(folder, options):
     print("noise: an estimate from .noise, not a periodic noise analysis")
     print(f"noise: source, termination, gm, bleed and bias at {options.f_rf / 1e9:g} GHz into node x, "
           f"both sidebands; every other device at {options.f_noise / 1e6:g} MHz")
+    print("noise: rf side in the two sidebands of the lo fundamental only, the quad's folding "
+          "from the lo's odd harmonics left out, so the figure is low")
     print(f"noise: quad balanced {100 * share:.1f} % of the lo period "
           f"(overdrive {1e3 * overdrive:.0f} mV, lo {1e3 * quad['lo_gate_v']:.0f} mV at the gates)")
     print(f"noise: conversion gain taken at a {options.f_if / 1e6:g} MHz beat")

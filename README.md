@@ -38,7 +38,7 @@ Figures from one run of .ci/run (`make test`, then `signoff run` on each configu
 | LO tail current at cal_done against 60 ns later, 2 samples | at most 2 % | 0.061 % | 0.51 %, ss_cold | extracted, search |
 | LO tail current 80 ns after a held state against 400 ns | at most 2 % | 0.005 % | 0.21 %, ss_cold | extracted, lo_enable |
 | LO power at the RF port, 5 mismatch samples | at most -35 dB | -72.5 dB | -72.5 dB, ss_cold | extracted, feedthrough |
-| DSB noise figure, an estimate | stretch, 12 dB | 9.9 dB | 10.8 dB, ff_hot | extracted, noise |
+| DSB noise figure, an estimate, harmonic folding left out | stretch, 12 dB | 9.9 dB | 10.8 dB, ff_hot | extracted, noise |
 | Model against transistors on conversion gain | at most 1 dB | 0.19 dB | 0.30 dB, ss_cold | model, model |
 | Conversion gain of the model | at least 6 dB | 9.78 dB | 8.09 dB, ff_hot | model, model |
 | Failed checks of the logic bench | 0 | 0 of 147 | | RTL around the model, logic |
