@@ -1,6 +1,29 @@
 Bench times
 ===========
 
+Runs on 26 December 2026
+------------------------
+
+Two runs of .ci/run on clean clones of revision 7ee02c9 with an empty HOME, one after the other on the eight-core development machine with nothing else running, measured with ``/usr/bin/time -v`` as the runs below. The circuits, benches and configurations are those of 2b95216 (the revision adds one printed line to the noise measurement and changes documents).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Time (UTC, 26 December 2026)
+     - CPU
+     - Wall time
+   * - first
+     - 02:09 to 03:30
+     - 153.3 min (9,063 s user, 136 s system)
+     - 81.0 min
+   * - second
+     - 03:40 to 05:23
+     - 197.9 min (11,714 s user, 163 s system)
+     - 103.6 min
+
+Both exited 0 with SIGNOFF PASS for core, crossings and taiquad and SIGNOFF OPEN for pair (return loss only), with the planted faults caught. Their reports differ only in the seconds of each check and the hashes of the built GDS and compiled logic. The pair's benches took 25.9 and 31.3 minutes by their run folders' times, against 21.6 and 19.1 minutes in the runs on 24eef64 and 2b95216, and iq_trim alone 19.4 and 23.2 against 16.0 and 13.9, so the same work ran slower on the machine that day. Read at the slower run, the whole run takes 197.9 CPU minutes against its 150, and the CI budget is back on signoff/pending (ci_budget). No bench was cut for it.
+
 Runs with the I/Q pair
 ----------------------
 

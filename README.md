@@ -60,7 +60,7 @@ ibias -----> splitter --> I bias tree, Q bias tree; each branch keeps its DAC, c
 
 taiquad_iq, the matched pair, is two branches mirrored about one RF feed and one quadrature LO path (circuits/taiquad_iq.sp). The pair is built at transistor level from first-cut schematics with estimated wire loads, none drawn yet, and judged by the project's own rows in signoff/pair.toml; doc/pair.rst describes it.
 
-Figures from the CI run on revision 77e9399, where signoff/pair.toml ended SIGNOFF OPEN with only the return loss open (signoff/pending); the CI runs on revisions 24eef64 and 2b95216 wrote the same figures, and the pair_flow row comes from those two. All are schematic figures, but the pair_flow row, which is the routed logic's. Those two runs took 133.5 and 129.5 CPU minutes in all, of the 150 a run may take, the pair's benches about 22 and 19 of them (doc/bench_times.rst).
+Figures from the CI run on revision 77e9399, where signoff/pair.toml ended SIGNOFF OPEN with only the return loss open (signoff/pending); the CI runs on revisions 24eef64 and 2b95216 wrote the same figures, and the pair_flow row comes from those two. All are schematic figures, but the pair_flow row, which is the routed logic's. Those two runs took 133.5 and 129.5 CPU minutes in all, of the 150 a run may take, the pair's benches about 22 and 19 of them (doc/bench_times.rst). Two runs of the same circuits and benches on revision 7ee02c9, with the machine running slower, took 153.3 and 197.9 CPU minutes, over the 150 (signoff/pending, ci_budget).
 
 | Figure | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
