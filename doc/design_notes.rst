@@ -175,7 +175,7 @@ The mixer bench ran both RF levels over one whole 5 MHz beat, 420 ns of the macr
 Noise estimate from the frozen LO
 ---------------------------------
 
-The first noise estimate froze the LO in states A and B, averaged the two, and took every device at 5 MHz. It gave 16.5 dB at tt on the first-cut schematic, against the stretch row's 12 dB, and stopped on the extracted core, whose termination resistors it read by name. The estimate now takes each device at the frequency from which it reaches the baseband in reception. The source, the termination, the Gm, the bleed and the bias tree are taken at 5.3 GHz, as current into node X with node X shorted, and counted over both sidebands through the conversion gain over the Gm's transconductance. The loads, the quad, the DAC and the rest are taken at 5 MHz: the mean of the two held states for the share of the LO period in which one device of each quad pair carries the current, and the quad balanced by a still LO for the share in which both conduct. That share comes from the quad's overdrive, read from one quad finger copied at the quad's own voltages, and the LO amplitude at its gates. The core's devices are classed by the nets that each joins, so the bench reads the extracted core as it is. At tt the estimate is 10.3 dB, with the quad balanced 43 % of the LO period (``signoff sim signoff/taiquad.toml noise --corner tt`` on revision 2bacd65). The figure is an estimate and gates nothing. It is low, because it leaves out the white noise that the quad folds down from the LO's odd harmonics.
+The first noise estimate froze the LO in states A and B, averaged the two, and took every device at 5 MHz. It gave 16.5 dB at tt on the first-cut schematic, against the stretch row's 12 dB, and stopped on the extracted core, whose termination resistors it read by name. The estimate now takes each device at the frequency from which it reaches the baseband in reception. The source, the termination, the Gm, the bleed and the bias tree are taken at 5.3 GHz, as current into node X with node X shorted, and counted over both sidebands through the conversion gain over the Gm's transconductance. The loads, the quad, the DAC and the rest are taken at 5 MHz: the mean of the two held states for the share of the LO period in which one device of each quad pair carries the current, and the quad balanced by a still LO for the share in which both conduct. That share comes from the quad's overdrive, read from one quad finger copied at the quad's own voltages, and the LO amplitude at its gates. The core's devices are classed by the nets that each joins, so the bench reads the extracted core as it is. At tt the estimate is 10.3 dB, with the quad balanced 43 % of the LO period (``signoff sim signoff/taiquad.toml noise --corner tt`` on revision 2bacd65). The figure is an estimate and gates nothing.
 
 Charge lost in a sum of two ddt terms
 -------------------------------------

@@ -192,7 +192,22 @@ The pair's plan was read and worked by hand before it was built; these rows are 
      - serious
      - Two pair runs a corner (mid codes at 27 C and 1.2 V, picked codes at the corner), two samples at tt, trim steps from short decks, the many-sample trim as make iq-yield (20 of 20 samples over 45 dB on revision 0e88207, schematic).
      - doc/bench_times.rst gives the pair's CPU: two CI runs on revisions 24eef64 and 2b95216 took 133.5 and 129.5 CPU minutes in all, the pair's benches about 22 and 19 of them.
-   * - R27
+
+Cases reported after landing
+----------------------------
+
+Cases met in runs outside the project's benches after a landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
      - An RF signal during a search reaches the held outputs unconverted and moves the picked code.
      - serious
      - No RF signal from cal_start to cal_done (datasheet, Calibration).

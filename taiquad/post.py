@@ -445,9 +445,8 @@ def noise(folder, options):
 
     print("noise: an estimate from .noise, not a periodic noise analysis")
     print(f"noise: source, termination, gm, bleed and bias at {options.f_rf / 1e9:g} GHz into node x, "
-          f"both sidebands; every other device at {options.f_noise / 1e6:g} MHz")
-    print("noise: rf side in the two sidebands of the lo fundamental only, the quad's folding "
-          "from the lo's odd harmonics left out, so the figure is low")
+          f"both sidebands of the lo fundamental only (folding from its odd harmonics left out, "
+          f"so the figure is low); every other device at {options.f_noise / 1e6:g} MHz")
     print(f"noise: quad balanced {100 * share:.1f} % of the lo period "
           f"(overdrive {1e3 * overdrive:.0f} mV, lo {1e3 * quad['lo_gate_v']:.0f} mV at the gates)")
     print(f"noise: conversion gain taken at a {options.f_if / 1e6:g} MHz beat")
